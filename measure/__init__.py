@@ -1,0 +1,2 @@
+class MeasureError(Exception):
+    """Input that cannot give a trustworthy figure."""

@@ -1,0 +1,79 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+from measure import MeasureError, files
+from measure.edges import edge_gaps
+from measure.figures import func_figures, pedestal_figures, spectrum_figures, step_figures
+from measure.loop import loop_figures
+from measure.noise import noise_figures, read_noise
+
+LOOP_STATES = ("hold", "track")
+NOISE_STATES = ("hold", "track")
+
+BENCHES = {
+    "pedestal": lambda folder: pedestal_figures(*files.read_pedestal(folder / "pedestal.txt")),
+    "step": lambda folder: step_figures(files.read_step(folder / "step.txt")),
+    "func": lambda folder: func_figures(*files.read_func(folder / "func.txt")),
+    "sfdr": lambda folder: spectrum_figures(files.read_sfdr(folder / "sfdr.txt")),
+    "sfdr_slow": lambda folder: spectrum_figures(files.read_sfdr(folder / "sfdr.txt"), cycles=3),
+    "pedestal_curve": lambda folder: pedestal_figures(*files.read_pedestal(folder / "pedestal.txt")),
+    "loop": lambda folder: loop_figures({state: files.read_loop(folder, state) for state in LOOP_STATES}),
+    "noise": lambda folder: noise_figures(
+        {state: read_noise(folder / f"noise_{state}.raw") for state in NOISE_STATES}),
+}
+
+# The loop bench breaks the feedback path and the noise bench is a small-signal run, so neither
+# writes an edges.txt. The pedestal curve is drawn for copies with their edges out of order too.
+WITHOUT_EDGES = {"loop", "noise", "pedestal_curve"}
+
+# These benches give (figures, comment lines), and the comments name what the figures measure.
+WITH_NOTES = {"noise"}
+
+
+def measure_bench(bench, folder, notes=None):
+    """Edge gaps, where the bench has edges, and the bench's own figures from the files in folder.
+
+    Comment lines of a bench in WITH_NOTES are added to notes, when it is given.
+    """
+    if bench not in BENCHES:
+        raise MeasureError(f"unknown bench '{bench}', expected one of {' '.join(BENCHES)}")
+
+    folder = Path(folder)
+    figures = {} if bench in WITHOUT_EDGES else edge_gaps(files.read_edges(folder / "edges.txt"))
+    bench_figures = BENCHES[bench](folder)
+    if bench in WITH_NOTES:
+        bench_figures, bench_notes = bench_figures
+        if notes is not None:
+            notes.extend(bench_notes)
+    figures.update(bench_figures)
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    return figures
+
+
+def main(arguments):
+    try:
+        if len(arguments) != 1:
+            raise MeasureError(f"usage: python3 -m measure.post {'|'.join(BENCHES)}")
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        notes = []
+        figures = measure_bench(arguments[0], folder, notes)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for note in notes:
+        print(note)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,23 @@
+* goush_bias
+
+.subckt goush_bias iref vcp vdd vss
+
+* REFERENCE
+xmr iref iref vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; takes the 50 uA reference, 1/24 of the amplifier's source
+xcd iref vdd cap_cmim w=20u l=20u ; 0.6 pF, holds the mirror gate to vdd against kickback
+
+* CASCODE GATE
+xmc sink iref vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ; 25 uA copy
+xmn1 sink sink vss vss sg13_lv_nmos w=4u l=1u ng=1 ; turns the copy around
+xmn2 vcp sink vss vss sg13_lv_nmos w=16u l=1u ng=2 ; 100 uA, so vcp recovers in a few ns from the kick that z gives it through the cascode
+xmcp vcp vcp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; about ten times the cascode's current density, so the 1 mA source keeps 0.22 to 0.31 V across it
+
+* A step of z in hold couples into vcp through the cascode's 0.1 pF of gate-drain capacitance, and the
+* shifted cascode changes the source's current. The 2 pF to vdd keeps that kick near 2 mV.
+xcdc vcp vdd cap_cmim w=36u l=36u
+
+* WIRING ESTIMATES
+xcw1 iref vss cparasitic c=20f
+xcw2 vcp vss cparasitic c=20f
+
+.ends goush_bias
