@@ -10,7 +10,7 @@ xtgp vin track_b out vdd sg13_lv_pmos w=12u l=0.13u ng=2 ; helps at the top of t
 xboot_tg vin gate_tg track track_b vdd vss goush_bootstrap
 
 * BYPASS
-xbyp y gate_bypass z vss sg13_lv_nmos w=10u l=0.13u ng=2 ; about 60 ohm at VM, so its pole with the island stays above the track loop's crossover
+xbyp y gate_bypass z vss sg13_lv_nmos w=14u l=0.13u ng=2 ; 80 ohm at VM at ss_cold, under the 90 ohm that keeps its pole with the island above the track loop
 xboot_bypass z gate_bypass bypass bypass_b vdd vss goush_bootstrap
 
 * HOLD SWITCH

@@ -1,0 +1,11 @@
+# Step settling at ss_hot
+
+With C1 = 1.2 pF and 1 mA in the amplifier, the step bench read 0.78 mV at ss_hot. Most of it is
+static. The ADC capacitor moves z by up to 90 mV, and the amplifier's gain at VM plus or minus 0.1 V
+is only 47 dB there, which leaves (C_y/C2) dz/A on the held output.
+
+Attempts, each with the four-corner step, func and sfdr runs:
+- C1 = 1.8 pF: step 0.59 mV at ss_hot, but SFDR fell to 50.4 dB there, since the tracking current
+  grows with C1.
+- C1 = 1.5 pF and 1.2 mA (adopted): step 0.62 mV at ss_hot with the ideal clock used at the time, and
+  0.60 mV with the transistor clock; SFDR 53.6 dB.
