@@ -51,8 +51,8 @@ it, the test or run that covers it, and its state in this first cut. Figures are
      - medium
      - Amplifier term budgeted; amplifier at 1.2 mA.
      - sfdr at every corner with hd2_db and hd3_db; ``make sfdr-slow``.
-     - Met on the schematic, 53.6 dB worst (ss_hot), HD2 dominant. At 4.69 MHz HD2 falls by about
-       26 dB, between the TG's 20 dB and the amplifier's 40 dB per decade.
+     - Met on the schematic, 53.7 dB worst (ss_hot), HD2 dominant. At 4.69 MHz HD2 falls by 21 dB
+       (tt) and 27 dB (ss_hot), between the TG's 20 dB and the amplifier's 40 dB per decade.
    * - R6
      - Acquisition was not budgeted, and a TG closing before the bypass drives z to a rail.
      - medium

@@ -5,7 +5,7 @@
 .subckt goush_network vin out outb y z track track_b bypass bypass_b hold vdd vss
 
 * INPUT TRANSMISSION GATE
-xtgn vin gate_tg out vss sg13_lv_nmos w=40u l=0.13u ng=8 ; about 25 ohm with its bootstrapped gate; its charge is divided by the Miller capacitance
+xtgn vin gate_tg out vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 21 to 23 ohm at tt with its bootstrapped gate; its charge is divided by the Miller capacitance
 xtgp vin track_b out vdd sg13_lv_pmos w=12u l=0.13u ng=2 ; helps at the top of the span, where the NMOS body effect is largest
 xboot_tg vin gate_tg track track_b vdd vss goush_bootstrap
 

@@ -7,5 +7,8 @@ is only 47 dB there, which leaves (C_y/C2) dz/A on the held output.
 Attempts, each with the four-corner step, func and sfdr runs:
 - C1 = 1.8 pF: step 0.59 mV at ss_hot, but SFDR fell to 50.4 dB there, since the tracking current
   grows with C1.
-- C1 = 1.5 pF and 1.2 mA (adopted): step 0.62 mV at ss_hot with the ideal clock used at the time, and
-  0.60 mV with the transistor clock; SFDR 53.6 dB.
+- C1 = 1.5 pF and 1.2 mA (adopted): step 0.62 mV at ss_hot with ideal pulse sources standing in
+  for the clock driver, 0.60 mV with the transistor clock driver, and 0.643 mV once the bypass was
+  widened to 14 um; SFDR 53.7 dB.
+
+The row is met with 37 uV to spare at ss_hot, which leaves little room for the extracted layout.
