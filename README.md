@@ -71,7 +71,7 @@ under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. The run ends SIG
 because the rows and parts in [signoff/pending](signoff/pending) are open: the model (and with it the
 noise and model agreement rows), the layout, the datasheet and their planted faults. CI installs
 Debian's python3-numpy, python3-scipy, python3-pytest and python3-matplotlib and uses
-/usr/bin/python3. A CI run took 8 minutes of wall time on 8 cores.
+/usr/bin/python3. In a fresh clone with an empty HOME, `make test` took 447 s of wall time on 8 cores, after the package installation.
 
 ## Files
 
