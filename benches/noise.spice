@@ -60,7 +60,7 @@ foreach state_value 0 1
   let total = noise2.onoise_total * 1e6
   echo "ngspice_total_{$mode}_uv = $&total"
   setplot noise1
-  write noise_{$mode}.raw
+  write noise_{$mode}.txt
   destroy all
 end
 .endc

@@ -21,7 +21,7 @@ BENCHES = {
     "pedestal_curve": lambda folder: pedestal_figures(*files.read_pedestal(folder / "pedestal.txt")),
     "loop": lambda folder: loop_figures({state: files.read_loop(folder, state) for state in LOOP_STATES}),
     "noise": lambda folder: noise_figures(
-        {state: read_noise(folder / f"noise_{state}.raw") for state in NOISE_STATES}),
+        {state: read_noise(folder / f"noise_{state}.txt") for state in NOISE_STATES}),
 }
 
 # The loop bench breaks the feedback path and the noise bench is a small-signal run, so neither

@@ -37,7 +37,7 @@ def write_rawfile(path, frequencies, vectors):
 
 @pytest.mark.parametrize("state, answer", [("hold", HOLD), ("track", TRACK)])
 def test_white_density(state, answer):
-    total, shares = read_noise(CASES / "good" / f"noise_{state}.raw")
+    total, shares = read_noise(CASES / "good" / f"noise_{state}.txt")
     assert total == pytest.approx(answer[0], rel=1e-9)
     assert shares == pytest.approx(answer[1], rel=1e-9)
 
@@ -47,16 +47,16 @@ def test_rising_density(tmp_path):
     # exactly on any grid: 1e-22 * (17e6^2 - 1e6^2) / 2 is (120 uV)^2.
     frequencies = [1e6, 2e6, 5e6, 17e6]
     densities = [(1e-22 * frequency) ** 0.5 for frequency in frequencies]
-    write_rawfile(tmp_path / "noise.raw", frequencies,
+    write_rawfile(tmp_path / "noise.txt", frequencies,
                   {"onoise_rvin": densities, "onoise_rvin_thermal": densities, "onoise_spectrum": densities})
-    total, shares = read_noise(tmp_path / "noise.raw")
+    total, shares = read_noise(tmp_path / "noise.txt")
     assert total == pytest.approx(120e-6, rel=1e-9)
     assert shares == pytest.approx({"rvin": 120e-6}, rel=1e-9)
 
 
 @pytest.mark.parametrize("state, order", [("hold", ["xamp.xm1", "rvin"]), ("track", ["rvin", "xamp.xm1"])])
 def test_largest_first(state, order):
-    shares = read_noise(CASES / "good" / f"noise_{state}.raw")[1]
+    shares = read_noise(CASES / "good" / f"noise_{state}.txt")[1]
     assert [name for name, _ in largest(shares)] == order
 
 
@@ -107,7 +107,7 @@ def test_ngspice_file():
     # "set filetype=ascii" and "write". The circuit is vin with rvin (1k) into xamp, a common source
     # stage of xm1 (sg13_lv_nmos w=10u l=0.13u, mos_tt, gate at 0.5 V) with rload (5k) to 1.2 V.
     # ngspice integrated the total to 1.468 mV in its noise2 plot.
-    total, shares = read_noise(CASES / "good" / "noise_example.raw")
+    total, shares = read_noise(CASES / "good" / "noise_example.txt")
     assert total == pytest.approx(1.468e-3, rel=0.06)
     assert [name for name, _ in largest(shares)] == ["rvin", "xamp.xm1", "xamp.rload"]
     assert sum(rms ** 2 for rms in shares.values()) == pytest.approx(total ** 2, rel=1e-9)
@@ -118,13 +118,13 @@ def test_ngspice_file():
 
 def test_missing_file():
     with pytest.raises(MeasureError, match="cannot read"):
-        read_noise(CASES / "missing" / "noise_hold.raw")
+        read_noise(CASES / "missing" / "noise_hold.txt")
 
 
 @pytest.mark.parametrize("path, message", [
-    ("garbled/noise_word.raw", "line 19: '3e-O8' is not a number"),
-    ("garbled/noise_short.raw", "24 words after Values:, expected 32"),
-    ("bad/noise_shares.raw", "device powers add up to 80.0 % of the total"),
+    ("garbled/noise_word.txt", "line 19: '3e-O8' is not a number"),
+    ("garbled/noise_short.txt", "24 words after Values:, expected 32"),
+    ("bad/noise_shares.txt", "device powers add up to 80.0 % of the total"),
 ])
 def test_broken_file(path, message):
     with pytest.raises(MeasureError, match=message):
@@ -144,11 +144,11 @@ def test_broken_file(path, message):
     "no_total", "noise2_plot", "complex", "short_count", "no_device_total", "no_values", "frequency_order",
     "point_index"])
 def test_spoiled_file(tmp_path, old, new, message):
-    text = (CASES / "good" / "noise_hold.raw").read_text()
+    text = (CASES / "good" / "noise_hold.txt").read_text()
     assert old in text
-    (tmp_path / "noise_hold.raw").write_text(text.replace(old, new, 1))
+    (tmp_path / "noise_hold.txt").write_text(text.replace(old, new, 1))
     with pytest.raises(MeasureError, match=message):
-        read_noise(tmp_path / "noise_hold.raw")
+        read_noise(tmp_path / "noise_hold.txt")
 
 
 # COMMAND
@@ -177,11 +177,11 @@ def test_post_noise():
 
 
 def test_post_missing_state(tmp_path):
-    (tmp_path / "noise_hold.raw").write_text((CASES / "good" / "noise_hold.raw").read_text())
+    (tmp_path / "noise_hold.txt").write_text((CASES / "good" / "noise_hold.txt").read_text())
     result = run_post(tmp_path)
     assert result.returncode == 1
     assert result.stdout == ""
-    assert result.stderr.startswith("error: cannot read ") and "noise_track.raw" in result.stderr
+    assert result.stderr.startswith("error: cannot read ") and "noise_track.txt" in result.stderr
 
 
 def test_bench_without_notes():
