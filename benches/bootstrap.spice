@@ -1,6 +1,5 @@
 GOUSH gate bootstrap, design bench
 .include ../spice/goush_bootstrap.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param level=0.55
 
@@ -16,14 +15,23 @@ Vclock clock_in vss pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 Vclock_b clock_b_in vss pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 Rclock clock_in clock 50
 Rclock_b clock_b_in clock_b 50
-Xinv_on_b on_b clock vdd vss sg13g2_inv_16
-Xinv_on on clock_b vdd vss sg13g2_inv_16
+XMon_b_n on_b clock vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+XMon_b_p on_b clock vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4
+XMon_n on clock_b vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+XMon_p on clock_b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=4
+
+* BOTTOM-PLATE RESET
+* High from 200 ps after on_b rises to 200 ps before it falls, as the hold phase is in the core.
+Vreset reset_in vss pulse({vdd} 0 0.2n 100p 100p 4.5n 10n)
+Rreset reset_in reset_drive 50
+XMreset_n reset reset_drive vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMreset_p reset reset_drive vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2
 
 * INPUT SWITCH OF THE TRANSMISSION GATE
 Vlevel_tg level_tg vss pwl(0 0 100p {level})
 Rsource_tg level_tg vin 50
 Vsense_vin vin source_tg 0
-Xtg source_tg gate_tg on on_b vdd_tg vss goush_bootstrap
+Xtg source_tg gate_tg on on_b reset vdd_tg vss goush_bootstrap
 XMswitch_tg hold gate_tg vin vss sg13_lv_nmos w=40u l=0.13u ng=8
 XChold hold vss cap_cmim w=28.28u l=28.28u
 
@@ -31,7 +39,7 @@ XChold hold vss cap_cmim w=28.28u l=28.28u
 Vlevel_bp level_bp vss pwl(0 0 100p {level})
 Rsource_bp level_bp z 100
 Vsense_z z source_bp 0
-Xbp source_bp gate_bp on on_b vdd_bp vss goush_bootstrap
+Xbp source_bp gate_bp on on_b reset vdd_bp vss goush_bootstrap
 XMswitch_bp amp_in gate_bp z vss sg13_lv_nmos w=10u l=0.13u ng=2
 XCamp amp_in vss cap_cmim w=14.14u l=14.14u
 
@@ -56,7 +64,7 @@ set devices = (
 + xtg.mkeeper xtg.precharge on_b vdd_tg vdd_tg
 + xtg.mcascode gate_tg vdd_tg xtg.precharge vss
 + xtg.mdischarge xtg.precharge on_b vss vss
-+ xtg.mreset xtg.bottom on_b vss vss
++ xtg.mreset xtg.bottom reset vss vss
 + xbp.cboost xbp.top xbp.top xbp.bottom xbp.bottom
 + xbp.mcharge xbp.top gate_bp vdd_bp xbp.top
 + xbp.mpass gate_bp xbp.pass_gate xbp.top xbp.top
@@ -68,7 +76,7 @@ set devices = (
 + xbp.mkeeper xbp.precharge on_b vdd_bp vdd_bp
 + xbp.mcascode gate_bp vdd_bp xbp.precharge vss
 + xbp.mdischarge xbp.precharge on_b vss vss
-+ xbp.mreset xbp.bottom on_b vss vss
++ xbp.mreset xbp.bottom reset vss vss
 + xmswitch_tg hold gate_tg vin vss
 + xmswitch_bp amp_in gate_bp z vss
 + )

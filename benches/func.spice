@@ -14,10 +14,12 @@ let periods = 16
 
 .control
 
-* HELD SAMPLES
+* HELD SAMPLES AND INPUT KICK
 * The ADC's sample is read once its switch has opened, and again late in the next track phase.
+* The kick is the largest step of vin away from its source while the switches turn off.
 let adc = v(adc_top) - v(outb)
-echo "# expected held late" > func.txt
+let kick = abs(v(vin) - v(vin_source))
+echo "# expected held late kick" > func.txt
 let index = 0
 while index < periods
   let t_bypass = e_valid[index] * (e_bypass_off[index] + 1) - 1
@@ -26,7 +28,10 @@ while index < periods
   meas tran expected find v(vin_source) at=$&t_bypass
   meas tran held find adc at=$&t_held
   meas tran late find adc at=$&t_late
-  echo "$&expected $&held $&late" >> func.txt
+  let t_kick_from = e_clk_fall[index]
+  let t_kick_to = e_valid[index] * (e_adc_close[index] + 1) - 1
+  meas tran kick_peak max kick from=$&t_kick_from to=$&t_kick_to
+  echo "$&expected $&held $&late $&kick_peak" >> func.txt
   let index = index + 1
 end
 .endc

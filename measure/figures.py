@@ -43,13 +43,17 @@ def step_figures(values):
     }
 
 
-def func_figures(expected, held, late):
-    """Worst held error after offset removal, and worst droop into the next track, in mV."""
-    expected, held, late = (np.asarray(column, dtype=float) for column in (expected, held, late))
+def func_figures(expected, held, late, kick):
+    """Worst held error after offset removal, worst droop into the next track and largest input
+    kick at the switches' turn-off, in mV."""
+    expected, held, late, kick = (np.asarray(column, dtype=float) for column in (expected, held, late, kick))
+    if np.any(kick < 0):
+        raise MeasureError("an input kick is negative, but it is read as a magnitude")
     error = held - expected
     return {
         "err_mv": float(np.max(np.abs(error - error.mean()))) * 1e3,
         "kept_mv": float(np.max(np.abs(late - held))) * 1e3,
+        "kick_mv": float(np.max(kick)) * 1e3,
     }
 
 

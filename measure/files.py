@@ -101,8 +101,8 @@ def read_step(path):
 
 
 def read_func(path):
-    """(expected, held, late) arrays of 16."""
-    return tuple(read_table(path, 3, 16).T)
+    """(expected, held, late, kick) arrays of 16."""
+    return tuple(read_table(path, 4, 16).T)
 
 
 def read_sfdr(path):

@@ -1,4 +1,4 @@
-.subckt goush_bootstrap source gate on on_b vdd vss
+.subckt goush_bootstrap source gate on on_b reset vdd vss
 
 * BOOST CAPACITOR
 XCboost top bottom cap_cmim w=28u l=28u $ 1.18 pF, about seven times the 160 fF gate node, keeps gate-source at 0.85 vdd or more
@@ -21,6 +21,6 @@ XMprecharge vdd on precharge vss sg13_lv_nmos w=40u l=0.13u ng=5 $ wide so the p
 XMkeeper precharge on_b vdd vdd sg13_lv_pmos w=2.8u l=0.13u $ completes precharge to vdd so XMcascode sees gate - vdd only
 XMcascode gate vdd precharge vss sg13_lv_nmos w=44u l=0.25u ng=6 $ shields XMdischarge, long and wide so its drain-source stays under vdd + 0.1 V
 XMdischarge precharge on_b vss vss sg13_lv_nmos w=20u l=0.13u ng=3 $ sets the fall, 48 ps at ss_hot
-XMreset bottom on_b vss vss sg13_lv_nmos w=16u l=0.13u ng=2 $ pulls the bottom plate down with the gate, smaller overstresses XMcascode, larger draws more from the source
+XMreset bottom reset vss vss sg13_lv_nmos w=16u l=0.13u ng=2 $ pulls the bottom plate down with the gate, smaller overstresses XMcascode, larger draws more from the source
 
 .ends

@@ -7,11 +7,11 @@
 * INPUT TRANSMISSION GATE
 xtgn vin gate_tg out vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 21 to 23 ohm at tt with its bootstrapped gate; its charge is divided by the Miller capacitance
 xtgp vin track_b out vdd sg13_lv_pmos w=12u l=0.13u ng=2 ; helps at the top of the span, where the NMOS body effect is largest
-xboot_tg vin gate_tg track track_b vdd vss goush_bootstrap
+xboot_tg vin gate_tg track track_b hold vdd vss goush_bootstrap
 
 * BYPASS
 xbyp y gate_bypass z vss sg13_lv_nmos w=14u l=0.13u ng=2 ; 80 ohm at VM at ss_cold, under the 90 ohm that keeps its pole with the island above the track loop
-xboot_bypass z gate_bypass bypass bypass_b vdd vss goush_bootstrap
+xboot_bypass z gate_bypass bypass bypass_b hold vdd vss goush_bootstrap
 
 * HOLD SWITCH
 xhold outb hold vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ; about 100 ohm, 30 ps with the 0.3 pF; kept small because its junction on outb turns the ADC switch charge into a differential error

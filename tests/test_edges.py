@@ -10,7 +10,7 @@ OFFSETS_PS = {
 
 GAPS_PS = {
     "bypass_delay_ps": 50, "tg_gap_ps": 30, "tg_skew_ps": 10, "hold_gap_ps": 60,
-    "adc_gap_ps": 70, "reconnect_gap_ps": 80, "track_gap_ps": 45,
+    "close_gap_ps": 50, "adc_gap_ps": 70, "reconnect_gap_ps": 80, "track_gap_ps": 45,
 }
 
 

@@ -92,19 +92,29 @@ def test_func(sign):
     late = held.copy()
     late[2] += sign * 0.1e-3
     late[9] -= sign * 0.2e-3
-    figures = func_figures(STAIRCASE, held, late)
+    kick = np.full(16, 0.01)
+    kick[7] = 0.05
+    figures = func_figures(STAIRCASE, held, late, kick)
     assert figures["err_mv"] == pytest.approx(0.5 - 0.2 / 16, abs=1e-6)
     assert figures["kept_mv"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["kick_mv"] == pytest.approx(50, abs=1e-6)
+
+
+def test_func_negative_kick():
+    kick = np.full(16, 0.01)
+    kick[3] = -0.02
+    with pytest.raises(MeasureError, match="negative"):
+        func_figures(STAIRCASE, STAIRCASE, STAIRCASE, kick)
 
 
 def test_r7_func_dead_capacitor():
     zero = np.zeros(16)
-    assert func_figures(STAIRCASE, zero, zero)["err_mv"] > LSB_MV
+    assert func_figures(STAIRCASE, zero, zero, zero)["err_mv"] > LSB_MV
 
 
 def test_r7_func_stuck_at_previous_level():
     held = np.roll(STAIRCASE, 1)
-    assert func_figures(STAIRCASE, held, held)["err_mv"] > LSB_MV
+    assert func_figures(STAIRCASE, held, held, np.zeros(16))["err_mv"] > LSB_MV
 
 
 @pytest.mark.xfail(strict=True, reason=(
@@ -114,7 +124,7 @@ def test_r7_func_stuck_on_uniform_ramp():
     ramp = np.linspace(LEVEL_LO, LEVEL_HI, 16)
     held = np.roll(ramp, 1)
     held[0] = ramp[0] - (ramp[1] - ramp[0])
-    assert func_figures(ramp, held, held)["err_mv"] > LSB_MV
+    assert func_figures(ramp, held, held, np.zeros(16))["err_mv"] > LSB_MV
 
 
 # SPECTRUM

@@ -18,7 +18,7 @@ def test_good_files():
     vin, held = read_pedestal(CASES / "good" / "pedestal.txt")
     assert len(vin) == 7 and held[0] == pytest.approx(0.426)
     assert read_step(CASES / "good" / "step.txt")["adc_down"] == pytest.approx(0.4246)
-    assert [len(column) for column in read_func(CASES / "good" / "func.txt")] == [16] * 3
+    assert [len(column) for column in read_func(CASES / "good" / "func.txt")] == [16] * 4
     assert len(read_sfdr(CASES / "good" / "sfdr.txt")) == 64
 
 

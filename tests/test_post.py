@@ -19,7 +19,7 @@ def test_good_folder():
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert list(figures) == [
-        "bypass_delay_ps", "tg_gap_ps", "tg_skew_ps", "hold_gap_ps", "adc_gap_ps",
+        "bypass_delay_ps", "tg_gap_ps", "tg_skew_ps", "hold_gap_ps", "close_gap_ps", "adc_gap_ps",
         "reconnect_gap_ps", "track_gap_ps", "err_mv", "err_out_mv"]
     assert float(figures["hold_gap_ps"]) == pytest.approx(60)
     assert float(figures["err_mv"]) == pytest.approx(0.4)
