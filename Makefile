@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK := ihp-sg13g2
 
-.PHONY: sim test pytest signoff pending stimuli switches noise sfdr-slow pedestal-figure clean
+.PHONY: sim test pytest signoff pending stimuli switches noise sfdr-slow pedestal-figure hold-share crossings clean
 
 # WHOLE CIRCUIT AT TT
 sim:
@@ -48,6 +48,23 @@ pedestal-figure:
 	cd $(CONTROL) && $(SIGNOFF) sim signoff/goush.toml pedestal_curve --corner tt
 	$(PYTHON) scripts/plot_pedestal.py build/signoff/goush.sim.pedestal_curve/spec/pedestal_curve/tt/pedestal.txt \
 		$(CONTROL)/build/signoff/goush.sim.pedestal_curve/spec/pedestal_curve/tt/pedestal.txt doc/pedestal_control.png
+
+# Pedestal bench of GOUSH and of a copy whose hold switch is ideal (no charge, no junction), for the
+# hold switch's share of the interface error.
+HOLD_SHARE := build/hold_share
+HOLD_CORNERS := tt,ss_cold,ff_hot
+hold-share:
+	rm -rf $(HOLD_SHARE) && mkdir -p $(HOLD_SHARE)
+	git ls-files | tar -cf - -T - | tar -xf - -C $(HOLD_SHARE)
+	cd $(HOLD_SHARE) && patch -p1 --batch < runs/charge_free_hold.patch
+	$(SIGNOFF) sim signoff/goush.toml pedestal --schematic --samples 0 --corner $(HOLD_CORNERS) --out build/runs/hold_share/goush
+	cd $(HOLD_SHARE) && $(SIGNOFF) sim signoff/goush.toml pedestal --schematic --samples 0 --corner $(HOLD_CORNERS) --out build/runs/hold_share/ideal
+
+# Shortest benches of each block at the crossings of the specification's ranges.
+CROSSINGS := ss_cold,ff_cold_high,ff_hot_low,ss_hot_bcs,ff_hot_wcs,sf_low,fs_low
+crossings:
+	$(SIGNOFF) sim runs/crossings.toml func step pedestal --samples 0 --corner $(CROSSINGS) --out build/runs/crossings
+	$(SIGNOFF) sim runs/crossings.toml amplifier --corner $(CROSSINGS) --out build/runs/crossings_amplifier
 
 # GENERATED BENCH INPUTS
 stimuli:

@@ -5,12 +5,18 @@ import numpy as np
 from measure import MeasureError
 
 
-def pedestal_figures(vin, held):
-    """Spread and mean of HELD - VIN in mV."""
-    pedestal = np.asarray(held, dtype=float) - np.asarray(vin, dtype=float)
+def pedestal_figures(vin, held, sample):
+    """Spread and mean of HELD - VIN and of SAMPLE - VIN, and the spread of SAMPLE - HELD (the
+    error that the interface to the ADC adds), in mV."""
+    vin, held, sample = (np.asarray(column, dtype=float) for column in (vin, held, sample))
+    pedestal = held - vin
+    sampled = sample - vin
     return {
         "change_mv": float(np.ptp(pedestal)) * 1e3,
         "offset_mv": float(pedestal.mean()) * 1e3,
+        "sample_change_mv": float(np.ptp(sampled)) * 1e3,
+        "sample_offset_mv": float(sampled.mean()) * 1e3,
+        "interface_mv": float(np.ptp(sample - held)) * 1e3,
     }
 
 

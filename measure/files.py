@@ -80,8 +80,8 @@ def read_edges(path):
 
 
 def read_pedestal(path):
-    """(vin, held) arrays of 7."""
-    return tuple(read_table(path, 2, 7).T)
+    """(vin, held, sample) arrays of 7."""
+    return tuple(read_table(path, 3, 7).T)
 
 
 def read_step(path):

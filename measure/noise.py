@@ -4,80 +4,13 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
-from measure.files import parse_number, read_text
+from measure.rawfile import read_rawfile
 
 NOISE_PLOT = "Noise Spectral Density Curves"  # ngspice's noise1 plot
 OUTPUT = "onoise_"
 TOTAL = "onoise_spectrum"
 SHARE_TOLERANCE = 0.02  # device powers against the total power
 LARGEST = 5
-
-
-def read_header(lines, name):
-    """{key: value} of the lines before Variables:, and the index of that line."""
-    header = {}
-    for index, line in enumerate(lines):
-        if line.strip() == "Variables:":
-            return header, index
-        key, colon, value = line.partition(":")
-        if not colon:
-            raise MeasureError(f"{name} line {index + 1}: not a header line")
-        header[key.strip()] = value.strip()
-    raise MeasureError(f"{name}: no Variables section")
-
-
-def header_count(header, key, name):
-    try:
-        count = int(header.get(key, ""))
-    except ValueError:
-        raise MeasureError(f"{name}: '{key}' is missing or not an integer") from None
-    if count < 1:
-        raise MeasureError(f"{name}: {key} {count}")
-    return count
-
-
-def read_rawfile(path):
-    """Names, types and a (points, vectors) array of a real ngspice ASCII rawfile holding one plot."""
-    path = Path(path)
-    lines = read_text(path).splitlines()
-    header, start = read_header(lines, path.name)
-
-    plot = header.get("Plotname")
-    if plot != NOISE_PLOT:
-        raise MeasureError(f"{path.name}: plot '{plot}', expected '{NOISE_PLOT}'")
-    if "complex" in header.get("Flags", "").split():
-        raise MeasureError(f"{path.name}: complex values")
-    count = header_count(header, "No. Variables", path.name)
-    points = header_count(header, "No. Points", path.name)
-
-    # VARIABLES
-    # Columns are separated by tabs, because OSDI generator names may hold spaces.
-    names, types = [], []
-    for number in range(start + 2, start + 2 + count):
-        fields = lines[number - 1].strip().split("\t") if number <= len(lines) else []
-        if len(fields) < 3 or fields[0] != str(len(names)) or not fields[2].strip():
-            raise MeasureError(f"{path.name} line {number}: expected variable {len(names)}")
-        names.append(fields[1])
-        types.append(fields[2].split()[0])
-
-    values_line = start + 1 + count
-    if values_line >= len(lines) or lines[values_line].strip() != "Values:":
-        raise MeasureError(f"{path.name} line {values_line + 1}: expected Values:")
-
-    # VALUES
-    words = [(word, f"{path.name} line {number}")
-             for number, line in enumerate(lines[values_line + 1:], values_line + 2) for word in line.split()]
-    if len(words) != points * (count + 1):
-        raise MeasureError(f"{path.name}: {len(words)} words after Values:, expected {points * (count + 1)}")
-
-    data = np.empty((points, count))
-    for point in range(points):
-        first = point * (count + 1)
-        word, place = words[first]
-        if word != str(point):
-            raise MeasureError(f"{place}: point index '{word}', expected {point}")
-        data[point] = [parse_number(word, place) for word, place in words[first + 1:first + 1 + count]]
-    return names, types, data
 
 
 def device_totals(names):
@@ -109,7 +42,7 @@ def instance_path(name):
 def read_noise(path):
     """Total output rms in V and {instance path: rms in V} from the noise1 rawfile at path."""
     name = Path(path).name
-    names, types, data = read_rawfile(path)
+    names, types, data = read_rawfile(path, NOISE_PLOT)
     if names[0] != "frequency":
         raise MeasureError(f"{name}: first vector is '{names[0]}', expected frequency")
     if TOTAL not in names:

@@ -8,6 +8,7 @@ from measure.edges import edge_gaps
 from measure.figures import func_figures, pedestal_figures, spectrum_figures, step_figures
 from measure.loop import loop_figures
 from measure.noise import noise_figures, read_noise
+from measure.stress import read_devices, read_voltages, stress_figures
 
 LOOP_STATES = ("hold", "track")
 NOISE_STATES = ("hold", "track")
@@ -22,14 +23,16 @@ BENCHES = {
     "loop": lambda folder: loop_figures({state: files.read_loop(folder, state) for state in LOOP_STATES}),
     "noise": lambda folder: noise_figures(
         {state: read_noise(folder / f"noise_{state}.txt") for state in NOISE_STATES}),
+    "stress": lambda folder: stress_figures(
+        read_devices(folder / "listing.txt"), read_voltages(folder / "stress.raw")),
 }
 
-# The loop bench breaks the feedback path and the noise bench is a small-signal run, so neither
-# writes an edges.txt. The pedestal curve is drawn for copies with their edges out of order too.
-WITHOUT_EDGES = {"loop", "noise", "pedestal_curve"}
+# The loop bench breaks the feedback path, the noise bench is a small-signal run and the stress
+# bench reads every node instead, so none of them writes an edges.txt. The pedestal curve is drawn for copies with their edges out of order too.
+WITHOUT_EDGES = {"loop", "noise", "pedestal_curve", "stress"}
 
 # These benches give (figures, comment lines), and the comments name what the figures measure.
-WITH_NOTES = {"noise"}
+WITH_NOTES = {"noise", "stress"}
 
 
 def measure_bench(bench, folder, notes=None):

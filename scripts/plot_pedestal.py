@@ -15,9 +15,9 @@ from measure.figures import pedestal_figures  # noqa: E402
 
 
 def curve(path):
-    levels, held = files.read_pedestal(Path(path))
+    levels, held, sample = files.read_pedestal(Path(path))
     pedestal = (held - levels) * 1e3
-    return levels, pedestal - pedestal.mean(), pedestal_figures(levels, held)["change_mv"]
+    return levels, pedestal - pedestal.mean(), pedestal_figures(levels, held, sample)["change_mv"]
 
 
 def main(goush_path, control_path, picture):

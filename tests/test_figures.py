@@ -15,17 +15,25 @@ LEVEL_LO, LEVEL_HI = 0.425, 0.775
 def test_pedestal():
     vin = np.linspace(LEVEL_LO, LEVEL_HI, 7)
     pedestal_mv = np.array([1.0, 1.2, 0.9, 1.5, 1.1, 1.0, 1.3])
-    figures = pedestal_figures(vin, vin + pedestal_mv * 1e-3)
+    interface_mv = np.array([10.0, 10.2, 10.5, 10.9, 11.0, 11.3, 11.4])
+    held = vin + pedestal_mv * 1e-3
+    sample = held + interface_mv * 1e-3
+    figures = pedestal_figures(vin, held, sample)
     assert figures["change_mv"] == pytest.approx(0.6, abs=1e-9)
     assert figures["offset_mv"] == pytest.approx(8.0 / 7, abs=1e-9)
+    assert figures["interface_mv"] == pytest.approx(1.4, abs=1e-9)
+    assert figures["sample_change_mv"] == pytest.approx(np.ptp(pedestal_mv + interface_mv), abs=1e-9)
+    assert figures["sample_offset_mv"] == pytest.approx(np.mean(pedestal_mv + interface_mv), abs=1e-9)
 
-    reversed_figures = pedestal_figures(vin[::-1], (vin + pedestal_mv * 1e-3)[::-1])
+    reversed_figures = pedestal_figures(vin[::-1], held[::-1], sample[::-1])
     assert reversed_figures == pytest.approx(figures)
 
 
 def test_pedestal_sign():
     vin = np.linspace(LEVEL_LO, LEVEL_HI, 7)
-    assert pedestal_figures(vin, vin - 2e-3)["offset_mv"] == pytest.approx(-2.0)
+    figures = pedestal_figures(vin, vin - 2e-3, vin - 5e-3)
+    assert figures["offset_mv"] == pytest.approx(-2.0)
+    assert figures["sample_offset_mv"] == pytest.approx(-5.0)
 
 
 # STEP

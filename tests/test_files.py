@@ -15,8 +15,8 @@ def test_good_files():
     assert all(len(edges) == 12 for edges in periods.values())
     assert periods[1]["hold_on"] == pytest.approx(12.65e-9)
 
-    vin, held = read_pedestal(CASES / "good" / "pedestal.txt")
-    assert len(vin) == 7 and held[0] == pytest.approx(0.426)
+    vin, held, sample = read_pedestal(CASES / "good" / "pedestal.txt")
+    assert len(vin) == 7 and held[0] == pytest.approx(0.426) and sample[0] == pytest.approx(0.4271)
     assert read_step(CASES / "good" / "step.txt")["adc_down"] == pytest.approx(0.4246)
     assert [len(column) for column in read_func(CASES / "good" / "func.txt")] == [16] * 4
     assert len(read_sfdr(CASES / "good" / "sfdr.txt")) == 64

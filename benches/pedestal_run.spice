@@ -1,0 +1,11 @@
+* pedestal run
+
+* Seven levels of three periods each after two settling periods (pedestal_input.spice).
+.control
+save v(vdd) v(clk) v(vin) v(vin_source) v(out) v(outb) v(adc_top) v(adc_n) v(xdut.hold) v(xdut.track_b) v(xdut.xcore.z) v(xdut.xcore.xnetwork.gate_tg) v(xdut.xcore.xnetwork.gate_bypass)
+tran 5p 233n
+let first_period = 2
+let periods = 21
+.endc
+
+.include edges.spice
