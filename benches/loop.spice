@@ -1,8 +1,10 @@
 * GOUSH loop-gain testbench
 
 * The loop is opened between the amplifier's output (za) and the network's node z (zb) by a
-* double-injection probe, so the core's wiring is repeated here. The bootstrapped gates have no DC
-* operating point in track, so the loop gain comes from pulse responses in time, with a run
+* double-injection probe, so the core's wiring is repeated here. A second probe opens the cascode's
+* booster loop between the booster's drain (boosta) and the cascode gate (boostb) with the main loop
+* closed, so the amplifier's stage and booster are instantiated apart. The bootstrapped gates have
+* no DC operating point in track, so the loop gain comes from pulse responses in time, with a run
 * without injection subtracted. The switch controls come from bench sources, in the clock
 * driver's order, and end in the state under test.
 
@@ -10,7 +12,7 @@
 .include ../spice/goush_amplifier.spice
 .include ../spice/goush_bias.spice
 
-.param state=0 vpulse=0 ipulse=0
+.param state=0 vpulse=0 ipulse=0 vboost=0 iboost=0
 .param t_last=11n t_inject=30n
 
 * SUPPLY AND REFERENCE
@@ -36,12 +38,16 @@ rvin vin_source vin 50
 * CIRCUIT
 xbias iref vcp vdd 0 goush_bias
 xnetwork vin out outb y zb track track_b bypass bypass_b hold vdd 0 goush_network
-xamplifier y za iref vcp vdd 0 goush_amplifier
+xstage y za boostb cascode iref vcp vdd 0 goush_amplifier_stage
+xbooster cascode boosta iref vdd 0 goush_amplifier_booster
 
-* PROBE
+* PROBES
 vx za zb pwl(0 0 {t_inject} 0 {t_inject+20p} {vpulse} {t_inject+40p} 0)
 iinject 0 inject pwl(0 0 {t_inject} 0 {t_inject+20p} {ipulse} {t_inject+40p} 0)
 vinject inject zb 0
+vbx boosta boostb pwl(0 0 {t_inject} 0 {t_inject+20p} {vboost} {t_inject+40p} 0)
+ibinject 0 binject pwl(0 0 {t_inject} 0 {t_inject+20p} {iboost} {t_inject+40p} 0)
+vbinject binject boostb 0
 
 * ADC INPUT
 * Closed from 0.65 ns into the last hold in state 0, open in state 1.
@@ -57,7 +63,7 @@ xadc_w1 adc_top 0 cparasitic c=10f
 xadc_w2 outb 0 cparasitic c=10f
 
 .control
-save v(za) v(zb) i(vx) i(vinject)
+save v(za) v(zb) i(vx) i(vinject) v(boosta) v(boostb) i(vbx) i(vbinject)
 set wr_singlescale
 foreach state_value 0 1
   if $state_value eq 0
@@ -65,23 +71,44 @@ foreach state_value 0 1
   else
     set mode = track
   end
-  foreach run 0 1 2
+  foreach run 0 1 2 3 4
     alterparam state=$state_value
     alterparam vpulse=0
     alterparam ipulse=0
-    set name = base
+    alterparam vboost=0
+    alterparam iboost=0
     if $run eq 1
       alterparam vpulse=10m
-      set name = v
     end
     if $run eq 2
       alterparam ipulse=100u
-      set name = i
+    end
+    if $run eq 3
+      alterparam vboost=10m
+    end
+    if $run eq 4
+      alterparam iboost=20u
     end
     reset
     tran 2p 60n 25n 2p
-    linearize v(za) v(zb) i(vx) i(vinject)
-    wrdata loop_{$mode}_{$name}.txt v(za) v(zb) i(vx) i(vinject)
+    linearize v(za) v(zb) i(vx) i(vinject) v(boosta) v(boostb) i(vbx) i(vbinject)
+    * One base run serves both loops.
+    if $run eq 0
+      wrdata loop_{$mode}_base.txt v(za) v(zb) i(vx) i(vinject)
+      wrdata loop_booster_{$mode}_base.txt v(boosta) v(boostb) i(vbx) i(vbinject)
+    end
+    if $run eq 1
+      wrdata loop_{$mode}_v.txt v(za) v(zb) i(vx) i(vinject)
+    end
+    if $run eq 2
+      wrdata loop_{$mode}_i.txt v(za) v(zb) i(vx) i(vinject)
+    end
+    if $run eq 3
+      wrdata loop_booster_{$mode}_v.txt v(boosta) v(boostb) i(vbx) i(vbinject)
+    end
+    if $run eq 4
+      wrdata loop_booster_{$mode}_i.txt v(boosta) v(boostb) i(vbx) i(vbinject)
+    end
     destroy all
   end
 end

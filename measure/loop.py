@@ -68,42 +68,98 @@ def loop_gain(base, voltage, current):
     return frequencies[band], gain[band]
 
 
+def crossings(values, level):
+    """Indices i where values passes level between bins i and i + 1, either way."""
+    above = values >= level
+    return np.nonzero(above[:-1] != above[1:])[0]
+
+
+def log_interpolate(frequencies, lower, share):
+    """Frequency a share of the way from bin lower to the next, on a log scale."""
+    return math.exp(math.log(frequencies[lower]) + share * math.log(frequencies[lower + 1] / frequencies[lower]))
+
+
 def margin_figures(frequencies, gain):
-    """Phase margin in degrees, unity-gain frequency in Hz and the gain in dB at the lowest bin."""
+    """Margins of one loop from its gain over the resolved band, lowest nonzero bin first.
+
+    The result holds the phase margin in degrees and the unity-gain frequency in Hz, the gain
+    margin in dB and its frequency (None when the phase never reaches -180 degrees in the band),
+    the lowest bin's frequency in Hz with the loop gain there in dB, and the top of the band in Hz.
+    """
     magnitude = np.abs(gain)
     if len(magnitude) < 2:
         raise MeasureError("resolved band holds fewer than two bins")
     if magnitude[0] < 1:
         raise MeasureError(f"loop gain is below one at the lowest bin ({frequencies[0] / 1e6:.4g} MHz)")
 
-    below = np.nonzero(magnitude < 1)[0]
-    if not len(below):
+    # A loop that crosses unity more than once has a margin at each crossing, and one figure
+    # would hide the others. Such a loop needs a Nyquist plot, so it is refused.
+    unity_bins = crossings(magnitude, 1)
+    if not len(unity_bins):
         raise MeasureError(f"no unity-gain crossing up to {frequencies[-1] / 1e6:.4g} MHz")
-    upper = below[0]
-    lower = upper - 1
+    if len(unity_bins) > 1:
+        places = ", ".join(f"{frequencies[i] / 1e6:.4g}" for i in unity_bins)
+        raise MeasureError(f"loop gain crosses unity {len(unity_bins)} times (near {places} MHz)")
 
     # Unwrap from the lowest bin, where a working loop sits near 0 degrees, so a 60 degree
     # margin cannot read -300 or 420.
-    phase = np.degrees(np.unwrap(np.angle(gain[:upper + 1])))
-
-    # INTERPOLATE IN LOG FREQUENCY
+    phase = np.degrees(np.unwrap(np.angle(gain)))
     with np.errstate(divide="ignore"):
-        level = np.log(magnitude[[lower, upper]])
-    share = level[0] / (level[0] - level[1])
-    unity = math.exp(math.log(frequencies[lower]) + share * math.log(frequencies[upper] / frequencies[lower]))
-    margin = 180 + phase[lower] + share * (phase[upper] - phase[lower])
-    return float(margin), unity, 20 * math.log10(magnitude[0])
+        level = np.log(magnitude)
+
+    # PHASE MARGIN
+    lower = unity_bins[0]
+    share = level[lower] / (level[lower] - level[lower + 1])
+    unity = log_interpolate(frequencies, lower, share)
+    phase_margin = 180 + phase[lower] + share * (phase[lower + 1] - phase[lower])
+
+    # GAIN MARGIN
+    # The worst -180 degree crossing in the band is kept. One below the unity-gain frequency reads
+    # negative.
+    gain_margin, phase_crossover = None, None
+    for lower in crossings(phase, -180):
+        share = (phase[lower] + 180) / (phase[lower] - phase[lower + 1])
+        margin = -20 * (level[lower] + share * (level[lower + 1] - level[lower])) / math.log(10)
+        if gain_margin is None or margin < gain_margin:
+            gain_margin, phase_crossover = margin, log_interpolate(frequencies, lower, share)
+
+    return {
+        "phase_margin": float(phase_margin),
+        "unity": unity,
+        "gain_margin": None if gain_margin is None else float(gain_margin),
+        "phase_crossover": phase_crossover,
+        "lowest_bin": float(frequencies[0]),
+        "band_top": float(frequencies[-1]),
+        "lowest_bin_gain": 20 * math.log10(magnitude[0]),
+    }
 
 
-def loop_figures(states):
-    """pm_<state>_deg, ugb_<state>_mhz and gain_<state>_db from {state: {run: record}}."""
-    figures = {}
+def loop_figures(states, worst=None):
+    """Figures of each loop state and notes, from {state: {run: record}}.
+
+    Each state gives pm_<state>_deg, ugb_<state>_mhz, gm_<state>_db with gm_<state>_mhz, and the
+    loop gain at the lowest bin of the record (gain_<state>_lowest_bin_db at lowest_bin_<state>_mhz),
+    which lies well above the loop's dominant pole, so it is not the DC gain. A state whose phase
+    never reaches -180 degrees gets a note instead of a gain margin. worst maps a figure name to
+    the states whose smallest phase margin it gives.
+    """
+    figures, notes = {}, []
     for state, runs in states.items():
         try:
-            margin, unity, low = margin_figures(*loop_gain(runs["base"], runs["v"], runs["i"]))
+            margins = margin_figures(*loop_gain(runs["base"], runs["v"], runs["i"]))
         except MeasureError as error:
             raise MeasureError(f"{state} loop: {error}") from None
-        figures[f"pm_{state}_deg"] = margin
-        figures[f"ugb_{state}_mhz"] = unity / 1e6
-        figures[f"gain_{state}_db"] = low
-    return figures
+        figures[f"pm_{state}_deg"] = margins["phase_margin"]
+        figures[f"ugb_{state}_mhz"] = margins["unity"] / 1e6
+        if margins["gain_margin"] is None:
+            notes.append(f"# {state}: no gain margin, the phase stays above -180 degrees up to "
+                         f"{margins['band_top'] / 1e6:.4g} MHz, the top of the resolved band")
+        else:
+            figures[f"gm_{state}_db"] = margins["gain_margin"]
+            figures[f"gm_{state}_mhz"] = margins["phase_crossover"] / 1e6
+        figures[f"gain_{state}_lowest_bin_db"] = margins["lowest_bin_gain"]
+        figures[f"lowest_bin_{state}_mhz"] = margins["lowest_bin"] / 1e6
+
+    for name, members in (worst or {}).items():
+        figures[name] = min(figures[f"pm_{state}_deg"] for state in members)
+    return figures, notes

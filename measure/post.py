@@ -9,7 +9,8 @@ from measure.figures import func_figures, pedestal_figures, spectrum_figures, st
 from measure.loop import loop_figures
 from measure.noise import noise_figures, read_noise
 
-LOOP_STATES = ("hold", "track")
+LOOP_STATES = ("hold", "track", "booster_hold", "booster_track")
+LOOP_WORST = {"pm_booster_deg": ("booster_hold", "booster_track")}
 NOISE_STATES = ("hold", "track")
 
 BENCHES = {
@@ -19,7 +20,7 @@ BENCHES = {
     "sfdr": lambda folder: spectrum_figures(files.read_sfdr(folder / "sfdr.txt")),
     "sfdr_slow": lambda folder: spectrum_figures(files.read_sfdr(folder / "sfdr.txt"), cycles=3),
     "pedestal_curve": lambda folder: pedestal_figures(*files.read_pedestal(folder / "pedestal.txt")),
-    "loop": lambda folder: loop_figures({state: files.read_loop(folder, state) for state in LOOP_STATES}),
+    "loop": lambda folder: loop_figures({state: files.read_loop(folder, state) for state in LOOP_STATES}, LOOP_WORST),
     "noise": lambda folder: noise_figures(
         {state: read_noise(folder / f"noise_{state}.txt") for state in NOISE_STATES}),
 }
@@ -28,8 +29,9 @@ BENCHES = {
 # writes an edges.txt. The pedestal curve is drawn for copies with their edges out of order too.
 WITHOUT_EDGES = {"loop", "noise", "pedestal_curve"}
 
-# These benches give (figures, comment lines), and the comments name what the figures measure.
-WITH_NOTES = {"noise"}
+# These benches give (figures, comment lines). The comments name what the figures measure, or say
+# why a figure is missing.
+WITH_NOTES = {"noise", "loop"}
 
 
 def measure_bench(bench, folder, notes=None):

@@ -9,7 +9,7 @@ from scipy.optimize import brentq
 
 from measure import MeasureError
 from measure.files import read_loop, read_loop_record
-from measure.loop import double_injection, loop_gain, margin_figures
+from measure.loop import double_injection, loop_figures, loop_gain, margin_figures
 from measure.post import measure_bench
 
 ROOT = Path(__file__).parent.parent
@@ -38,13 +38,18 @@ def true_gain(frequency, cb):
     return x / (ya + yb)
 
 
+def true_phase(frequency, cb):
+    frequencies = np.geomspace(1e5, frequency, 4000)
+    return np.degrees(np.unwrap(np.angle(true_gain(frequencies, cb))))[-1]
+
+
 def true_figures(cb):
-    """Phase margin in degrees, unity-gain frequency in Hz and gain in dB at the lowest record bin."""
+    """Phase margin in degrees, unity-gain frequency in Hz, gain in dB at the lowest record bin and
+    gain margin in dB."""
     unity = brentq(lambda frequency: abs(true_gain(frequency, cb)) - 1, 1e7, 1e10, xtol=1e-3)
-    frequencies = np.geomspace(1e5, unity, 4000)
-    phase = np.degrees(np.unwrap(np.angle(true_gain(frequencies, cb))))
     low = 20 * np.log10(abs(true_gain(1 / (POINTS * STEP), cb)))
-    return 180 + phase[-1], unity, low
+    crossover = brentq(lambda frequency: true_phase(frequency, cb) + 180, unity, 2e10, xtol=1e-3)
+    return 180 + true_phase(unity, cb), unity, low, -20 * np.log10(abs(true_gain(crossover, cb)))
 
 
 def records(cb, width=WIDTH, delay=DELAY):
@@ -78,8 +83,14 @@ def write_state(folder, state, runs):
         np.savetxt(folder / f"loop_{state}_{name}.txt", record, fmt="%.9e")
 
 
+def write_states(folder, cbs):
+    for state, cb in zip(("hold", "track", "booster_hold", "booster_track"), cbs):
+        write_state(folder, state, records(cb))
+
+
 def measure(runs):
-    return margin_figures(*loop_gain(*runs))
+    margins = margin_figures(*loop_gain(*runs))
+    return margins["phase_margin"], margins["unity"], margins["lowest_bin_gain"]
 
 
 # DOUBLE INJECTION
@@ -93,11 +104,12 @@ def test_double_injection_gives_loaded_gain():
 
 
 def test_loading_matters():
-    frequencies = np.geomspace(1e6, 2e10, 20000)
+    # Up to 3 GHz, below the second unity crossing of (x + yb) / ya, which tends to CB / CA.
+    frequencies = np.geomspace(1e6, 3e9, 20000)
     x, ya, yb = admittances(2j * np.pi * frequencies, LIGHT_CB)
-    margin = margin_figures(frequencies, x / (ya + yb))[0]
-    assert abs(margin_figures(frequencies, (x + yb) / ya)[0] - margin) > 10
-    assert abs(margin_figures(frequencies, (x + ya) / yb)[0] - margin) > 10
+    margin = margin_figures(frequencies, x / (ya + yb))["phase_margin"]
+    assert abs(margin_figures(frequencies, (x + yb) / ya)["phase_margin"] - margin) > 10
+    assert abs(margin_figures(frequencies, (x + ya) / yb)["phase_margin"] - margin) > 10
 
 
 # MARGIN FROM A KNOWN GAIN
@@ -110,9 +122,71 @@ def test_margin_branch(margin):
     frequencies = np.linspace(5e6, 2e9, 400)
     gain = unity / (1j * frequencies) * np.exp(-2j * np.pi * frequencies * delay)
     figures = margin_figures(frequencies, gain)
-    assert figures[0] == pytest.approx(margin, abs=0.5)
-    assert figures[1] == pytest.approx(unity, rel=1e-3)
-    assert figures[2] == pytest.approx(20 * np.log10(100), abs=1e-9)
+    assert figures["phase_margin"] == pytest.approx(margin, abs=0.5)
+    assert figures["unity"] == pytest.approx(unity, rel=1e-3)
+    assert figures["lowest_bin"] == 5e6
+    assert figures["lowest_bin_gain"] == pytest.approx(20 * np.log10(100), abs=1e-9)
+
+
+# GAIN MARGIN AND CROSSINGS
+
+POLE = 100e6
+
+
+def three_poles(frequencies, dc_gain):
+    """Three equal poles: the phase reaches -180 degrees at sqrt(3) POLE, where the gain is dc_gain / 8."""
+    return dc_gain / (1 + 1j * frequencies / POLE) ** 3
+
+
+@pytest.mark.parametrize("dc_gain", [4, 2])
+def test_known_gain_margin(dc_gain):
+    frequencies = np.geomspace(1e6, 1e10, 2000)
+    figures = margin_figures(frequencies, three_poles(frequencies, dc_gain))
+    assert figures["gain_margin"] == pytest.approx(20 * np.log10(8 / dc_gain), abs=0.01)
+    assert figures["phase_crossover"] == pytest.approx(np.sqrt(3) * POLE, rel=1e-3)
+
+
+def test_no_phase_crossover():
+    frequencies = np.linspace(5e6, 2e9, 400)
+    figures = margin_figures(frequencies, 500e6 / (1j * frequencies))
+    assert figures["gain_margin"] is None
+    assert figures["phase_crossover"] is None
+    assert figures["band_top"] == 2e9
+
+
+def two_phase_crossovers(frequencies, late_bump):
+    """An integrator whose phase dips below -180 degrees twice, near 1 and 4 GHz. late_bump raises
+    the gain where the second dip begins (3.06 GHz)."""
+    octaves = np.log2(frequencies / 1e9)
+    phase = -90 - 120 * np.exp(-octaves ** 2 / 0.5) - 120 * np.exp(-(octaves - 2) ** 2 / 0.5)
+    magnitude = 300e6 / frequencies * (1 + late_bump * np.exp(-(octaves - 1.614) ** 2 / 0.02))
+    return magnitude * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("late_bump, worst", [(0, "early"), (5, "late")])
+def test_gain_margin_takes_the_worst_crossover(late_bump, worst):
+    frequencies = np.geomspace(5e6, 2e10, 4000)
+    gain = two_phase_crossovers(frequencies, late_bump)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    below = phase < -180
+    edges = frequencies[1:][below[1:] != below[:-1]]
+    assert len(edges) == 4
+
+    margins = -20 * np.log10(np.abs(np.interp(edges, frequencies, np.abs(gain))))
+    early, late = min(margins[:2]), min(margins[2:])
+    assert abs(early - late) > 3
+    expected = early if worst == "early" else late
+    assert expected == min(early, late)
+    figures = margin_figures(frequencies, gain)
+    assert figures["gain_margin"] == pytest.approx(expected, abs=0.05)
+
+
+def test_second_unity_crossing_is_refused():
+    frequencies = np.geomspace(5e6, 2e10, 2000)
+    peak = 15 * np.exp(-np.log(frequencies / 1.5e9) ** 2 / 0.02)
+    gain = 200e6 / (1j * frequencies) * (1 + peak)
+    with pytest.raises(MeasureError, match="crosses unity 3 times"):
+        margin_figures(frequencies, gain)
 
 
 def test_gain_starts_below_one():
@@ -127,7 +201,7 @@ def test_gain_starts_below_one():
 @pytest.mark.parametrize("cb", [LIGHT_CB, HEAVY_CB], ids=["53deg", "32deg"])
 def test_loop_from_records(cb):
     margin, unity, low = measure(records(cb))
-    true_margin, true_unity, true_low = true_figures(cb)
+    true_margin, true_unity, true_low, _ = true_figures(cb)
     assert margin == pytest.approx(true_margin, abs=1)
     assert unity == pytest.approx(true_unity, rel=0.03)
     assert low == pytest.approx(true_low, abs=0.1)
@@ -180,11 +254,36 @@ def test_response_not_settled():
 
 @pytest.mark.parametrize("hold_cb, track_cb", [(LIGHT_CB, HEAVY_CB), (HEAVY_CB, LIGHT_CB)])
 def test_bench_states(tmp_path, hold_cb, track_cb):
-    write_state(tmp_path, "hold", records(hold_cb))
-    write_state(tmp_path, "track", records(track_cb))
+    write_states(tmp_path, (hold_cb, track_cb, LIGHT_CB, LIGHT_CB))
     figures = measure_bench("loop", tmp_path)
     assert figures["pm_hold_deg"] == pytest.approx(true_figures(hold_cb)[0], abs=1)
     assert figures["pm_track_deg"] == pytest.approx(true_figures(track_cb)[0], abs=1)
+
+
+@pytest.mark.parametrize("hold_cb, track_cb", [(LIGHT_CB, HEAVY_CB), (HEAVY_CB, LIGHT_CB)])
+def test_booster_worst_state(tmp_path, hold_cb, track_cb):
+    write_states(tmp_path, (LIGHT_CB, LIGHT_CB, hold_cb, track_cb))
+    figures = measure_bench("loop", tmp_path)
+    heavy = true_figures(HEAVY_CB)[0]
+    assert figures["pm_booster_hold_deg"] == pytest.approx(true_figures(hold_cb)[0], abs=1)
+    assert figures["pm_booster_track_deg"] == pytest.approx(true_figures(track_cb)[0], abs=1)
+    assert figures["pm_booster_deg"] == pytest.approx(heavy, abs=1)
+
+
+def test_missing_gain_margin_is_a_note(tmp_path):
+    states = {"hold": records(LIGHT_CB)}
+    frequencies, gain = loop_gain(*states["hold"])
+    band_top = frequencies[-1]
+    figures, notes = loop_figures({"hold": dict(zip(("base", "v", "i"), states["hold"]))})
+    assert "gm_hold_db" in figures
+    assert notes == []
+
+    # Cut the band below the phase crossover by widening the injected pulse.
+    wide = records(LIGHT_CB, width=0.3e-9, delay=3e-9)
+    figures, notes = loop_figures({"hold": dict(zip(("base", "v", "i"), wide))})
+    assert "gm_hold_db" not in figures and "gm_hold_mhz" not in figures
+    assert len(notes) == 1 and notes[0].startswith("# hold: no gain margin")
+    assert band_top > 2.41e9
 
 
 def run_post(folder):
@@ -194,30 +293,34 @@ def run_post(folder):
 
 
 def test_post_loop(tmp_path):
-    write_state(tmp_path, "hold", records(LIGHT_CB))
-    write_state(tmp_path, "track", records(HEAVY_CB))
+    write_states(tmp_path, (LIGHT_CB, HEAVY_CB, HEAVY_CB, LIGHT_CB))
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(figures) == [
-        "pm_hold_deg", "ugb_hold_mhz", "gain_hold_db", "pm_track_deg", "ugb_track_mhz", "gain_track_db"]
+    names = ["pm_{}_deg", "ugb_{}_mhz", "gm_{}_db", "gm_{}_mhz", "gain_{}_lowest_bin_db", "lowest_bin_{}_mhz"]
+    states = ["hold", "track", "booster_hold", "booster_track"]
+    assert list(figures) == [name.format(state) for state in states for name in names] + ["pm_booster_deg"]
 
     hold, track = true_figures(LIGHT_CB), true_figures(HEAVY_CB)
     assert float(figures["pm_hold_deg"]) == pytest.approx(hold[0], abs=1)
     assert float(figures["ugb_hold_mhz"]) == pytest.approx(hold[1] / 1e6, rel=0.03)
-    assert float(figures["gain_hold_db"]) == pytest.approx(hold[2], abs=0.1)
+    assert float(figures["gain_hold_lowest_bin_db"]) == pytest.approx(hold[2], abs=0.1)
+    assert float(figures["lowest_bin_hold_mhz"]) == pytest.approx(1e-6 / (POINTS * STEP), rel=1e-3)
+    assert float(figures["gm_hold_db"]) == pytest.approx(hold[3], abs=0.1)
     assert float(figures["pm_track_deg"]) == pytest.approx(track[0], abs=1)
     assert float(figures["ugb_track_mhz"]) == pytest.approx(track[1] / 1e6, rel=0.03)
+    assert float(figures["gm_track_db"]) == pytest.approx(track[3], abs=0.1)
+    assert float(figures["pm_booster_deg"]) == pytest.approx(track[0], abs=1)
 
 
-def test_post_missing_file(tmp_path):
-    write_state(tmp_path, "hold", records(LIGHT_CB))
-    write_state(tmp_path, "track", records(HEAVY_CB))
-    (tmp_path / "loop_track_i.txt").unlink()
+@pytest.mark.parametrize("name", ["loop_track_i.txt", "loop_booster_hold_base.txt"])
+def test_post_missing_file(tmp_path, name):
+    write_states(tmp_path, (LIGHT_CB, HEAVY_CB, LIGHT_CB, HEAVY_CB))
+    (tmp_path / name).unlink()
     result = run_post(tmp_path)
     assert result.returncode == 1
     assert result.stdout == ""
-    assert result.stderr.startswith("error: cannot read ") and "loop_track_i.txt" in result.stderr
+    assert result.stderr.startswith("error: cannot read ") and name in result.stderr
 
 
 @pytest.mark.parametrize("name, message", [
