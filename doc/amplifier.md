@@ -88,7 +88,20 @@ ss_hot about 0.13 mV of it is the vcp kick (a scratch run with vcp held by an id
 | ff_hot | 85.8 | 82.7 | 70.9 (77.4 / 70.9) | 61.4 | 0.013 | 0.497 | 0.035 |
 
 The booster's gain margin is 17.1 dB or more, with its -180 degree point at 3.8 to 5.6 GHz. The
-pedestal runs were plain runs (`--samples 0`).
+pedestal runs above were plain runs (`--samples 0`). The forty mismatch samples at ss_cold give a
+worst pedestal change of 0.019 mV (sample 6).
+
+The loop bench was also run at the crossings. The least margins there are 82.4 degrees in hold and
+81.3 degrees in track, and the booster's least is 65.8 degrees (ff_cold_high, in track).
+
+| Crossing | pm_hold_deg | pm_track_deg | pm_booster_deg (hold / track) |
+|---|---|---|---|
+| ff_cold_high | 82.4 | 82.0 | 65.8 (72.6 / 65.8) |
+| ff_hot_low | 87.1 | 81.4 | 70.8 (77.6 / 70.8) |
+| ss_hot_bcs | 90.0 | 81.3 | 70.5 (76.7 / 70.5) |
+| ff_hot_wcs | 85.7 | 86.1 | 71.2 (76.6 / 71.2) |
+| sf_low | 87.8 | 83.5 | 69.3 (75.0 / 69.3) |
+| fs_low | 86.4 | 83.7 | 69.2 (75.0 / 69.2) |
 
 The first circuit gave, on the same benches and corners (tt, ss_cold, ss_hot, ff_hot): pedestal
 change 0.011, 0.027, 0.030 and 0.020 mV, func err 0.354, 0.233, 0.224 and 0.475 mV, and SFDR
@@ -115,8 +128,10 @@ the booster's and the cascode gate's extra current.
     signoff sim signoff/goush.toml step --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/work_amp/f1_step
     signoff sim runs/crossings.toml step --corner ff_cold_high,ff_hot_low,ss_hot_bcs,ff_hot_wcs,sf_low,fs_low -j 2 --out build/work_amp/f1_step_x
     signoff sim signoff/goush.toml loop --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/work_amp/f1_loop
+    signoff sim runs/crossings.toml loop --corner ff_cold_high,ff_hot_low,ss_hot_bcs,ff_hot_wcs,sf_low,fs_low -j 2 --out build/work_amp/f1_loop_x
     signoff sim signoff/goush.toml sfdr --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/work_amp/f1_sfdr
     signoff sim signoff/goush.toml pedestal --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2 --out build/work_amp/f1_pedestal
+    signoff sim signoff/goush.toml pedestal --corner ss_cold -j 2 --out build/work_amp/f1_mismatch
     signoff sim signoff/goush.toml func --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out build/work_amp/f1_func
     signoff sim signoff/goush.toml noise --corner tt --at temp=85 --out build/work_amp/f1_noise
     signoff sim signoff/goush.toml power --corner tt --out build/work_amp/f1_power
