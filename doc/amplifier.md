@@ -2,7 +2,7 @@
 
 `goush_amplifier` is the inverting amplifier of the Miller hold. It is a common-source stage (xm1)
 with an NMOS cascode (xm2) whose gate is driven by a local booster (xmb with its PMOS load xmbl),
-and a PMOS cascode load (xm3 on vcp, xm4 on vbp). It runs at 1.17 mA, mirrored 24 to 1 from the
+and a PMOS cascode load (xm3 on vcp, xm4 on vbp). It runs at 1.16 to 1.19 mA, mirrored from the
 50 uA reference, and the booster takes 100 uA more. In track the bypass switch ties its input y to
 its output z, so the amplifier rests at its threshold point VM. In hold it closes the Miller loop
 through C1 and C2.
@@ -24,8 +24,8 @@ much room, and the two ends bind at different corners:
 
 We therefore use a short input device (0.13 um), whose higher threshold raises VM to 0.38 V at
 ff_hot while it stays at 0.545 V at ss_cold (0.6 V at most, for the bootstrapped bypass). The booster
-holds the input drain just at or slightly below the input device's saturation voltage, and the
-cascode is wide enough to stay near saturation with 0.1 V across it. The PMOS cascode is wide and
+holds the input drain at 0.15 V (ff_hot, slightly below the input device's saturation voltage) to
+0.33 V (ss_cold), and the cascode is wide enough to stay near saturation with 0.1 V across it. The PMOS cascode is wide and
 its gate bias (vcp) is set so that the source keeps 0.25 to 0.34 V.
 
 The booster's loop must be faster than the Miller loop. With a slow booster the boosted output
