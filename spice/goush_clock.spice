@@ -15,7 +15,7 @@ xclock_b_p clock_b clk vdd vdd sg13_lv_pmos w=8.8u l=0.13u ng=2                 
 xbypass_ramp_p bypass_ramp clk vdd vdd sg13_lv_pmos w=2u l=0.13u                          ; recharges the ramp early in hold, not timed
 xbypass_ramp_source bypass_ramp ramp_bias bypass_ramp_tail vss sg13_lv_nmos w=1u l=0.3u   ; 50 uA, the ramp reaches mid-supply 300 to 370 ps after clk rises
 xbypass_ramp_switch bypass_ramp_tail clk vss vss sg13_lv_nmos w=2u l=0.13u                ; on the source side, so the ramp sees no charge sharing
-xbypass_ramp_cap bypass_ramp vss cap_cmim w=3.06u l=3.06u                                 ; 14 fF beside about 20 fF of device capacitance
+xbypass_ramp_cap bypass_ramp vss cap_cmim w=3.06u l=3.06u                                 ; 14 fF beside about 10 fF of device capacitance
 xlate_n clock_late bypass_ramp vss vss sg13_lv_nmos w=1u l=0.13u                          ; not timed
 xlate_p clock_late bypass_ramp vdd vdd sg13_lv_pmos w=2u l=0.13u                          ; trips near mid-supply on the ramp
 
@@ -75,7 +75,7 @@ xtrack_b_p track_b track_on vdd vdd sg13_lv_pmos w=17.8u l=0.13u ng=4           
 xhold_ramp_p hold_ramp track_det vdd vdd sg13_lv_pmos w=2u l=0.13u                        ; recharges the ramp in track, not timed
 xhold_ramp_source hold_ramp ramp_bias hold_tail vss sg13_lv_nmos w=4u l=0.3u              ; 0.23 mA, a 110 to 140 ps ramp sets the hold gap
 xhold_ramp_switch hold_tail track_det vss vss sg13_lv_nmos w=2u l=0.13u                   ; on the source side, so the ramp sees no charge sharing
-xhold_ramp_cap hold_ramp vss cap_cmim w=1.73u l=1.73u                                     ; 4.5 fF beside about 15 fF of device capacitance
+xhold_ramp_cap hold_ramp vss cap_cmim w=1.73u l=1.73u                                     ; 4.5 fF beside about 30 fF of device capacitance
 xhold_enable_n hold_enable hold_ramp vss vss sg13_lv_nmos w=2u l=0.13u                    ; resets in track, not timed
 xhold_enable_p hold_enable hold_ramp vdd vdd sg13_lv_pmos w=4u l=0.13u                    ; drives the hold gate input
 
