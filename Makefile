@@ -4,14 +4,24 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK := ihp-sg13g2
 
-.PHONY: sim test pytest signoff pending stimuli switches noise sfdr-slow pedestal-figure clean
+.PHONY: sim test pytest layout layout-rules signoff pending stimuli switches noise sfdr-slow pedestal-figure clean
 
 # WHOLE CIRCUIT AT TT
 sim:
 	$(SIGNOFF) sim signoff/goush.toml func --corner tt
 
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/goush_core.gds
+
+build/layout/goush_core.gds: $(wildcard layout/*.tcl)
+	mkdir -p build/layout
+	GDS_OUT=$@.tmp magic -dnull -noconsole -rcfile $(MAGICRC) layout/goush_core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	mv $@.tmp $@
+
 # CI
-test: pytest signoff pending
+test: pytest layout signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

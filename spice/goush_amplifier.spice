@@ -12,9 +12,4 @@ xmbl boost vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ; 25 uA booster load, 1/48 of
 xm3 out vcp source vdd sg13_lv_pmos w=312u l=0.5u ng=39 ; cascode, L=0.5u for gm*ro near 35
 xm4 source vbp vdd vdd sg13_lv_pmos w=384u l=1u ng=48 ; 1.2 mA source, long for output resistance and a gm near 0.57 of the input's (noise)
 
-* WIRING ESTIMATES
-xcw1 cascode vss cparasitic c=10f
-xcw2 out vss cparasitic c=15f
-xcw3 source vss cparasitic c=10f
-
 .ends goush_amplifier

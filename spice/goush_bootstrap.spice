@@ -2,9 +2,6 @@
 
 * BOOST CAPACITOR
 XCboost top bottom cap_cmim w=28u l=28u $ 1.18 pF, about seven times the 160 fF gate node, keeps gate-source at 0.85 vdd or more
-XCbottom bottom vss cparasitic c=59f $ bottom-plate parasitic, 5 % of XCboost
-XCtop top vss cparasitic c=10f $ wire estimate for the boosted top plate
-XCgate gate vss cparasitic c=10f $ wire estimate for the route to the switch
 XMcharge top gate vdd top sg13_lv_pmos w=4u l=0.13u $ charges XCboost from 0 V within the first off phase, small because its gate loads the switch gate
 
 * TOP PLATE TO GATE

@@ -42,11 +42,4 @@ xcz_1 z vss cap_cmim w=10u l=10u ; with the amplifier's drains about 0.5 pF at z
 xcz_2 z vss cap_cmim w=10u l=10u
 xcz_3 z vss cap_cmim w=10u l=10u
 
-* WIRING ESTIMATES
-xcw_vin vin vss cparasitic c=20f
-xcw_out out vss cparasitic c=36f ; C2's bottom plate and the ADC route
-xcw_y y vss cparasitic c=10f ; short, shielded island
-xcw_z z vss cparasitic c=40f ; C1's bottom plate
-xcw_outb outb vss cparasitic c=15f
-
 .ends goush_network

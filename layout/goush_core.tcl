@@ -1,0 +1,150 @@
+# GOUSH core layout, drawn in Magic from the kit's device generators (make layout)
+
+set here [file dirname [file normalize [info script]]]
+source $here/draw.tcl
+source $here/bootstrap.tcl
+source $here/amplifier.tcl
+source $here/network.tcl
+
+if {[info exists env(GDS_OUT)]} {
+    set gds_out $env(GDS_OUT)
+} else {
+    set gds_out build/layout/goush_core.gds
+}
+
+# FLOORPLAN (um)
+# Left column: bypass bootstrap, TG bootstrap, then the TG and hold switch. Right column: the
+# amplifier, then the capacitor array. The clocks, vin and the supplies run up the left margin, so
+# the island at the lower right of the array sees none of them.
+set margin 5.5
+set boot_width 44.0
+set tg_boot_y 50.0
+set switch_y 100.0
+set amp_x 51.0
+set amp_width 70.0
+set array_y 42.5
+
+proc core {} {
+    uplevel #0 {
+bootstrap
+begin_cell goush_core
+
+place goush_bootstrap $margin 0.0
+place goush_bootstrap $margin $tg_boot_y
+set amp_top [amplifier $amp_x 0.0 $amp_width]
+capacitor_array $amp_x $array_y
+switches $margin $switch_y
+
+# LEFT MARGIN
+# Bootstrap ports are at local y 1.5 (vss), 2.1 (reset), 2.7 (source), 3.3 (on), 3.9 (on_b),
+# 4.5 (vdd) and 15.6 (gate).
+array set lane {vss 0.5 vdd 1.0 vin 1.5 gate_tg 2.0 track_b 2.5 track 3.0 hold 3.5 bypass 4.0 bypass_b 4.5}
+
+proc lane_tap {net y} {
+    set x $::lane($net)
+    hwire metal3 $y $x [expr {$::margin + 0.3}]
+    via 3 4 $x $y
+}
+
+foreach {net local} {vss 1.5 hold 2.1 bypass 3.3 bypass_b 3.9 vdd 4.5} {
+    lane_tap $net $local
+}
+foreach {net local} {vss 1.5 hold 2.1 vin 2.7 track 3.3 track_b 3.9 vdd 4.5 gate_tg 15.6} {
+    lane_tap $net [expr {$tg_boot_y + $local}]
+}
+foreach net {vin gate_tg track_b hold} {
+    via 3 4 $lane($net) [bus_y sl $net]
+    bus_reach sl $net $lane($net)
+}
+via 3 4 $lane(vdd) [bus_y sh vdd]
+bus_reach sh vdd $lane(vdd)
+
+vwire metal4 $lane(vss) 1.5 [expr {$tg_boot_y + 1.5}]
+vwire metal4 $lane(vdd) 4.5 [bus_y sh vdd]
+vwire metal4 $lane(vin) [expr {$tg_boot_y + 2.7}] [bus_y sl vin]
+vwire metal4 $lane(gate_tg) [expr {$tg_boot_y + 15.6}] [bus_y sl gate_tg]
+vwire metal4 $lane(track_b) [expr {$tg_boot_y + 3.9}] [bus_y sl track_b]
+vwire metal4 $lane(track) [expr {$tg_boot_y + 3.3}] [expr {$tg_boot_y + 8.0}]
+vwire metal4 $lane(hold) 2.1 [bus_y sl hold]
+vwire metal4 $lane(bypass) 3.3 8.0
+vwire metal4 $lane(bypass_b) 3.9 8.0
+
+# The switch row's vss lands on the TG bootstrap's ring below it.
+set ring_y [expr {$tg_boot_y + 48.4}]
+via 1 2 [expr {$margin + 30.0}] $ring_y
+drop [expr {$margin + 30.0}] $ring_y vss sl
+
+# BYPASS BOOTSTRAP TO THE AMPLIFIER
+set boot_edge [expr {$margin + $boot_width - 0.3}]
+foreach {net local x chan} {z 2.7 50.5 b vdd 4.5 51.1 b gate_bypass 15.6 49.9 d} {
+    hwire metal3 $local $boot_edge $x
+    via 3 4 $x $local
+    vwire metal4 $x $local [bus_y $chan $net]
+    via 3 4 $x [bus_y $chan $net]
+    bus_reach $chan $net $x
+}
+hwire metal3 1.5 $boot_edge [expr {$amp_x + 0.5}]
+via 1 3 [expr {$amp_x + 0.5}] 1.5
+
+# ISLAND TO C2
+lassign $island_stack stack_x stack_y
+lassign [unit_center $amp_x $array_y 0 0] unit_x unit_y
+rect metal6 [expr {$stack_x - 0.82}] $stack_y [expr {$stack_x + 0.82}] [expr {$unit_y - 4.5}]
+
+# Z AND VSS TO THE ARRAY
+set right [expr {$amp_x + $amp_width}]
+lassign [unit_center $amp_x $array_y 4 2] unit_x z_y
+set z_x [expr {$right + 0.5}]
+rect metal5 [expr {$unit_x + 5.0}] [expr {$z_y - 1.0}] [expr {$z_x + 0.35}] [expr {$z_y + 1.0}]
+via 4 5 $z_x $z_y
+vwire metal4 $z_x [bus_y c z] $z_y
+via 3 4 $z_x [bus_y c z]
+bus_reach c z $z_x
+
+lassign [unit_center $amp_x $array_y 4 1] unit_x vss_y
+set vss_x [expr {$right + 1.3}]
+rect metal5 [expr {$unit_x + 5.0}] [expr {$vss_y - 1.0}] [expr {$vss_x + 0.35}] [expr {$vss_y + 1.0}]
+via 4 5 $vss_x $vss_y
+vwire metal4 $vss_x [bus_y c vss] $vss_y
+via 3 4 $vss_x [bus_y c vss]
+bus_reach c vss $vss_x
+
+foreach net {vbp vcp} {
+    bus_reach b $net [expr {$right + 2.0}]
+}
+
+# OUT TO C1
+lassign [unit_center $amp_x $array_y 0 3] unit_x unit_y
+bus_reach sh out $unit_x
+via 3 6 $unit_x [bus_y sh out]
+rect metal6 [expr {$unit_x - 1.0}] [expr {$unit_y + 4.5}] [expr {$unit_x + 1.0}] [bus_y sh out]
+bus_reach sh outb [expr {$margin + 26.0}]
+
+buses_paint
+
+# PORTS
+foreach {net height} {vss 20.0 vdd 20.0 vin 80.0 track_b 80.0 track 56.0 hold 20.0 bypass 6.0 bypass_b 6.0} {
+    pin $net metal4 $lane($net) $height
+}
+pin vbp metal3 [expr {$right + 1.9}] [bus_y b vbp]
+pin vcp metal3 [expr {$right + 1.9}] [bus_y b vcp]
+pin out metal6 $unit_x 104.0
+pin outb metal3 [expr {$margin + 26.0}] [bus_y sh outb]
+
+# Inner nets that the testbenches probe
+foreach {net layer x y} [list y metal3 $stack_x [bus_y d y] z metal4 $z_x 50.0 \
+        gate_tg metal4 $lane(gate_tg) 90.0 gate_bypass metal4 49.9 30.0] {
+    name_net $net $layer $x $y
+}
+
+file mkdir [file dirname $gds_out]
+gds write $gds_out
+    }
+}
+
+# A Tcl error must stop the batch run with a failure, not leave Magic at its prompt.
+if {[catch core message]} {
+    puts stderr "layout failed: $message"
+    exit 1
+}
+quit -noprompt
