@@ -11,8 +11,8 @@
 * GATE DRIVES
 let vsupply = v(vdd)[length(v(vdd)) - 1]
 let clk_level = vsupply / 2
-let drive_bypass = v(xdut.xcore.xnetwork.gate_bypass) - v(xdut.xcore.z)
-let drive_tg_n = v(xdut.xcore.xnetwork.gate_tg) - v(vin)
+let drive_bypass = v(xdut.xcore.gate_bypass) - v(xdut.xcore.z)
+let drive_tg_n = v(xdut.xcore.gate_tg) - v(vin)
 let drive_tg_p = 0.725 - v(xdut.track_b)
 let drive_hold = v(xdut.hold)
 let drive_adc = v(adc_n) - v(out)

@@ -35,7 +35,7 @@ rvin vin_source vin 50
 
 * CIRCUIT
 xbias iref vcp vdd 0 goush_bias
-xnetwork vin out outb y zb track track_b bypass bypass_b hold vdd 0 goush_network
+xnetwork vin out outb y zb gate_tg gate_bypass track track_b bypass bypass_b hold vdd 0 goush_network
 xamplifier y za iref vcp vdd 0 goush_amplifier
 
 * PROBE

@@ -29,7 +29,7 @@ rvin vin_source vin 50
 
 * CIRCUIT
 xbias iref vcp vdd 0 goush_bias
-xnetwork vin out outb y z track track_b bypass bypass_b hold vdd 0 goush_network
+xnetwork vin out outb y z gate_tg gate_bypass track track_b bypass bypass_b hold vdd 0 goush_network
 xamplifier y z iref vcp vdd 0 goush_amplifier
 lisland z y 1k
 lout out vin 1k

@@ -4,7 +4,7 @@
 .include pedestal_input.spice
 
 .control
-save v(vdd) v(clk) v(vin) v(vin_source) v(out) v(outb) v(adc_top) v(adc_n) v(xdut.hold) v(xdut.track_b) v(xdut.xcore.z) v(xdut.xcore.xnetwork.gate_tg) v(xdut.xcore.xnetwork.gate_bypass)
+save v(vdd) v(clk) v(vin) v(vin_source) v(out) v(outb) v(adc_top) v(adc_n) v(xdut.hold) v(xdut.track_b) v(xdut.xcore.z) v(xdut.xcore.gate_tg) v(xdut.xcore.gate_bypass)
 tran 5p 233n
 let first_period = 2
 let periods = 21

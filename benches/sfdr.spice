@@ -6,7 +6,7 @@
 vsig vin_source 0 sin(0.55 0.175 48.4375meg)
 
 .control
-save v(vdd) v(clk) v(vin) v(vin_source) v(out) v(outb) v(adc_top) v(adc_n) v(xdut.hold) v(xdut.track_b) v(xdut.xcore.z) v(xdut.xcore.xnetwork.gate_tg) v(xdut.xcore.xnetwork.gate_bypass)
+save v(vdd) v(clk) v(vin) v(vin_source) v(out) v(outb) v(adc_top) v(adc_n) v(xdut.hold) v(xdut.track_b) v(xdut.xcore.z) v(xdut.xcore.gate_tg) v(xdut.xcore.gate_bypass)
 tran 5p 663n
 let first_period = 2
 let periods = 64

@@ -31,7 +31,7 @@ rvin vin_source vin 50
 
 * CIRCUIT
 xbias iref vcp vdd 0 goush_bias
-xnetwork vin out outb y z track track_b bypass bypass_b hold vdd 0 goush_network
+xnetwork vin out outb y z gate_tg gate_bypass track track_b bypass bypass_b hold vdd 0 goush_network
 xamplifier y z iref vcp vdd 0 goush_amplifier
 xadc_c1 out 0 cap_cmim w=10u l=10u
 xadc_c2 out 0 cap_cmim w=10u l=10u
@@ -42,7 +42,7 @@ iout 0 out pwl(0 0 10n 0 10.1n {probe})
 iisland 0 y pwl(0 0 14n 0 14.1n {probe})
 
 .control
-save v(vin) v(out) v(y) v(z) v(xnetwork.gate_tg) v(xnetwork.gate_bypass)
+save v(vin) v(out) v(y) v(z) v(gate_tg) v(gate_bypass)
 let index = 1
 foreach value 0.375 0.433 0.492 0.55 0.608 0.667 0.725
   alterparam level=$value
@@ -50,8 +50,8 @@ foreach value 0.375 0.433 0.492 0.55 0.608 0.667 0.725
   tran 5p 18n
   let across_tg = v(out) - v(vin)
   let across_bypass = v(y) - v(z)
-  let drive_tg = v(xnetwork.gate_tg) - v(vin)
-  let drive_bypass = v(xnetwork.gate_bypass) - v(z)
+  let drive_tg = v(gate_tg) - v(vin)
+  let drive_bypass = v(gate_bypass) - v(z)
   meas tran tg_before find across_tg at=9.9n
   meas tran tg_after find across_tg at=13n
   meas tran bypass_before find across_bypass at=13.9n

@@ -1,23 +1,24 @@
 # GOUSH BOOTSTRAP
 # One row of devices between two channels, with the boost capacitor above. The left edge carries
-# every port; source and gate also reach the right edge.
+# every port and gate also reaches the right edge. The source bus leaves on source_side alone: the
+# TG's (vin) goes left, the bypass's (z) right, which keeps z short and off the clock buses.
 
-proc bootstrap {} {
-    begin_cell goush_bootstrap
+proc bootstrap {cell source_side} {
+    begin_cell $cell
     set width 44.0
     set row 10.5
 
-    channel low 1.5 {vss reset source on on_b vdd precharge}
+    channel low 1.5 {source vss reset on on_b vdd precharge}
     channel high 15.6 {gate pass_gate bottom top}
 
     # NMOS
     mos boot_reset sg13_lv_nmos 8 0.13 2 3.4 $row {bottom high} {vss low} {reset low left}
-    mos boot_track sg13_lv_nmos 8 0.13 2 5.9 $row {bottom high} {source low} {gate high right}
-    mos boot_start sg13_lv_nmos 2.8 0.13 1 8.6 $row {pass_gate high} {bottom high} {on low right}
-    mos boot_follow sg13_lv_nmos 1.4 0.25 1 11.1 $row {pass_gate high} {bottom high} {gate high right}
-    mos boot_precharge sg13_lv_nmos 8 0.13 5 14.65 $row {vdd low} {precharge low} {on low right}
-    mos boot_cascode sg13_lv_nmos 7.33 0.25 6 19.8 $row {gate high} {precharge low} {vdd low right}
-    mos boot_discharge sg13_lv_nmos 6.67 0.13 3 24.4 $row {precharge low} {vss low} {on_b low right}
+    mos boot_start sg13_lv_nmos 2.8 0.13 1 6.1 $row {pass_gate high} {bottom high} {on low right}
+    mos boot_follow sg13_lv_nmos 1.4 0.25 1 8.6 $row {pass_gate high} {bottom high} {gate high right}
+    mos boot_precharge sg13_lv_nmos 8 0.13 5 12.15 $row {vdd low} {precharge low} {on low right}
+    mos boot_cascode sg13_lv_nmos 7.33 0.25 6 17.3 $row {gate high} {precharge low} {vdd low right}
+    mos boot_discharge sg13_lv_nmos 6.67 0.13 3 21.9 $row {precharge low} {vss low} {on_b low right}
+    mos boot_track sg13_lv_nmos 8 0.13 2 24.98 $row {bottom high} {source low} {gate high right}
 
     # PMOS ON VDD
     rect nwell 27.4 [expr {$row - 4.8}] 33.0 [expr {$row + 4.8}]
@@ -49,17 +50,19 @@ proc bootstrap {} {
     # RING AND PORTS
     substrate_ring 0.5 0.5 [expr {$width - 0.5}] 48.4
     via 1 3 0.5 [bus_y low vss]
-    foreach net {vss reset source on on_b vdd} {
+    foreach net {vss reset on on_b vdd} {
         bus_reach low $net 0.0
     }
-    foreach net {source vdd vss} {
+    foreach net {vdd vss} {
         bus_reach low $net $width
     }
+    bus_reach low source [expr {$source_side eq "left" ? 0.0 : $width}]
     bus_reach high gate 0.0
     bus_reach high gate $width
-    foreach net {vss reset source on on_b vdd} {
+    foreach net {vss reset on on_b vdd} {
         pin $net metal3 0.2 [bus_y low $net]
     }
+    pin source metal3 [expr {$source_side eq "left" ? 0.2 : $width - 0.2}] [bus_y low source]
     pin gate metal3 0.2 [bus_y high gate]
     buses_paint
 }

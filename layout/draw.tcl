@@ -116,18 +116,19 @@ proc hwire {layer y x1 x2 {width 0.3}} {
 }
 
 # MOS DEVICES
-# The generator draws fingers with metal2 stripes on source and drain at a pitch of l + 0.38 um,
-# the even stripes (from the left, starting at 0) on one side and the odd ones on the other, and
-# joins the gates on metal1 above and below. even and odd are {net channel}; gate is
-# {net channel side ?offset?}, the gate leaving on side left or right, offset (0.6 um) beyond the
-# outer stripe.
+# The generator draws the fingers at a pitch of l + 0.38 um with metal1 on every source and drain
+# stripe, and joins the gates on metal1 above and below. Each stripe leaves by one via1 at the end
+# that faces its bus, so no metal2 runs over the fingers, where it would double the coupling
+# between source and drain. even and odd are {net channel} for the stripes counted from the left
+# from 0; gate is {net channel side ?offset?}, the gate leaving on side left or right, offset
+# (0.6 um) beyond the outer stripe.
 proc mos {cell type w l nf x y even odd gate} {
     lassign $gate gate_net gate_chan side offset
     if {$offset eq ""} {set offset 0.6}
     set up [expr {[bus_y $gate_chan $gate_net] > $y}]
 
     # A single finger keeps only the gate contact that is used, since the other is below M1.d.
-    set params [list w $w l $l nf $nf conn_gates 1 viagate 0 doports 0]
+    set params [list w $w l $l nf $nf conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0]
     if {$nf == 1} {
         lappend params topc $up botc [expr {!$up}]
     }
@@ -137,13 +138,21 @@ proc mos {cell type w l nf x y even odd gate} {
     for {set k 0} {$k <= $nf} {incr k} {
         set stripe [expr {$x + ($k - $nf / 2.0) * $pitch}]
         lassign [expr {$k % 2 ? $odd : $even}] net chan
-        drop $stripe $y $net $chan
+        if {[bus_y $chan $net] > $y} {
+            set end [expr {$y + $w / 2.0 - 0.3}]
+        } else {
+            set end [expr {$y - $w / 2.0 + 0.3}]
+        }
+        via 1 2 $stripe $end
+        drop $stripe $end $net $chan
     }
 
+    # A single finger has its gate contact closer to the diffusion than a joined gate bar.
+    set reach [expr {$nf == 1 ? 0.125 : 0.22}]
     if {$up} {
-        set bar [expr {$y + $w / 2.0 + 0.22}]
+        set bar [expr {$y + $w / 2.0 + $reach}]
     } else {
-        set bar [expr {$y - $w / 2.0 - 0.22}]
+        set bar [expr {$y - $w / 2.0 - $reach}]
     }
     set edge [expr {$nf / 2.0 * $pitch}]
     if {$side eq "left"} {

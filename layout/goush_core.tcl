@@ -26,17 +26,18 @@ set array_y 42.5
 
 proc core {} {
     uplevel #0 {
-bootstrap
+bootstrap goush_bootstrap_bypass right
+bootstrap goush_bootstrap_tg left
 begin_cell goush_core
 
-place goush_bootstrap $margin 0.0
-place goush_bootstrap $margin $tg_boot_y
+place goush_bootstrap_bypass $margin 0.0
+place goush_bootstrap_tg $margin $tg_boot_y
 set amp_top [amplifier $amp_x 0.0 $amp_width]
 capacitor_array $amp_x $array_y
 switches $margin $switch_y
 
 # LEFT MARGIN
-# Bootstrap ports are at local y 1.5 (vss), 2.1 (reset), 2.7 (source), 3.3 (on), 3.9 (on_b),
+# Bootstrap ports are at local y 1.5 (source), 2.1 (vss), 2.7 (reset), 3.3 (on), 3.9 (on_b),
 # 4.5 (vdd) and 15.6 (gate).
 array set lane {vss 0.5 vdd 1.0 vin 1.5 gate_tg 2.0 track_b 2.5 track 3.0 hold 3.5 bypass 4.0 bypass_b 4.5}
 
@@ -46,10 +47,10 @@ proc lane_tap {net y} {
     via 3 4 $x $y
 }
 
-foreach {net local} {vss 1.5 hold 2.1 bypass 3.3 bypass_b 3.9 vdd 4.5} {
+foreach {net local} {vss 2.1 hold 2.7 bypass 3.3 bypass_b 3.9 vdd 4.5} {
     lane_tap $net $local
 }
-foreach {net local} {vss 1.5 hold 2.1 vin 2.7 track 3.3 track_b 3.9 vdd 4.5 gate_tg 15.6} {
+foreach {net local} {vss 2.1 hold 2.7 vin 1.5 track 3.3 track_b 3.9 vdd 4.5 gate_tg 15.6} {
     lane_tap $net [expr {$tg_boot_y + $local}]
 }
 foreach net {vin gate_tg track_b hold} {
@@ -59,13 +60,13 @@ foreach net {vin gate_tg track_b hold} {
 via 3 4 $lane(vdd) [bus_y sh vdd]
 bus_reach sh vdd $lane(vdd)
 
-vwire metal4 $lane(vss) 1.5 [expr {$tg_boot_y + 1.5}]
+vwire metal4 $lane(vss) 2.1 [expr {$tg_boot_y + 2.1}]
 vwire metal4 $lane(vdd) 4.5 [bus_y sh vdd]
-vwire metal4 $lane(vin) [expr {$tg_boot_y + 2.7}] [bus_y sl vin]
+vwire metal4 $lane(vin) [expr {$tg_boot_y + 1.5}] [bus_y sl vin]
 vwire metal4 $lane(gate_tg) [expr {$tg_boot_y + 15.6}] [bus_y sl gate_tg]
 vwire metal4 $lane(track_b) [expr {$tg_boot_y + 3.9}] [bus_y sl track_b]
 vwire metal4 $lane(track) [expr {$tg_boot_y + 3.3}] [expr {$tg_boot_y + 8.0}]
-vwire metal4 $lane(hold) 2.1 [bus_y sl hold]
+vwire metal4 $lane(hold) 2.7 [bus_y sl hold]
 vwire metal4 $lane(bypass) 3.3 8.0
 vwire metal4 $lane(bypass_b) 3.9 8.0
 
@@ -76,15 +77,15 @@ drop [expr {$margin + 30.0}] $ring_y vss sl
 
 # BYPASS BOOTSTRAP TO THE AMPLIFIER
 set boot_edge [expr {$margin + $boot_width - 0.3}]
-foreach {net local x chan} {z 2.7 50.5 b vdd 4.5 51.1 b gate_bypass 15.6 49.9 d} {
+foreach {net local x chan} {z 1.5 50.5 c vdd 4.5 51.1 b gate_bypass 15.6 49.9 d} {
     hwire metal3 $local $boot_edge $x
     via 3 4 $x $local
     vwire metal4 $x $local [bus_y $chan $net]
     via 3 4 $x [bus_y $chan $net]
     bus_reach $chan $net $x
 }
-hwire metal3 1.5 $boot_edge [expr {$amp_x + 0.5}]
-via 1 3 [expr {$amp_x + 0.5}] 1.5
+hwire metal3 2.1 $boot_edge [expr {$amp_x + 0.5}]
+via 1 3 [expr {$amp_x + 0.5}] 2.1
 
 # ISLAND TO C2
 lassign $island_stack stack_x stack_y

@@ -17,17 +17,17 @@ proc unit_kind {column row} {
     return c1
 }
 
-# Straps between neighbouring units of one kind: TopMetal1 (top plates) 2 um wide and Metal5
-# (bottom plates) 3 um wide
+# Straps between neighbouring units of one kind: TopMetal1 (top plates) along the middle of the
+# units and Metal5 (bottom plates) along their edge, so that the two never overlap
 proc strap {x0 y0 column row dcolumn drow} {
     lassign [unit_center $x0 $y0 $column $row] xa ya
     lassign [unit_center $x0 $y0 [expr {$column + $dcolumn}] [expr {$row + $drow}]] xb yb
     if {$drow == 0} {
         rect metal6 $xa [expr {$ya - 1.0}] $xb [expr {$ya + 1.0}]
-        rect metal5 $xa [expr {$ya - 1.5}] $xb [expr {$ya + 1.5}]
+        rect metal5 $xa [expr {$ya - 5.6}] $xb [expr {$ya - 4.6}]
     } else {
         rect metal6 [expr {$xa - 1.0}] $ya [expr {$xa + 1.0}] $yb
-        rect metal5 [expr {$xa - 1.5}] $ya [expr {$xa + 1.5}] $yb
+        rect metal5 [expr {$xa + 4.6}] $ya [expr {$xa + 5.6}] $yb
     }
 }
 

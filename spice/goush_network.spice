@@ -2,7 +2,7 @@
 
 .include goush_bootstrap.spice
 
-.subckt goush_network vin out outb y z track track_b bypass bypass_b hold vdd vss
+.subckt goush_network vin out outb y z gate_tg gate_bypass track track_b bypass bypass_b hold vdd vss
 
 * INPUT TRANSMISSION GATE
 xtgn vin gate_tg out vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 21 to 23 ohm at tt with its bootstrapped gate; its charge is divided by the Miller capacitance
