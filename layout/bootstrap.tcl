@@ -1,12 +1,14 @@
 # GOUSH BOOTSTRAP
 # One row of devices between two channels, with the boost capacitor above. The left edge carries
-# every port and gate also reaches the right edge. The source bus leaves on source_side alone: the
-# TG's (vin) goes left, the bypass's (z) right, which keeps z short and off the clock buses.
+# the clocks and supplies. The source bus leaves on source_side alone: the TG's (vin) goes left, the
+# bypass's (z) right, which keeps z short and off the clock buses. The gate bus ends right of the
+# capacitor, where the core takes it up or across on metal4.
 
 proc bootstrap {cell source_side} {
     begin_cell $cell
     set width 44.0
     set row 10.5
+    set ::boot_gate_x [set gate_x 38.5]
 
     channel low 1.5 {source vss reset on on_b vdd precharge}
     channel high 15.6 {gate pass_gate bottom top}
@@ -57,12 +59,11 @@ proc bootstrap {cell source_side} {
         bus_reach low $net $width
     }
     bus_reach low source [expr {$source_side eq "left" ? 0.0 : $width}]
-    bus_reach high gate 0.0
-    bus_reach high gate $width
+    bus_reach high gate $gate_x
     foreach net {vss reset on on_b vdd} {
         pin $net metal3 0.2 [bus_y low $net]
     }
     pin source metal3 [expr {$source_side eq "left" ? 0.2 : $width - 0.2}] [bus_y low source]
-    pin gate metal3 0.2 [bus_y high gate]
+    pin gate metal3 $gate_x [bus_y high gate]
     buses_paint
 }

@@ -39,7 +39,7 @@ switches $margin $switch_y
 # LEFT MARGIN
 # Bootstrap ports are at local y 1.5 (source), 2.1 (vss), 2.7 (reset), 3.3 (on), 3.9 (on_b),
 # 4.5 (vdd) and 15.6 (gate).
-array set lane {vss 0.5 vdd 1.0 vin 1.5 gate_tg 2.0 track_b 2.5 track 3.0 hold 3.5 bypass 4.0 bypass_b 4.5}
+array set lane {vss 0.5 vdd 1.0 vin 1.5 track_b 2.5 track 3.0 hold 3.5 bypass 4.0 bypass_b 4.5}
 
 proc lane_tap {net y} {
     set x $::lane($net)
@@ -50,10 +50,10 @@ proc lane_tap {net y} {
 foreach {net local} {vss 2.1 hold 2.7 bypass 3.3 bypass_b 3.9 vdd 4.5} {
     lane_tap $net $local
 }
-foreach {net local} {vss 2.1 hold 2.7 vin 1.5 track 3.3 track_b 3.9 vdd 4.5 gate_tg 15.6} {
+foreach {net local} {vss 2.1 hold 2.7 vin 1.5 track 3.3 track_b 3.9 vdd 4.5} {
     lane_tap $net [expr {$tg_boot_y + $local}]
 }
-foreach net {vin gate_tg track_b hold} {
+foreach net {vin track_b hold} {
     via 3 4 $lane($net) [bus_y sl $net]
     bus_reach sl $net $lane($net)
 }
@@ -63,7 +63,13 @@ bus_reach sh vdd $lane(vdd)
 vwire metal4 $lane(vss) 2.1 [expr {$tg_boot_y + 2.1}]
 vwire metal4 $lane(vdd) 4.5 [bus_y sh vdd]
 vwire metal4 $lane(vin) [expr {$tg_boot_y + 1.5}] [bus_y sl vin]
-vwire metal4 $lane(gate_tg) [expr {$tg_boot_y + 15.6}] [bus_y sl gate_tg]
+
+# The TG's gate rises right of the TG bootstrap's capacitor, well away from the array.
+set gate_tg_x [expr {$margin + $boot_gate_x}]
+via 3 4 $gate_tg_x [expr {$tg_boot_y + 15.6}]
+vwire metal4 $gate_tg_x [expr {$tg_boot_y + 15.6}] [bus_y sl gate_tg]
+via 3 4 $gate_tg_x [bus_y sl gate_tg]
+bus_reach sl gate_tg $gate_tg_x
 vwire metal4 $lane(track_b) [expr {$tg_boot_y + 3.9}] [bus_y sl track_b]
 vwire metal4 $lane(track) [expr {$tg_boot_y + 3.3}] [expr {$tg_boot_y + 8.0}]
 vwire metal4 $lane(hold) 2.7 [bus_y sl hold]
@@ -72,13 +78,13 @@ vwire metal4 $lane(bypass_b) 3.9 8.0
 
 # The switch row's vss lands on the TG bootstrap's ring below it.
 set ring_y [expr {$tg_boot_y + 48.4}]
-via 1 2 [expr {$margin + 30.0}] $ring_y
-drop [expr {$margin + 30.0}] $ring_y vss sl
+via 1 2 [expr {$margin + 24.0}] $ring_y
+drop [expr {$margin + 24.0}] $ring_y vss sl
 
 # BYPASS BOOTSTRAP TO THE AMPLIFIER
 set boot_edge [expr {$margin + $boot_width - 0.3}]
 foreach {net local x chan} {z 1.5 50.5 c vdd 4.5 51.1 b gate_bypass 15.6 49.9 d} {
-    hwire metal3 $local $boot_edge $x
+    hwire metal3 $local [expr {$net eq "gate_bypass" ? $margin + $boot_gate_x : $boot_edge}] $x
     via 3 4 $x $local
     vwire metal4 $x $local [bus_y $chan $net]
     via 3 4 $x [bus_y $chan $net]
@@ -119,7 +125,7 @@ lassign [unit_center $amp_x $array_y 0 3] unit_x unit_y
 bus_reach sh out $unit_x
 via 3 6 $unit_x [bus_y sh out]
 rect metal6 [expr {$unit_x - 1.0}] [expr {$unit_y + 4.5}] [expr {$unit_x + 1.0}] [bus_y sh out]
-bus_reach sh outb [expr {$margin + 26.0}]
+bus_reach sh outb [expr {$margin + 20.0}]
 
 buses_paint
 
@@ -130,11 +136,11 @@ foreach {net height} {vss 20.0 vdd 20.0 vin 80.0 track_b 80.0 track 56.0 hold 20
 pin vbp metal3 [expr {$right + 1.9}] [bus_y b vbp]
 pin vcp metal3 [expr {$right + 1.9}] [bus_y b vcp]
 pin out metal6 $unit_x 104.0
-pin outb metal3 [expr {$margin + 26.0}] [bus_y sh outb]
+pin outb metal3 [expr {$margin + 20.0}] [bus_y sh outb]
 
 # Inner nets that the testbenches probe
 foreach {net layer x y} [list y metal3 $stack_x [bus_y d y] z metal4 $z_x 50.0 \
-        gate_tg metal4 $lane(gate_tg) 90.0 gate_bypass metal4 49.9 30.0] {
+        gate_tg metal4 $gate_tg_x 90.0 gate_bypass metal4 49.9 30.0] {
     name_net $net $layer $x $y
 }
 

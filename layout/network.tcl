@@ -64,15 +64,16 @@ proc capacitor_array {x0 y0} {
 
 # INPUT TG AND HOLD SWITCH
 # One row above the TG bootstrap. Its lower channel takes the inputs and the clocks from the
-# left, its upper one the outputs.
+# left, its upper one the outputs. The TG sits at the right end, over the bootstrap's gate riser and
+# next to C1.
 proc switches {x0 y0} {
     channel sl [expr {$y0 + 0.3}] {vss vin gate_tg track_b hold}
     channel sh [expr {$y0 + 11.45}] {out outb vdd}
     set row [expr {$y0 + 7.15}]
 
-    mos sw_tgn sg13_lv_nmos 5 0.13 8 [expr {$x0 + 8.0}] $row {out sh} {vin sl} {gate_tg sl left}
-    rect nwell [expr {$x0 + 11.3}] [expr {$row - 3.9}] [expr {$x0 + 17.0}] [expr {$row + 3.9}]
-    nwell_tie [expr {$x0 + 12.0}] [expr {$row - 2.5}] [expr {$row + 2.5}] vdd sh
-    mos sw_tgp sg13_lv_pmos 6 0.13 2 [expr {$x0 + 14.5}] $row {out sh} {vin sl} {track_b sl left}
-    mos sw_hold sg13_lv_nmos 6 0.13 1 [expr {$x0 + 20.5}] $row {outb sh} {vss sl} {hold sl left}
+    mos sw_hold sg13_lv_nmos 6 0.13 1 [expr {$x0 + 27.0}] $row {outb sh} {vss sl} {hold sl left}
+    rect nwell [expr {$x0 + 30.3}] [expr {$row - 3.9}] [expr {$x0 + 36.0}] [expr {$row + 3.9}]
+    nwell_tie [expr {$x0 + 31.0}] [expr {$row - 2.5}] [expr {$row + 2.5}] vdd sh
+    mos sw_tgp sg13_lv_pmos 6 0.13 2 [expr {$x0 + 33.5}] $row {out sh} {vin sl} {track_b sl left}
+    mos sw_tgn sg13_lv_nmos 5 0.13 8 [expr {$x0 + 41.1}] $row {out sh} {vin sl} {gate_tg sl left}
 }
