@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK := ihp-sg13g2
 
-.PHONY: sim test pytest layout layout-rules signoff pending stimuli switches noise sfdr-slow pedestal-figure clean
+.PHONY: sim test pytest layout layout-rules layout-doc signoff pending stimuli switches noise sfdr-slow pedestal-figure clean
 
 # WHOLE CIRCUIT AT TT
 sim:
@@ -20,8 +20,17 @@ build/layout/goush_core.gds: $(wildcard layout/*.tcl)
 	GDS_OUT=$@.tmp magic -dnull -noconsole -rcfile $(MAGICRC) layout/goush_core.tcl > build/layout/magic.log 2>&1 < /dev/null
 	mv $@.tmp $@
 
+layout-rules: layout
+	$(PYTHON) scripts/layout_rules.py build/layout/goush_core.gds
+
+# Picture and wiring figures of the core for doc/layout.md (klayout and the extraction)
+layout-doc: layout
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/goush_core.gds -rd png=doc/layout.png
+	$(SIGNOFF) extract signoff/goush_core.toml goush_core
+	$(PYTHON) scripts/extraction_report.py build/extracted/goush_core.spice
+
 # CI
-test: pytest layout signoff pending
+test: pytest layout-rules signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

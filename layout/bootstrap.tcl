@@ -1,6 +1,7 @@
 # GOUSH BOOTSTRAP
 # One row of devices between two channels, with the boost capacitor above. The left edge carries
-# the clocks and supplies. The source bus leaves on source_side alone: the TG's (vin) goes left, the
+# the clocks and supplies. The bus order keeps on apart from on_b, and the gate beside the plate that
+# rises with it rather than beside pass_gate, which falls as the gate rises. The source bus leaves on source_side alone: the TG's (vin) goes left, the
 # bypass's (z) right, which keeps z short and off the clock buses. The gate bus ends right of the
 # capacitor, where the core takes it up or across on metal4.
 
@@ -10,8 +11,8 @@ proc bootstrap {cell source_side} {
     set row 10.5
     set ::boot_gate_x [set gate_x 38.5]
 
-    channel low 1.5 {source vss reset on on_b vdd precharge}
-    channel high 15.6 {gate pass_gate bottom top}
+    channel low 1.5 {source vss reset on vdd on_b precharge}
+    channel high 15.6 {pass_gate bottom top gate}
 
     # NMOS
     mos boot_reset sg13_lv_nmos 8 0.13 2 3.4 $row {bottom high} {vss low} {reset low left}

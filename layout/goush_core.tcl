@@ -37,8 +37,8 @@ capacitor_array $amp_x $array_y
 switches $margin $switch_y
 
 # LEFT MARGIN
-# Bootstrap ports are at local y 1.5 (source), 2.1 (vss), 2.7 (reset), 3.3 (on), 3.9 (on_b),
-# 4.5 (vdd) and 15.6 (gate).
+# Bootstrap ports are at local y 1.5 (source), 2.1 (vss), 2.7 (reset), 3.3 (on), 3.9 (vdd),
+# 4.5 (on_b) and 17.4 (gate).
 array set lane {vss 0.5 vdd 1.0 vin 1.5 track_b 2.5 track 3.0 hold 3.5 bypass 4.0 bypass_b 4.5}
 
 proc lane_tap {net y} {
@@ -47,10 +47,10 @@ proc lane_tap {net y} {
     via 3 4 $x $y
 }
 
-foreach {net local} {vss 2.1 hold 2.7 bypass 3.3 bypass_b 3.9 vdd 4.5} {
+foreach {net local} {vss 2.1 hold 2.7 bypass 3.3 bypass_b 4.5 vdd 3.9} {
     lane_tap $net $local
 }
-foreach {net local} {vss 2.1 hold 2.7 vin 1.5 track 3.3 track_b 3.9 vdd 4.5} {
+foreach {net local} {vss 2.1 hold 2.7 vin 1.5 track 3.3 track_b 4.5 vdd 3.9} {
     lane_tap $net [expr {$tg_boot_y + $local}]
 }
 foreach net {vin track_b hold} {
@@ -61,20 +61,20 @@ via 3 4 $lane(vdd) [bus_y sh vdd]
 bus_reach sh vdd $lane(vdd)
 
 vwire metal4 $lane(vss) 2.1 [expr {$tg_boot_y + 2.1}]
-vwire metal4 $lane(vdd) 4.5 [bus_y sh vdd]
+vwire metal4 $lane(vdd) 3.9 [bus_y sh vdd]
 vwire metal4 $lane(vin) [expr {$tg_boot_y + 1.5}] [bus_y sl vin]
 
 # The TG's gate rises right of the TG bootstrap's capacitor, well away from the array.
 set gate_tg_x [expr {$margin + $boot_gate_x}]
-via 3 4 $gate_tg_x [expr {$tg_boot_y + 15.6}]
-vwire metal4 $gate_tg_x [expr {$tg_boot_y + 15.6}] [bus_y sl gate_tg]
+via 3 4 $gate_tg_x [expr {$tg_boot_y + 17.4}]
+vwire metal4 $gate_tg_x [expr {$tg_boot_y + 17.4}] [bus_y sl gate_tg]
 via 3 4 $gate_tg_x [bus_y sl gate_tg]
 bus_reach sl gate_tg $gate_tg_x
-vwire metal4 $lane(track_b) [expr {$tg_boot_y + 3.9}] [bus_y sl track_b]
+vwire metal4 $lane(track_b) [expr {$tg_boot_y + 4.5}] [bus_y sl track_b]
 vwire metal4 $lane(track) [expr {$tg_boot_y + 3.3}] [expr {$tg_boot_y + 8.0}]
 vwire metal4 $lane(hold) 2.7 [bus_y sl hold]
 vwire metal4 $lane(bypass) 3.3 8.0
-vwire metal4 $lane(bypass_b) 3.9 8.0
+vwire metal4 $lane(bypass_b) 4.5 8.0
 
 # The switch row's vss lands on the TG bootstrap's ring below it.
 set ring_y [expr {$tg_boot_y + 48.4}]
@@ -83,7 +83,7 @@ drop [expr {$margin + 24.0}] $ring_y vss sl
 
 # BYPASS BOOTSTRAP TO THE AMPLIFIER
 set boot_edge [expr {$margin + $boot_width - 0.3}]
-foreach {net local x chan} {z 1.5 50.5 c vdd 4.5 51.1 b gate_bypass 15.6 49.9 d} {
+foreach {net local x chan} {z 1.5 50.5 c vdd 3.9 51.1 b gate_bypass 17.4 49.9 d} {
     hwire metal3 $local [expr {$net eq "gate_bypass" ? $margin + $boot_gate_x : $boot_edge}] $x
     via 3 4 $x $local
     vwire metal4 $x $local [bus_y $chan $net]

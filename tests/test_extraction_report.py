@@ -1,0 +1,50 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import extraction_report  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "extraction"
+
+
+def figures(case, capsys):
+    code = extraction_report.main([str(CASES / case)])
+    output = capsys.readouterr().out
+    values = {}
+    for line in output.splitlines():
+        name, _, rest = line.partition(" = ")
+        values[name] = (float(rest.split()[0]), "OVER" in rest)
+    return code, values
+
+
+def test_known_figures(capsys):
+    code, values = figures("core.spice", capsys)
+    assert code == 0
+    assert values["c2_ff"][0] == pytest.approx(300.0)
+    # vin to y is listed in both orders and adds up
+    assert values["y_vin_ff"][0] == pytest.approx(0.25)
+    assert not values["y_vin_ff"][1]
+    assert values["y_gate_tg_ff"][0] == pytest.approx(0.1)
+    assert values["y_tg_boot_top_ff"][0] == pytest.approx(0.05)
+    assert values["y_track_ff"][0] == pytest.approx(1.5)
+    assert values["y_hold_ff"][0] == 0.0
+    assert values["y_wiring_ff"][0] == pytest.approx(11.9)
+    assert values["y_wiring_pct"][0] == pytest.approx(100 * 11.9 / 300, rel=1e-3)
+    assert values["z_wiring_ff"][0] == pytest.approx(35.0)
+    assert values["out_wiring_ff"][0] == pytest.approx(25.0)
+    assert values["outb_wiring_ff"][0] == pytest.approx(2.0)
+
+
+def test_clock_over_budget_is_flagged(capsys):
+    code, values = figures("clock_over.spice", capsys)
+    assert values["y_track_ff"] == (pytest.approx(2.5), True)
+    assert values["y_track_b_ff"] == (0.0, False)
+
+
+@pytest.mark.parametrize("case", ["garbled.spice", "no_island.spice", "none.spice"])
+def test_bad_input_fails(case, capsys):
+    assert extraction_report.main([str(CASES / case)]) == 1
