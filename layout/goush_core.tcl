@@ -64,17 +64,18 @@ vwire metal4 $lane(vss) 2.1 [expr {$tg_boot_y + 2.1}]
 vwire metal4 $lane(vdd) 3.9 [bus_y sh vdd]
 vwire metal4 $lane(vin) [expr {$tg_boot_y + 1.5}] [bus_y sl vin]
 
+vwire metal4 $lane(track_b) [expr {$tg_boot_y + 4.5}] [bus_y sl track_b]
+vwire metal4 $lane(track) [expr {$tg_boot_y + 3.3}] [expr {$tg_boot_y + 8.0}]
+vwire metal4 $lane(hold) 2.7 [bus_y sl hold]
+vwire metal4 $lane(bypass) 3.3 8.0
+vwire metal4 $lane(bypass_b) 4.5 8.0
+
 # The TG's gate rises right of the TG bootstrap's capacitor, well away from the array.
 set gate_tg_x [expr {$margin + $boot_gate_x}]
 via 3 4 $gate_tg_x [expr {$tg_boot_y + 17.4}]
 vwire metal4 $gate_tg_x [expr {$tg_boot_y + 17.4}] [bus_y sl gate_tg]
 via 3 4 $gate_tg_x [bus_y sl gate_tg]
 bus_reach sl gate_tg $gate_tg_x
-vwire metal4 $lane(track_b) [expr {$tg_boot_y + 4.5}] [bus_y sl track_b]
-vwire metal4 $lane(track) [expr {$tg_boot_y + 3.3}] [expr {$tg_boot_y + 8.0}]
-vwire metal4 $lane(hold) 2.7 [bus_y sl hold]
-vwire metal4 $lane(bypass) 3.3 8.0
-vwire metal4 $lane(bypass_b) 4.5 8.0
 
 # The switch row's vss lands on the TG bootstrap's ring below it.
 set ring_y [expr {$tg_boot_y + 48.4}]

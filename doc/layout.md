@@ -1,0 +1,107 @@
+# Core layout
+
+The drawn core, goush_core, holds the switch network (input TG, bypass and hold switches, C1, C2,
+Cz and the two gate bootstraps) and the Miller amplifier. It is drawn in Magic from the PDK's device
+generators by layout/goush_core.tcl and the block files beside it, and `make layout` writes
+build/layout/goush_core.gds. The GDS is built in CI and never committed.
+
+![Core layout](layout.png)
+
+The picture (`make layout-doc`, TopMetal1 and its vias hidden) has the bypass bootstrap at the lower
+left, the TG bootstrap above it and the TG and hold switch at the top left. The amplifier is at
+the lower right and the capacitor array above it.
+
+## Floorplan
+
+The core is 122.9 um x 112.5 um (13,824 um2, the bounding box that `signoff run
+signoff/goush_core.toml` reports as goush_core.area_um2).
+
+- The capacitor array has 20 units of cap_cmim, 10 um x 10 um on a 14 um pitch. From the amplifier
+  up, the rows are C2 x5, then C2 x2 and Cz x3, then two rows of C1 x5. Top plates are joined on
+  TopMetal1 along the middle of the units, bottom plates on Metal5 along their edges, so the two
+  never overlap.
+- The island y is the amplifier's top channel. The input device m1 and the bypass switch sit side by
+  side in the NMOS row, y runs 3 um on Metal3 between them with vss on the next track, and a via
+  stack takes it straight up to C2's TopMetal1 plates. C2's Metal5 bottom plates (out) lie under the
+  island's plates.
+- The clocks, vin and the supplies run up the left margin on Metal4, more than 45 um from the
+  island. The TG's gate rises beside its bootstrap capacitor, 9 um from the nearest C2 plate.
+- The amplifier and each bootstrap have a substrate-tie ring, and the PMOS of each has an n-well tie
+  beside every device. The two wells of a bootstrap are apart, since the well of XMcharge and XMpass
+  sits on the boosted plate.
+- Multi-finger devices are drawn as one generator array each. m4 and m3 are split into two arrays
+  with their fingers side by side in two rows of one well.
+
+Routing follows one pattern: every source, drain and gate leaves on Metal2 to a Metal3 bus in the
+channel above or below its row, and Metal4 joins channels. No Metal2 runs over the fingers.
+
+## Checks
+
+| Check | Result | Run |
+|---|---|---|
+| DRC, the PDK's KLayout deck | 0 errors | `signoff run signoff/goush_core.toml --only drc,lvs` |
+| LVS against spice/goush_core.spice | match | same |
+| LU.b, N+ Activ within 20 um of a substrate tie | 0 violations | `make layout-rules` (scripts/layout_rules.py) |
+| Wide-metal spacing M1.e, M1.f, Mn.e, Mn.f, TM2.bR | 0 violations | same |
+
+The rule script measures the two rules of the SG13G2 Layout Rules (sections 5.16, 5.17, 5.25 and
+7.2.2) with its own code. Its tests build small layouts from text cases in tests/cases/layout/, one
+that must pass and one or more that break each rule.
+
+## Wiring capacitance
+
+All figures are read from the extraction (`signoff extract signoff/goush_core.toml goush_core`, C
+only) by scripts/extraction_report.py. They include the plates' own fringe and the metal of the
+devices' fingers, because the extraction does not tell them from routing.
+
+| Figure | Extracted | Budget |
+|---|---|---|
+| y to vin | 0.000 fF | 0.3 fF |
+| y to gate_tg | 0.005 fF | 0.3 fF |
+| y to the TG bootstrap's top plate | 0.022 fF | 0.3 fF |
+| y to the TG bootstrap's bottom plate | 0.000 fF | 0.3 fF |
+| y to track, track_b, bypass, bypass_b, hold | 0.000 fF each | 2 fF each |
+| Wiring on y | 30.3 fF, 2.9 % of C2 (1.05 pF) | 5 % |
+| Wiring on z | 128.9 fF | 50 fF |
+| Wiring on out | 56.1 fF | 50 fF |
+| Wiring on outb | 2.7 fF | |
+
+The island's percentage is taken against C2 alone, so it is an upper bound. Its largest parts are
+vss (15.5 fF, the shield track and the stack) and out (8.0 fF, C2's own plate edge).
+
+z and out miss their budgets:
+
+- On z, the ten C1 bottom plates to substrate and C1's plate edge give about 60 fF (z to vss 46 fF,
+  z to out 13 fF), and the fingers of m3 and m2 give 39 fF more (z to the amplifier's source node
+  26 fF, to the cascode node 13 fF). The schematic's own estimate was 40 fF for C1's bottom plate.
+  Routing adds the rest.
+- On out, C2's seven bottom plates give most of the 25 fF to vss, C1's plate edge 13 fF and C2's
+  8 fF, and the TG's interleaved fingers 7.6 fF to vin.
+
+## Effect on the testbenches
+
+The pedestal row runs on the extracted core at every corner in signoff/goush_core.toml. Every bench
+of signoff/goush.toml that holds the core now simulates its extraction too.
+
+| Corner | Pedestal change, schematic | Pedestal change, extracted |
+|---|---|---|
+| tt | 0.009 mV | 0.328 mV |
+| ss_cold | 0.028 mV | 0.173 mV |
+| ss_hot | 0.030 mV | 0.225 mV |
+| ff_hot | 0.019 mV | 0.374 mV |
+
+These are from `signoff sim signoff/goush_core.toml pedestal --corner tt,ss_cold,ss_hot,ff_hot`,
+with and without `--schematic`; the schematic has no wire estimates any more.
+
+The increase is input feedthrough, not charge injection. The pedestal bench steps the input to its
+next level at the clk rise, 0.2 ns before the hold switch opens and 0.1 ns before out is read. On
+the extraction, the TG's 7.6 fF of source and drain metal between vin and out passes 0.32 mV (tt)
+of that 58 mV step into out, on every level but the last, which no step follows. With the levels
+before their next step alone, the extracted curve spans 0.007 mV (tt) to 0.028 mV (ss_cold), as the
+schematic's does.
+
+## Planted fault
+
+tests/faults/layout_vin_over_array.patch brings vin in from the right edge on a 6 um TopMetal2 line
+along C2's first row, as a route from a pad might. It raises y to vin from 0 to 6.8 fF, and the
+pedestal row fails on it.
