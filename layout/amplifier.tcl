@@ -83,6 +83,9 @@ proc amplifier {x0 y0 width} {
             row_device cursor amp_mbl sg13_lv_pmos [finger mbl] $l $nf $row {boost c} {vdd b} {vbp b right}
         }
         nwell_tie $cursor [expr {$row - 3.0}] [expr {$row + 3.0}] vdd b
+        if {$cursor > $x0 + $width - 8.0} {
+            error "the PMOS row runs into the z riser; widen the amplifier"
+        }
     }
 
     # NMOS ROW

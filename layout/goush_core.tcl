@@ -33,6 +33,9 @@ begin_cell goush_core
 place goush_bootstrap_bypass $margin 0.0
 place goush_bootstrap_tg $margin $tg_boot_y
 set amp_top [amplifier $amp_x 0.0 $amp_width]
+if {$amp_top > $array_y - 1.0} {
+    error "the amplifier reaches the capacitor array; raise array_y"
+}
 capacitor_array $amp_x $array_y
 switches $margin $switch_y
 
