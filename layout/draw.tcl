@@ -129,6 +129,10 @@ proc mos {cell type w l nf x y even odd gate} {
 
     # A single finger keeps only the gate contact that is used, since the other is below M1.d.
     set params [list w $w l $l nf $nf conn_gates 1 viasrc 0 viadrn 0 viagate 0 doports 0]
+    set staggered [expr {[lsearch $draw::staggered $cell] >= 0}]
+    if {$staggered} {
+        lappend params diffcov 0
+    }
     if {$nf == 1} {
         lappend params topc $up botc [expr {!$up}]
     }
@@ -142,6 +146,9 @@ proc mos {cell type w l nf x y even odd gate} {
             set end [expr {$y + $w / 2.0 - 0.3}]
         } else {
             set end [expr {$y - $w / 2.0 + 0.3}]
+        }
+        if {$staggered} {
+            contact_half $type $stripe $y $w [expr {$end > $y}]
         }
         via 1 2 $stripe $end
         drop $stripe $end $net $chan
@@ -164,6 +171,29 @@ proc mos {cell type w l nf x y even odd gate} {
     }
     via 1 2 $riser $bar
     drop $riser $bar $gate_net $gate_chan
+}
+
+# STAGGERED CONTACTS
+# A switch whose feedthrough matters has its drain contacts on the half of each finger that faces
+# the drain's bus and its source contacts on the other half, so that drain and source metal1 face
+# each other only at the middle. Each side is contacted over half the finger width.
+namespace eval draw {variable staggered {}}
+
+proc contact_half {type x y w up} {
+    if {$type eq "sg13_lv_pmos"} {
+        lassign {pdiff pdc} diffusion contact
+    } else {
+        lassign {ndiff ndc} diffusion contact
+    }
+    # The generator leaves one contact at the middle of each stripe; the half joins it on metal1.
+    set inner 0.3
+    set outer [expr {$w / 2.0 - 0.07}]
+    set height [expr {$outer - $inner}]
+    set sign [expr {$up ? 1 : -1}]
+    set middle [expr {$y + $sign * ($inner + $outer) / 2.0}]
+    box values [um $x] [um $middle] [um $x] [um $middle]
+    sg13g2::draw_contact 0.16 $height 0.07 0.05 0.16 $diffusion $contact m1 horz
+    rect metal1 [expr {$x - 0.13}] [expr {min($y, $y + $sign * $inner)}] [expr {$x + 0.13}] [expr {max($y, $y + $sign * $inner)}]
 }
 
 # TIES

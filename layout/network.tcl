@@ -67,6 +67,8 @@ proc capacitor_array {x0 y0} {
 # left, its upper one the outputs. The TG sits at the right end, over the bootstrap's gate riser and
 # next to C1.
 proc switches {x0 y0} {
+    # The TG's drain and source metal would pass input steps in hold straight to out.
+    set draw::staggered {sw_tgn sw_tgp}
     channel sl [expr {$y0 + 0.3}] {vss vin gate_tg track_b hold}
     channel sh [expr {$y0 + 11.45}] {out outb vdd}
     set row [expr {$y0 + 7.15}]

@@ -62,7 +62,7 @@ devices' fingers, because the extraction does not tell them from routing.
 | y to the TG bootstrap's bottom plate | 0.000 fF | 0.3 fF |
 | y to track, track_b, bypass, bypass_b, hold | 0.000 fF each | 2 fF each |
 | Wiring on y | 30.3 fF, 2.9 % of C2 (1.05 pF) | 5 % |
-| Wiring on z | 128.9 fF | 50 fF |
+| Wiring on z | 128.8 fF | 50 fF |
 | Wiring on out | 56.1 fF | 50 fF |
 | Wiring on outb | 2.7 fF | |
 
@@ -103,5 +103,11 @@ schematic's does.
 ## Planted fault
 
 tests/faults/layout_vin_over_array.patch brings vin in from the right edge on a 6 um TopMetal2 line
-along C2's first row, as a route from a pad might. It raises y to vin from 0 to 6.8 fF, and the
-pedestal row fails on it.
+along C2's first row, as a route from a pad might. It raises y to vin from 0 to 6.8 fF. The
+pedestal row then reads 0.596 mV at ff_hot and fails (`signoff run signoff/goush_core.toml`, which
+passed on the clean core with 0.374 mV at ff_hot).
+
+The same slip with a 2 um line gives 4.0 fF and 0.500 mV at ff_hot, which the row still passes. A
+slip that brings gate_tg or the TG bootstrap's plates near the island would fail the row by
+charge, not feedthrough, but this floorplan keeps them 9 um or more from y, and no single change of
+the layout script moves them close.
