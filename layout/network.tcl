@@ -78,4 +78,5 @@ proc switches {x0 y0} {
     nwell_tie [expr {$x0 + 31.0}] [expr {$row - 2.5}] [expr {$row + 2.5}] vdd sh
     mos sw_tgp sg13_lv_pmos 6 0.13 2 [expr {$x0 + 33.5}] $row {out sh} {vin sl} {track_b sl left}
     mos sw_tgn sg13_lv_nmos 5 0.13 8 [expr {$x0 + 41.1}] $row {out sh} {vin sl} {gate_tg sl left}
+    set draw::staggered {}
 }
