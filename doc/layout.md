@@ -31,6 +31,12 @@ signoff/goush_core.toml` reports as goush_core.area_um2).
   sits on the boosted plate.
 - Multi-finger devices are drawn as one generator array each. m4 and m3 are split into two arrays
   with their fingers side by side in two rows of one well.
+- The input TG has staggered contacts: each drain stripe is contacted on the half of the finger
+  that faces the drain's bus, each source stripe on the other half, so drain and source metal1
+  face each other only at the middle of the fingers. This takes the TG's vin to out coupling from
+  7.6 fF to 0.8 fF. Each side is then contacted over half of the 5 um finger, which we estimate adds
+  about 2 ohm to the TG's 21 ohm through the salicided diffusion. The extraction is C only, so no
+  simulation sees that resistance.
 
 Routing follows one pattern: every source, drain and gate leaves on Metal2 to a Metal3 bus in the
 channel above or below its row, and Metal4 joins channels. No Metal2 runs over the fingers.
@@ -63,51 +69,52 @@ devices' fingers, because the extraction does not tell them from routing.
 | y to track, track_b, bypass, bypass_b, hold | 0.000 fF each | 2 fF each |
 | Wiring on y | 30.3 fF, 2.9 % of C2 (1.05 pF) | 5 % |
 | Wiring on z | 128.8 fF | 50 fF |
-| Wiring on out | 56.1 fF | 50 fF |
+| Wiring on out | 48.6 fF | 50 fF |
 | Wiring on outb | 2.7 fF | |
 
 The island's percentage is taken against C2 alone, so it is an upper bound. Its largest parts are
 vss (15.5 fF, the shield track and the stack) and out (8.0 fF, C2's own plate edge).
 
-z and out miss their budgets:
-
-- On z, the ten C1 bottom plates to substrate and C1's plate edge give about 60 fF (z to vss 46 fF,
-  z to out 13 fF), and the fingers of m3 and m2 give 39 fF more (z to the amplifier's source node
-  26 fF, to the cascode node 13 fF). The schematic's own estimate was 40 fF for C1's bottom plate.
-  Routing adds the rest.
-- On out, C2's seven bottom plates give most of the 25 fF to vss, C1's plate edge 13 fF and C2's
-  8 fF, and the TG's interleaved fingers 7.6 fF to vin.
+z misses its budget. The ten C1 bottom plates to substrate and C1's plate edge give about 60 fF
+(z to vss 46 fF, z to out 13 fF), and the fingers of m3 and m2 give 39 fF more (z to the
+amplifier's source node 26 fF, to the cascode node 13 fF). The schematic's own estimate was 40 fF
+for C1's bottom plate alone, so no routing brings z to 50 fF while C1's bottom plate is on z. On
+out, C2's seven bottom plates give most of the 25 fF to vss, and C1's and C2's plate edges 13 fF
+and 8 fF.
 
 ## Effect on the testbenches
 
 The pedestal row runs on the extracted core at every corner in signoff/goush_core.toml. Every bench
-of signoff/goush.toml that holds the core now simulates its extraction too.
+of signoff/goush.toml that holds the core now simulates its extraction too. The schematic figures
+below are from the schematic without its wire estimates (`--schematic`), or, where marked, from the
+README's figures with the estimates.
 
-| Corner | Pedestal change, schematic | Pedestal change, extracted |
-|---|---|---|
-| tt | 0.009 mV | 0.328 mV |
-| ss_cold | 0.028 mV | 0.173 mV |
-| ss_hot | 0.030 mV | 0.225 mV |
-| ff_hot | 0.019 mV | 0.374 mV |
+| Figure | tt | ss_cold | ss_hot | ff_hot | Run |
+|---|---|---|---|---|---|
+| Pedestal change, schematic | 0.009 mV | 0.028 mV | 0.030 mV | 0.019 mV | `signoff sim signoff/goush_core.toml pedestal --schematic` |
+| Pedestal change, extracted | 0.042 mV | 0.041 mV | 0.051 mV | 0.063 mV | `signoff sim signoff/goush_core.toml pedestal` |
+| Function error, schematic | 0.139 mV | | | 0.264 mV | `signoff sim signoff/goush.toml func --schematic` |
+| Function error, extracted | 0.167 mV | 0.321 mV | 0.557 mV | 0.222 mV | `signoff sim signoff/goush.toml func` |
+| Step settling, schematic with estimates | | | 0.643 mV (worst) | | README |
+Each run took all four corners with `--corner tt,ss_cold,ss_hot,ff_hot` (two for the schematic
+function run).
 
-These are from `signoff sim signoff/goush_core.toml pedestal --corner tt,ss_cold,ss_hot,ff_hot`,
-with and without `--schematic`; the schematic has no wire estimates any more.
-
-The increase is input feedthrough, not charge injection. The pedestal bench steps the input to its
-next level at the clk rise, 0.2 ns before the hold switch opens and 0.1 ns before out is read. On
-the extraction, the TG's 7.6 fF of source and drain metal between vin and out passes 0.32 mV (tt)
-of that 58 mV step into out, on every level but the last, which no step follows. With the levels
-before their next step alone, the extracted curve spans 0.007 mV (tt) to 0.028 mV (ss_cold), as the
-schematic's does.
+Input feedthrough is the effect to watch. The pedestal and function benches step the input at the
+clk rise, 0.2 ns before the hold switch opens and 0.45 ns before the ADC's switch opens, so the last
+part of each hold sees the step. Before the TG's contacts were staggered, its 7.6 fF of drain and
+source metal passed that step into out: the pedestal change read 0.328 mV (tt) to 0.374 mV
+(ff_hot) and the function error 0.98 mV (tt) to 1.19 mV (ff_hot), which fails the function rows.
 
 ## Planted fault
 
-tests/faults/layout_vin_over_array.patch brings vin in from the right edge on a 6 um TopMetal2 line
-along C2's first row, as a route from a pad might. It raises y to vin from 0 to 6.8 fF. The
-pedestal row then reads 0.596 mV at ff_hot and fails (`signoff run signoff/goush_core.toml`, which
-passed on the clean core with 0.374 mV at ff_hot).
+tests/faults/layout_tg_full_contacts.patch draws the TG with the generator's full contacts, as
+every other device. It is a [[fault]] of signoff/goush.toml, where function_tt reads 0.979 mV
+against 0.68 mV on the extracted core (`signoff sim signoff/goush.toml func --corner tt` on the
+patched copy).
 
-The same slip with a 2 um line gives 4.0 fF and 0.500 mV at ff_hot, which the row still passes. A
-slip that brings gate_tg or the TG bootstrap's plates near the island would fail the row by
-charge, not feedthrough, but this floorplan keeps them 9 um or more from y, and no single change of
-the layout script moves them close.
+No single slip of the layout script that we tried fails the pedestal row of
+signoff/goush_core.toml. With full contacts the row reads 0.374 mV at ff_hot. A 6 um TopMetal2 line
+bringing vin in along C2's first row raises y to vin from 0 to 6.8 fF and the row to 0.209 mV (tt)
+and 0.290 mV (ff_hot); before the stagger it gave 0.596 mV at ff_hot. The row fails by charge only
+if gate_tg or the TG bootstrap's plates come within a few um of y, and this floorplan keeps them
+9 um or more away.
