@@ -2,7 +2,7 @@
 
 .include goush_bootstrap.spice
 
-.subckt goush_network vin out outb y z track track_b bypass bypass_b hold vdd vss
+.subckt goush_network vin out outb y z gate_tg gate_bypass track track_b bypass bypass_b hold vdd vss
 
 * INPUT TRANSMISSION GATE
 xtgn vin gate_tg out vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 21 to 23 ohm at tt with its bootstrapped gate; its charge is divided by the Miller capacitance
@@ -41,12 +41,5 @@ xc2_7 y out cap_cmim w=10u l=10u
 xcz_1 z vss cap_cmim w=10u l=10u ; with the amplifier's drains about 0.5 pF at z
 xcz_2 z vss cap_cmim w=10u l=10u
 xcz_3 z vss cap_cmim w=10u l=10u
-
-* WIRING ESTIMATES
-xcw_vin vin vss cparasitic c=20f
-xcw_out out vss cparasitic c=36f ; C2's bottom plate and the ADC route
-xcw_y y vss cparasitic c=10f ; short, shielded island
-xcw_z z vss cparasitic c=40f ; C1's bottom plate
-xcw_outb outb vss cparasitic c=15f
 
 .ends goush_network
