@@ -82,8 +82,8 @@ hold-share:
 # Shortest benches of each block at the crossings of the specification's ranges.
 CROSSINGS := ss_cold,ff_cold_high,ff_hot_low,ss_hot_bcs,ff_hot_wcs,sf_low,fs_low
 crossings:
-	$(SIGNOFF) sim runs/crossings.toml func step pedestal --samples 0 --corner $(CROSSINGS) --out build/runs/crossings
-	$(SIGNOFF) sim runs/crossings.toml amplifier --corner $(CROSSINGS) --out build/runs/crossings_amplifier
+	$(SIGNOFF) sim runs/crossings.toml func step pedestal --schematic --samples 0 --corner $(CROSSINGS) --out build/runs/crossings
+	$(SIGNOFF) sim runs/crossings.toml amplifier --schematic --corner $(CROSSINGS) --out build/runs/crossings_amplifier
 
 # GENERATED BENCH INPUTS
 stimuli:

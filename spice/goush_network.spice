@@ -7,7 +7,10 @@
 * INPUT TRANSMISSION GATE
 xtgn vin gate_tg out vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 21 to 23 ohm at tt with its bootstrapped gate; its charge is divided by the Miller capacitance
 xtgp vin track_b out vdd sg13_lv_pmos w=12u l=0.13u ng=2 ; helps at the top of the span, where the NMOS body effect is largest
-xboot_tg vin gate_tg track track_b hold vdd vss goush_bootstrap
+* The TG's bootstrap follows out, not vin. At the off edge the top plate falls with the gate
+* while XMtrack still conducts, and the charge that this draws then comes from the held side,
+* where the hold loop takes it back, rather than from the input.
+xboot_tg out gate_tg track track_b hold vdd vss goush_bootstrap
 
 * BYPASS
 xbyp y gate_bypass z vss sg13_lv_nmos w=14u l=0.13u ng=2 ; 80 ohm at VM at ss_cold, under the 90 ohm that keeps its pole with the island above the track loop
