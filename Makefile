@@ -48,13 +48,13 @@ pending:
 # DESIGN RUNS
 # Runs outside CI, recorded in doc/design_runs.md.
 switches:
-	$(SIGNOFF) sim signoff/goush.toml switches --corner tt,ss_cold
+	$(SIGNOFF) sim signoff/goush.toml switches --schematic --corner tt,ss_cold
 
 noise:
-	$(SIGNOFF) sim signoff/goush.toml noise --corner tt --at temp=27,85
+	$(SIGNOFF) sim signoff/goush.toml noise --schematic --corner tt --at temp=27,85
 
 sfdr-slow:
-	$(SIGNOFF) sim signoff/goush.toml sfdr_slow --corner tt,ss_hot
+	$(SIGNOFF) sim signoff/goush.toml sfdr_slow --schematic --corner tt,ss_hot
 
 # Pedestal curve of GOUSH and of a copy that samples on the TG (the open-loop control case), from
 # one run. The copy is the project with the planted fault tg_opens_first applied.
@@ -63,8 +63,8 @@ pedestal-figure:
 	rm -rf $(CONTROL) && mkdir -p $(CONTROL)
 	git ls-files | tar -cf - -T - | tar -xf - -C $(CONTROL)
 	cd $(CONTROL) && patch -p1 --batch < tests/faults/tg_opens_first.patch
-	$(SIGNOFF) sim signoff/goush.toml pedestal_curve --corner tt
-	cd $(CONTROL) && $(SIGNOFF) sim signoff/goush.toml pedestal_curve --corner tt
+	$(SIGNOFF) sim signoff/goush.toml pedestal_curve --schematic --corner tt
+	cd $(CONTROL) && $(SIGNOFF) sim signoff/goush.toml pedestal_curve --schematic --corner tt
 	$(PYTHON) scripts/plot_pedestal.py build/signoff/goush.sim.pedestal_curve/spec/pedestal_curve/tt/pedestal.txt \
 		$(CONTROL)/build/signoff/goush.sim.pedestal_curve/spec/pedestal_curve/tt/pedestal.txt doc/pedestal_control.png
 

@@ -1,10 +1,14 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work. The table keeps each finding, what was done about
-it, the test or run that covers it, and its state in this first cut. Figures are from the schematic
-(``signoff run signoff/goush.toml`` of the commit, or the design runs recorded in
-``doc/design_runs.md``); nothing is drawn yet.
+The plan was reviewed before any design work (R1 to R7, S1), and the first circuit was reviewed on
+its schematic (F1 to F6). The tables keep each finding, what was done about it, the test or run that
+covers it, and its state now. Figures are from the schematic unless marked extracted. They come
+from ``signoff run`` of the commit or from the design runs recorded in the design runs note
+(doc/design_runs.md), which names the command behind each.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1

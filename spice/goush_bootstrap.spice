@@ -6,7 +6,7 @@ XMcharge top gate vdd top sg13_lv_pmos w=4u l=0.13u $ charges XCboost from 0 V w
 
 * TOP PLATE TO GATE
 XMpass gate pass_gate top top sg13_lv_pmos w=24u l=0.13u ng=3 $ sets the rise, turn-on 140 ps at ss_cold
-XMrelease pass_gate on vdd vdd sg13_lv_pmos w=8u l=0.13u $ lifts pass_gate over XMfollow at the off edge, so less of the top plate falls with the gate
+XMrelease pass_gate on vdd vdd sg13_lv_pmos w=3.2u l=0.13u $ holds XMpass off in the off phase, no stronger so the on edge is not slowed
 XMstart pass_gate on bottom vss sg13_lv_nmos w=2.8u l=0.13u $ opens XMpass, wider pulls bottom below vss and overstresses its own gate
 XMfollow pass_gate gate bottom vss sg13_lv_nmos w=1.4u l=0.25u $ keeps XMpass gate on the bottom plate, long for its lower threshold
 XMtrack source gate bottom vss sg13_lv_nmos w=16u l=0.13u ng=2 $ wide so the bottom plate follows the source, not below vss, while the gate rises

@@ -7,7 +7,7 @@ falls and opens a fixed 0.45 ns after it rises, at every corner, so the edges th
 inverter chains do. Those edges, and the gap between the bypass and the TG, are timed by three
 capacitor ramps discharged by currents mirrored from the reference. The reference current is the
 bench's 50 uA and does not change with corner, so each ramp's delay is close to C dV / I. The cell
-holds 55 sg13_lv transistors, five cap_cmim capacitors and five 10 fF wire estimates.
+holds 55 sg13_lv transistors, six cap_cmim capacitors and five 10 fF wire estimates.
 
 ## Ports
 
