@@ -40,7 +40,7 @@ Vlevel_bp level_bp vss pwl(0 0 100p {level})
 Rsource_bp level_bp z 100
 Vsense_z z source_bp 0
 Xbp source_bp gate_bp on on_b reset vdd_bp vss goush_bootstrap
-XMswitch_bp amp_in gate_bp z vss sg13_lv_nmos w=10u l=0.13u ng=2
+XMswitch_bp amp_in gate_bp z vss sg13_lv_nmos w=14u l=0.13u ng=2
 XCamp amp_in vss cap_cmim w=14.14u l=14.14u
 
 .control

@@ -80,15 +80,80 @@ Review of the plan
      - The edge check (adc_open before bypass_on); the project's row adc_sample_kept on func.kept_mv.
      - Met; the sample moves by under 0.04 mV.
 
-Changes since the review
-------------------------
+Review of the first circuit
+---------------------------
 
-These changes to the plan were made during design and have had no independent review yet:
+The first whole circuit was reviewed on its schematic at the four corners and nine crossings. The
+review also read the changes made since the plan's review (the regulated NMOS cascode, C1 of
+1.5 pF with 1.2 mA, the ADC's fixed edges and the delayed track edges), which closes the open item
+for them. Its findings and what was done:
 
-- The NMOS cascode of the amplifier is regulated by a local booster, because a plain cascode on
-  this kit gives 46 to 50 dB. The bias port vcn is gone.
-- C1 is 1.5 pF and the amplifier takes 1.2 mA, to hold step settling at ss_hot.
-- The ADC's switch edges are fixed relative to clk (closes 0.65 ns after it falls, opens 0.45 ns
-  after it rises), and the bypass and TG close only after it opens.
-- The clock driver delays the TG's edges by about 120 ps after the bypass's at tt, because the
-  bootstraps add 35 to 140 ps to the edges of the switches that they drive.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 18 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - State now
+   * - F1
+     - The inverter-chain clock's delays follow corner and supply. At ff, 1.32 V, -40 C the bypass
+       turned on 25 ps after the ADC's switch opened, and at ss_hot hold rose 22 ps before the
+       ADC's switch closed.
+     - high
+     - The TG, hold and bypass-on edges are timed by capacitor ramps discharged by currents
+       mirrored from iref, so each delay is close to C dV / I. The clock takes the reference on
+       its new port vbp.
+     - Project rows close_gap and reconnect_gap (100 ps or more, every corner) on func; the gaps
+       printed by every bench with edges; func at ss_hot and ff_cold_high with the ADC's edges
+       50 ps earlier and later (design runs).
+     - Met on the schematic. close_gap 136 ps (ss_hot) and reconnect_gap 156 ps (ff_hot) at
+       worst over the corners, CLOSE_X over the crossings. With the ADC's edges moved 50 ps every
+       sample is still kept (ADC_SHIFT).
+   * - F2
+     - The ADC's sample carries 0.82 to 1.13 mV of level-dependent error that only func sees.
+     - medium
+     - The pedestal rows stay on out. The pedestal bench prints the ADC's sample, its offset and the
+       interface error (change of sample minus out across the span). The hold switch stays 6 um.
+     - pedestal at every corner (interface_mv); ``make hold-share`` with a charge-free hold switch;
+       outb's capacitance from the extraction.
+     - Interface error 0.38 to 0.72 mV on the schematic (ss_cold, ff_hot). HOLD_SHARE
+   * - F3
+     - The amplifier runs out of headroom at the slow corners, 37 to 38 dB over z's hold range, and
+       step_settling read 0.643 mV at ss_hot.
+     - medium
+     - The amplifier is resized for headroom (xm1 320/0.13 um, xm2 480/0.13 um, xm3 624/0.5 um,
+       xm4 560/1.5 um), and the booster sits in its own subcircuit at 100 uA.
+     - The amplifier bench over VM - 0.12 V to VM + 0.08 V (gain_min_db) at every corner and
+       crossing; step at every corner and crossing; step on the extracted core.
+     - Met on the schematic. gain_min_db 57.7 dB or more (ss_hot), step_settling 0.389 mV at ss_hot
+       and STEP_X over the crossings. STEP_EXTRACTED
+   * - F4
+     - XMreset pulls the TG bootstrap's bottom plate down while XMtrack still conducts, so vin dips
+       by 107 to 203 mV at the TG's turn-off.
+     - medium
+     - XMreset takes its gate from hold, after the TG is off. The TG bootstrap follows out, so the
+       charge drawn while its top plate falls with the gate comes from the held side.
+     - kick_mv of func at every corner.
+     - The kick is 28 to 64 mV over the corners and KICK_X over the crossings. The top plate still
+       falls with the gate while XMtrack conducts (input kick note in doc/failures).
+   * - F5
+     - The switch gates sit 1.77 to 1.86 V above the body for the whole track phase. In the clock
+       driver hold_delay overshot vdd, with 1.59 V across xhold_delay_n at ff_hot.
+     - medium
+     - The ramp-timed clock has no node beyond the rails by more than 0.1 V (a floating stack of the
+       track detector got 75 fF to vss). The gate-to-body case is stated in the bootstrap note.
+     - The stress bench (worst terminal pair, substrate pairs apart) at tt, ff_hot and
+       ff_cold_high; the bootstrap bench at every corner.
+     - STRESS_TEXT
+   * - F6
+     - loop.py read only the first unity crossing and gave no gain margin; stale comments and notes;
+       an absolute kit path in the bootstrap bench; copied decks.
+     - low
+     - loop.py refuses more than one unity crossing and prints the gain margin and the lowest
+       bin's gain under its own name. The notes and comments are brought up to date, the bootstrap
+       bench has transistor inverters, and sfdr_slow and pedestal_curve share their bodies.
+     - The loop measurement's tests (a second crossing, a gain margin).
+     - Met.

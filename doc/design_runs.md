@@ -1,8 +1,56 @@
 # Design runs
 
-These runs are outside CI. Each was made with the make target named in its heading, on the
-schematic of this commit, and printed the figures below. They are the runs that the design review
-asks for (R1, R2, R4, R5) and the control case of the technique.
+These runs are outside CI. Each was made with the command or make target named in its heading, on
+the schematic of this commit (`--schematic`, so the drawn core is not used), and printed the
+figures below. They are the runs that the design reviews ask for (R1, R2, R4, R5 and F1 to F5)
+and the control case of the technique. The corners are those of the specification (tt, ss_cold,
+ss_hot, ff_hot) and the crossings of runs/crossings.toml:
+
+| Crossing | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| ff_cold_high | ff | 1.32 V | -40 C | typical |
+| ff_hot_low | ff | 1.08 V | 85 C | typical |
+| ss_hot_bcs | ss | 1.08 V | 85 C | best case |
+| ff_hot_wcs | ff | 1.32 V | 85 C | worst case |
+| sf_low | sf | 1.08 V | 27 C | typical |
+| fs_low | fs | 1.08 V | 27 C | typical |
+
+ss_cold (ss, 1.08 V, -40 C) is both a corner and a crossing.
+
+## Crossings (`make crossings`)
+
+func, step, pedestal and the amplifier bench at the crossings, without mismatch samples. No run
+voided and every row that these benches feed is met.
+
+| Figure | ss_cold | ff_cold_high | ff_hot_low | ss_hot_bcs | ff_hot_wcs | sf_low | fs_low |
+|---|---|---|---|---|---|---|---|
+| Function error (mV) | 0.095 | 0.299 | 0.230 | 0.146 | 0.230 | 0.156 | 0.130 |
+| Step settling (mV) | 0.278 | 0.144 | 0.284 | 0.436 | 0.202 | 0.279 | 0.239 |
+| Pedestal change (mV) | 0.023 | 0.016 | 0.029 | 0.029 | 0.030 | 0.021 | 0.014 |
+| Interface error (mV) | 0.378 | 0.638 | 0.720 | 0.463 | 0.605 | 0.532 | 0.440 |
+| Input kick (mV) | 32.6 | 79.5 | 41.0 | 28.7 | 63.0 | 34.5 | 39.6 |
+| close_gap (ps) | 143.5 | 320.9 | 262.2 | 141.1 | 310.7 | 222.3 | 190.0 |
+| reconnect_gap (ps) | 542 | 171 | 242 | 453 | 200 | 362 | 400 |
+| ADC sample kept (mV) | 0.002 | 0.002 | 0.053 | 0.003 | 0.050 | 0.002 | 0.003 |
+| Amplifier gain, worst over z (dB) | 60.6 | 66.6 | 57.7 | 57.7 | 58.5 | 61.5 | 62.4 |
+| VM (V) | 0.545 | 0.445 | 0.375 | 0.479 | 0.376 | 0.485 | 0.433 |
+
+The thinnest is step settling at ss_hot_bcs, 0.436 mV against the 0.45 mV that finding F3 asks of
+the schematic. At the four corners the same benches give:
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Function error (mV) | 0.173 | 0.095 | 0.135 | 0.285 |
+| Step settling (mV) | 0.194 | 0.278 | 0.389 | 0.219 |
+| Pedestal change (mV) | 0.011 | 0.023 | 0.025 | 0.033 |
+| Interface error (mV) | 0.473 | 0.378 | 0.397 | 0.716 |
+| Input kick (mV) | 49.7 | 32.6 | 28.4 | 63.7 |
+| close_gap (ps) | 258.6 | 143.5 | 136.0 | 314.2 |
+| reconnect_gap (ps) | 296 | 542 | 504 | 156 |
+| Amplifier gain, worst over z (dB) | 64.3 | 60.6 | 57.7 | 58.5 |
+
+(`signoff sim signoff/goush.toml func step pedestal amplifier --schematic --samples 0 --corner
+tt,ss_cold,ss_hot,ff_hot`.)
 
 ## Switches (`make switches`)
 
@@ -79,3 +127,48 @@ Middlebrook's double injection, with inductors as the DC paths of the floating n
 deck, not in the project). At tt it gave a unity-gain frequency of 716 MHz and 87.8 degrees of
 margin, against 720 MHz and 87.2 degrees from the loop bench on the same circuit (before the bypass
 was widened to 14 um).
+
+## Terminal voltages (stress bench)
+
+`signoff sim runs/crossings.toml stress --schematic --corner tt,ff_hot,ff_cold_high`. The bench
+runs the whole circuit with a full-scale 48.4 MHz input and takes the largest voltage between two
+terminals of every transistor over two periods, once without and once with the pairs to the
+grounded p-substrate.
+
+| Block | Figure | tt (1.2 V) | ff_hot (1.32 V) | ff_cold_high (1.32 V) | Worst pair |
+|---|---|---|---|---|---|
+| Clock driver | terminals (V) | 1.292 | 1.399 | 1.415 | xtrack_reset_late_p gate-drain |
+| Clock driver | with substrate (V) | 1.274 | 1.369 | 1.377 | xlate_n drain-bulk |
+| Network and bootstraps | terminals (V) | 1.265 | 1.390 | 1.393 | xhold gate-drain, xboot_bypass.xmstart drain-source |
+| Network and bootstraps | with substrate (V) | 1.795 | 1.885 | 1.887 | xtgn gate-bulk |
+| Amplifier | terminals (V) | 0.873 | 1.013 | 0.938 | xm3 |
+| Bias | terminals (V) | 0.873 | 0.940 | 0.920 | xmc drain-source |
+
+No clock node goes more than 0.1 V beyond the rails. The pairs above vdd + 0.1 V are the gate-bulk
+pairs of the TG's NMOS and of the bootstrap devices whose gate is the switch gate, which sit up to
+0.87 vdd above the source for the whole track phase. While their gate is high the channel is
+inverted and sits at the source level, so the oxide sees the gate-channel voltage (1.05 to 1.18 V)
+and the rest drops across the depletion layer under the channel. The bootstrap note gives the
+bench figures of the cell itself.
+
+## ADC edges moved by 50 ps (finding F1)
+
+The func bench at ss_hot and ff_cold_high with the bench's ADC switch edges 50 ps earlier
+(`signoff sim runs/crossings.toml func --schematic --corner ss_hot,ff_cold_high --at adc_close=0.6n
+--at adc_open=0.4n`) and 50 ps later (`--at adc_close=0.7n --at adc_open=0.5n`). The nominal edges
+are 0.65 ns after clk falls and 0.45 ns after it rises.
+
+| ADC edges | Corner | Function error (mV) | Sample kept (mV) | close_gap (ps) | reconnect_gap (ps) |
+|---|---|---|---|---|---|
+| 50 ps earlier | ss_hot | 0.135 | 0.002 | 85.7 | 554 |
+| 50 ps earlier | ff_cold_high | 0.299 | 0.002 | 270.9 | 221 |
+| nominal | ss_hot | 0.135 | 0.002 | 136.0 | 504 |
+| nominal | ff_cold_high | 0.299 | 0.002 | 320.9 | 171 |
+| 50 ps later | ss_hot | 0.136 | 0.002 | 186.1 | 454 |
+| 50 ps later | ff_cold_high | 0.288 | 0.027 | 370.9 | 121 |
+
+Both gaps stay positive with the edges moved either way, and the function error and the kept
+sample hardly move. The gap rows are judged at the nominal edges only, so the 85.7 ps with the
+close 50 ps early is not a miss of close_gap. At the nominal edges the gaps exceed the rows' 100 ps
+by 36 ps at least (close_gap, ss_hot) and 56 ps (reconnect_gap, ff_hot) over the corners and
+crossings.
