@@ -13,16 +13,18 @@ if {[info exists env(GDS_OUT)]} {
 }
 
 # FLOORPLAN (um)
-# Left column: bypass bootstrap, TG bootstrap, then the TG and hold switch. Right column: the
-# amplifier, then the capacitor array. The clocks, vin and the supplies run up the left margin, so
-# the island at the lower right of the array sees none of them.
+# Left column: bypass bootstrap, TG bootstrap, then the TG and hold switch, raised by boot_y so
+# that the bypass bootstrap's z and gate meet the amplifier's channels on short risers. Right
+# column: the amplifier, then the capacitor array. The clocks, vin and the supplies run up the
+# left margin, so the island at the lower right of the array sees none of them.
 set margin 5.5
 set boot_width 44.0
-set tg_boot_y 50.0
-set switch_y 100.0
 set amp_x 51.0
-set amp_width 70.0
-set array_y 42.5
+set amp_width 76.0
+set array_y 65.0
+set boot_y [expr {$array_y - 42.5}]
+set tg_boot_y [expr {$boot_y + 50.0}]
+set switch_y [expr {$boot_y + 100.0}]
 
 proc core {} {
     uplevel #0 {
@@ -30,7 +32,7 @@ bootstrap goush_bootstrap_bypass right
 bootstrap goush_bootstrap_tg left
 begin_cell goush_core
 
-place goush_bootstrap_bypass $margin 0.0
+place goush_bootstrap_bypass $margin $boot_y
 place goush_bootstrap_tg $margin $tg_boot_y
 set amp_top [amplifier $amp_x 0.0 $amp_width]
 if {$amp_top > $array_y - 1.0} {
@@ -51,7 +53,7 @@ proc lane_tap {net y} {
 }
 
 foreach {net local} {vss 2.1 hold 2.7 bypass 3.3 bypass_b 4.5 vdd 3.9} {
-    lane_tap $net $local
+    lane_tap $net [expr {$boot_y + $local}]
 }
 foreach {net local} {vss 2.1 hold 2.7 vin 1.5 track 3.3 track_b 4.5 vdd 3.9} {
     lane_tap $net [expr {$tg_boot_y + $local}]
@@ -63,15 +65,15 @@ foreach net {vin track_b hold} {
 via 3 4 $lane(vdd) [bus_y sh vdd]
 bus_reach sh vdd $lane(vdd)
 
-vwire metal4 $lane(vss) 2.1 [expr {$tg_boot_y + 2.1}]
-vwire metal4 $lane(vdd) 3.9 [bus_y sh vdd]
+vwire metal4 $lane(vss) [expr {$boot_y + 2.1}] [expr {$tg_boot_y + 2.1}]
+vwire metal4 $lane(vdd) [expr {$boot_y + 3.9}] [bus_y sh vdd]
 vwire metal4 $lane(vin) [expr {$tg_boot_y + 1.5}] [bus_y sl vin]
 
 vwire metal4 $lane(track_b) [expr {$tg_boot_y + 4.5}] [bus_y sl track_b]
 vwire metal4 $lane(track) [expr {$tg_boot_y + 3.3}] [expr {$tg_boot_y + 8.0}]
-vwire metal4 $lane(hold) 2.7 [bus_y sl hold]
-vwire metal4 $lane(bypass) 3.3 8.0
-vwire metal4 $lane(bypass_b) 4.5 8.0
+vwire metal4 $lane(hold) [expr {$boot_y + 2.7}] [bus_y sl hold]
+vwire metal4 $lane(bypass) [expr {$boot_y + 3.3}] [expr {$boot_y + 8.0}]
+vwire metal4 $lane(bypass_b) [expr {$boot_y + 4.5}] [expr {$boot_y + 8.0}]
 
 # The TG's gate rises right of the TG bootstrap's capacitor, well away from the array.
 set gate_tg_x [expr {$margin + $boot_gate_x}]
@@ -88,14 +90,15 @@ drop [expr {$margin + 24.0}] $ring_y vss sl
 # BYPASS BOOTSTRAP TO THE AMPLIFIER
 set boot_edge [expr {$margin + $boot_width - 0.3}]
 foreach {net local x chan} {z 1.5 50.5 c vdd 3.9 51.1 b gate_bypass 17.4 49.9 d} {
-    hwire metal3 $local [expr {$net eq "gate_bypass" ? $margin + $boot_gate_x : $boot_edge}] $x
-    via 3 4 $x $local
-    vwire metal4 $x $local [bus_y $chan $net]
+    set y [expr {$boot_y + $local}]
+    hwire metal3 $y [expr {$net eq "gate_bypass" ? $margin + $boot_gate_x : $boot_edge}] $x
+    via 3 4 $x $y
+    vwire metal4 $x $y [bus_y $chan $net]
     via 3 4 $x [bus_y $chan $net]
     bus_reach $chan $net $x
 }
-hwire metal3 2.1 $boot_edge [expr {$amp_x + 0.5}]
-via 1 3 [expr {$amp_x + 0.5}] 2.1
+hwire metal3 [expr {$boot_y + 2.1}] $boot_edge [expr {$amp_x + 0.5}]
+via 1 3 [expr {$amp_x + 0.5}] [expr {$boot_y + 2.1}]
 
 # ISLAND TO C2
 lassign $island_stack stack_x stack_y
@@ -112,7 +115,7 @@ vwire metal4 $z_x [bus_y c z] $z_y
 via 3 4 $z_x [bus_y c z]
 bus_reach c z $z_x
 
-lassign [unit_center $amp_x $array_y 4 1] unit_x vss_y
+lassign [unit_center $amp_x $array_y 4 3] unit_x vss_y
 set vss_x [expr {$right + 1.3}]
 rect metal5 [expr {$unit_x + 5.0}] [expr {$vss_y - 1.0}] [expr {$vss_x + 0.35}] [expr {$vss_y + 1.0}]
 via 4 5 $vss_x $vss_y
@@ -135,16 +138,16 @@ buses_paint
 
 # PORTS
 foreach {net height} {vss 20.0 vdd 20.0 vin 80.0 track_b 80.0 track 56.0 hold 20.0 bypass 6.0 bypass_b 6.0} {
-    pin $net metal4 $lane($net) $height
+    pin $net metal4 $lane($net) [expr {$boot_y + $height}]
 }
 pin vbp metal3 [expr {$right + 1.9}] [bus_y b vbp]
 pin vcp metal3 [expr {$right + 1.9}] [bus_y b vcp]
-pin out metal6 $unit_x 104.0
+pin out metal6 $unit_x [expr {$boot_y + 104.0}]
 pin outb metal3 [expr {$margin + 20.0}] [bus_y sh outb]
 
 # Inner nets that the testbenches probe
-foreach {net layer x y} [list y metal3 $stack_x [bus_y d y] z metal4 $z_x 50.0 \
-        gate_tg metal4 $gate_tg_x 90.0 gate_bypass metal4 49.9 30.0] {
+foreach {net layer x y} [list y metal3 $stack_x [bus_y d y] z metal4 $z_x [expr {$boot_y + 50.0}] \
+        gate_tg metal4 $gate_tg_x [expr {$boot_y + 90.0}] gate_bypass metal4 49.9 [expr {$boot_y + 30.0}]] {
     name_net $net $layer $x $y
 }
 

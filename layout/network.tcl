@@ -1,8 +1,9 @@
 # GOUSH NETWORK
 # The capacitor array above the amplifier and the input and hold switches beside the TG
 # bootstrap. Every unit is a 10 um x 10 um cap_cmim on a 14 um pitch. The rows are, from the
-# amplifier up: C2 x5; C2 x2 and Cz x3; C1 x5; C1 x5. C2 thus lies next to the island's stack and
-# its Metal5 bottom plates (out) lie under the island's TopMetal1.
+# amplifier up: C2 x5; C2 x2 and C1 x3; C1 x5; C1 x2 and Cz x3. C2 thus lies next to the island's
+# stack, its Metal5 bottom plates (out) lie under the island's TopMetal1, and the island's plates
+# face only plates of out. Cz, whose top plates are z, sits in the far corner.
 
 set unit_pitch 14.0
 
@@ -13,8 +14,9 @@ proc unit_center {x0 y0 column row} {
 
 proc unit_kind {column row} {
     if {$row == 0} {return c2}
-    if {$row == 1} {return [expr {$column < 2 ? "c2" : "cz"}]}
-    return c1
+    if {$row == 1} {return [expr {$column < 2 ? "c2" : "c1"}]}
+    if {$row == 2} {return c1}
+    return [expr {$column < 2 ? "c1" : "cz"}]
 }
 
 # Straps between neighbouring units of one kind: TopMetal1 (top plates) along the middle of the
@@ -38,7 +40,10 @@ proc capacitor_array {x0 y0} {
             lassign [unit_center $x0 $y0 $column $row] x y
             place mim_unit $x $y
             set kind [unit_kind $column $row]
-            if {$column < 4 && [unit_kind [expr {$column + 1}] $row] eq $kind} {
+            # C1 of row 1 joins row 2 only, to keep its Metal5 straps (z) off the edge of the
+            # island's plates below.
+            set across [expr {!($kind eq "c1" && $row == 1)}]
+            if {$across && $column < 4 && [unit_kind [expr {$column + 1}] $row] eq $kind} {
                 strap $x0 $y0 $column $row 1 0
             }
             if {$row < 3 && [unit_kind $column [expr {$row + 1}]] eq $kind} {
@@ -54,12 +59,12 @@ proc capacitor_array {x0 y0} {
     via 5 6 $x $gap
     rect metal6 [expr {$x - 0.82}] $gap [expr {$x + 0.82}] [expr {$y + 10.0}]
 
-    # Cz top plates to C1 bottom plates (z), in the gap above column 4 of row 1
-    lassign [unit_center $x0 $y0 4 1] x y
-    set gap [expr {$y + 6.5}]
-    rect metal5 [expr {$x - 0.31}] $gap [expr {$x + 0.31}] [expr {$y + 9.0}]
+    # C1 bottom plates (z) to Cz top plates, in the gap above column 4 of row 2
+    lassign [unit_center $x0 $y0 4 2] x y
+    set gap [expr {$y + 7.5}]
+    rect metal5 [expr {$x - 0.31}] [expr {$y + 5.0}] [expr {$x + 0.31}] $gap
     via 5 6 $x $gap
-    rect metal6 [expr {$x - 0.82}] [expr {$y + 4.0}] [expr {$x + 0.82}] $gap
+    rect metal6 [expr {$x - 0.82}] $gap [expr {$x + 0.82}] [expr {$y + 10.0}]
 }
 
 # INPUT TG AND HOLD SWITCH

@@ -1,5 +1,5 @@
 #!/usr/bin/python3
-"""Wiring capacitance of the island y, z, out and outb in the extracted core, against the layout's budgets."""
+"""Wiring capacitance of the island y, z, out, outb and the amplifier's inner nodes in the extracted core, against the layout's budgets."""
 
 import argparse
 import re
@@ -13,6 +13,12 @@ SENSITIVE = {
     "gate_tg": ["gate_tg"],
     "tg_boot_top": ["xnetwork_xboot_tg_top"],
     "tg_boot_bottom": ["xnetwork_xboot_tg_bottom"],
+}
+# Inner nodes of the amplifier, for the loop and noise testbenches that keep its schematic
+AMPLIFIER_NETS = {
+    "cascode": "xamplifier_cascode",
+    "boost": "xamplifier_boost",
+    "source": "xamplifier_xstage_source",
 }
 MIM_FF_PER_UM2 = 1.5
 
@@ -89,7 +95,7 @@ def total(pairs, net):
 
 
 def report(pairs, mim_area):
-    for net in ("y", "z", "out", "outb"):
+    for net in ["y", "z", "out", "outb"] + list(AMPLIFIER_NETS.values()):
         if not any(net in pair for pair in pairs):
             raise ValueError(f"net {net} is missing from the extraction")
     c2_ff = 0.0
@@ -110,6 +116,8 @@ def report(pairs, mim_area):
     rows.append(("z_wiring_ff", total(pairs, "z") * 1e15, NODE_LIMIT_FF))
     rows.append(("out_wiring_ff", total(pairs, "out") * 1e15, NODE_LIMIT_FF))
     rows.append(("outb_wiring_ff", total(pairs, "outb") * 1e15, None))
+    for name, net in AMPLIFIER_NETS.items():
+        rows.append((f"{name}_wiring_ff", total(pairs, net) * 1e15, None))
     return c2_ff, rows
 
 

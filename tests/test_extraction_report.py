@@ -34,9 +34,12 @@ def test_known_figures(capsys):
     assert values["y_hold_ff"][0] == 0.0
     assert values["y_wiring_ff"][0] == pytest.approx(11.9)
     assert values["y_wiring_pct"][0] == pytest.approx(100 * 11.9 / 300, rel=1e-3)
-    assert values["z_wiring_ff"][0] == pytest.approx(35.0)
+    assert values["z_wiring_ff"][0] == pytest.approx(38.0)
     assert values["out_wiring_ff"][0] == pytest.approx(25.0)
     assert values["outb_wiring_ff"][0] == pytest.approx(2.0)
+    assert values["cascode_wiring_ff"][0] == pytest.approx(15.5)
+    assert values["boost_wiring_ff"][0] == pytest.approx(0.5)
+    assert values["source_wiring_ff"][0] == pytest.approx(7.0)
 
 
 def test_clock_over_budget_is_flagged(capsys):
@@ -45,6 +48,6 @@ def test_clock_over_budget_is_flagged(capsys):
     assert values["y_track_b_ff"] == (0.0, False)
 
 
-@pytest.mark.parametrize("case", ["garbled.spice", "no_island.spice", "none.spice"])
+@pytest.mark.parametrize("case", ["garbled.spice", "no_island.spice", "no_amplifier.spice", "none.spice"])
 def test_bad_input_fails(case, capsys):
     assert extraction_report.main([str(CASES / case)]) == 1

@@ -15,4 +15,8 @@ C7 out z 5f
 C8 vss out 2e-14
 C9 outb vss 2f
 C10 hold hold 9f
+C11 xamplifier_cascode vss 12f
+C12 z xamplifier_cascode 3f
+C13 xamplifier_boost xamplifier_cascode 0.5f
+C14 vdd xamplifier_xstage_source 7f
 .ends

@@ -13,40 +13,65 @@ the lower right and the capacitor array above it.
 
 ## Floorplan
 
-The core is 122.9 um x 112.5 um (13,824 um2, the bounding box that `signoff run
-signoff/goush_core.toml` reports as goush_core.area_um2).
+The core is 128.9 um x 135.0 um (17,399 um2, the bounding box that `signoff run
+signoff/goush_core.toml` reports as goush_core.area_um2). The amplifier at its present sizes
+takes 76 um x 64 um, and the left column is raised by 22.5 um so that the bypass bootstrap's z and
+gate reach the amplifier's channels on short risers.
 
 - The capacitor array has 20 units of cap_cmim, 10 um x 10 um on a 14 um pitch. From the amplifier
-  up, the rows are C2 x5, then C2 x2 and Cz x3, then two rows of C1 x5. Top plates are joined on
-  TopMetal1 along the middle of the units, bottom plates on Metal5 along their edges, so the two
-  never overlap.
+  up, the rows are C2 x5, then C2 x2 and C1 x3, then C1 x5, then C1 x2 and Cz x3. Top plates are
+  joined on TopMetal1 along the middle of the units, bottom plates on Metal5 along their edges, so
+  the two never overlap. The island's plates face only plates of out, and Cz (top plates on z)
+  sits in the far corner. The three C1 units of row 1 are joined to row 2 only, which keeps their
+  Metal5 straps (z) off the edge of the C2 plates below.
 - The island y is the amplifier's top channel. The input device m1 and the bypass switch sit side by
   side in the NMOS row, y runs 3 um on Metal3 between them with vss on the next track, and a via
   stack takes it straight up to C2's TopMetal1 plates. C2's Metal5 bottom plates (out) lie under the
   island's plates.
+- The amplifier has four PMOS rows in one well under its NMOS row (bypass, m1, m2, mb). m4 and m3
+  are each split into four arrays, one a row (18, 18, 17 and 17 fingers of m4, 20, 20, 19 and 19 of
+  m3), with the fingers of each array side by side. Rows that face one channel keep their stripes on
+  the same x. z is collected in three channels of its own (below row 1, between rows 2 and 3, and
+  above row 4) and joined by one Metal4 riser beside a vdd riser.
 - The clocks, vin and the supplies run up the left margin on Metal4, more than 45 um from the
   island. The TG's gate rises beside its bootstrap capacitor, 9 um from the nearest C2 plate.
 - The amplifier and each bootstrap have a substrate-tie ring, and the PMOS of each has an n-well tie
   beside every device. The two wells of a bootstrap are apart, since the well of XMcharge and XMpass
   sits on the boosted plate.
-- Multi-finger devices are drawn as one generator array each. m4 and m3 are split into two arrays
-  with their fingers side by side in two rows of one well.
-- The input TG has staggered contacts: each drain stripe is contacted on the half of the finger
-  that faces the drain's bus, each source stripe on the other half, so drain and source metal1
-  face each other only at the middle of the fingers. This takes the TG's vin to out coupling from
-  7.6 fF to 0.8 fF. Each side is then contacted over half of the 5 um finger, which we estimate adds
-  about 2 ohm to the TG's 21 ohm through the salicided diffusion. The extraction is C only, so no
-  simulation sees that resistance.
 
 Routing follows one pattern: every source, drain and gate leaves on Metal2 to a Metal3 bus in the
 channel above or below its row, and Metal4 joins channels. No Metal2 runs over the fingers.
+
+### Staggered contacts
+
+The input TG, the bypass switch and the amplifier's m1, m2, m3 and mb have staggered contacts. Each
+drain stripe is contacted on the half of the finger that faces the drain's bus and each source
+stripe on the other half, so drain and source metal1 face each other only at the middle of the
+fingers. The gates of m2 and mb leave on the side away from their drains.
+
+| Device | Coupling that the stagger reduces | Full contacts | Staggered |
+|---|---|---|---|
+| TG | vin to out | 7.6 fF | 0.8 fF |
+| bypass | y to z | 3.4 fF | 1.6 fF (0.3 fF with the present array) |
+| m2, m3 | z to the cascode node and to the PMOS source | 71 fF and 34 fF | 6 fF each |
+| m1, mb | cascode node and boost to vss | 72 fF and 34 fF | 28 fF and 20 fF |
+
+With full contacts on m2 and m3, z carries 207 fF of wiring instead of 108 fF.
+
+Each side is then contacted over half of the finger. Taking the salicided gate poly's 7 ohm/sq
+(Process Specification, section 2.7) for the salicided diffusion and 17 ohm a contact (section
+2.14), we estimate that this adds about 2 ohm to the TG's 21 ohm, about 9 ohm to the bypass switch's 76 ohm at
+ss_cold (limit 90 ohm), and under 1 % to m1's source degeneration. m4 and mbl keep full contacts,
+since their metal only loads the PMOS source and vdd. The extraction is C only, so no simulation
+sees these resistances.
 
 ## Checks
 
 | Check | Result | Run |
 |---|---|---|
-| DRC, the PDK's KLayout deck | 0 errors | `signoff run signoff/goush_core.toml --only drc,lvs` |
+| DRC, the PDK's KLayout deck | 0 errors | `signoff run signoff/goush_core.toml -j 2` |
 | LVS against spice/goush_core.spice | match | same |
+| Pedestal row on the extracted core, four corners | pass (table below) | same |
 | LU.b, N+ Activ within 20 um of a substrate tie | 0 violations | `make layout-rules` (scripts/layout_rules.py) |
 | Wide-metal spacing M1.e, M1.f, Mn.e, Mn.f, TM2.bR | 0 violations | same |
 
@@ -57,8 +82,8 @@ that must pass and one or more that break each rule.
 ## Wiring capacitance
 
 All figures are read from the extraction (`signoff extract signoff/goush_core.toml goush_core`, C
-only) by scripts/extraction_report.py. They include the plates' own fringe and the metal of the
-devices' fingers, because the extraction does not tell them from routing.
+only) by scripts/extraction_report.py (`make layout-doc`). They include the plates' own fringe and
+the metal of the devices' fingers, because the extraction does not tell them from routing.
 
 | Figure | Extracted | Budget |
 |---|---|---|
@@ -67,54 +92,70 @@ devices' fingers, because the extraction does not tell them from routing.
 | y to the TG bootstrap's top plate | 0.022 fF | 0.3 fF |
 | y to the TG bootstrap's bottom plate | 0.000 fF | 0.3 fF |
 | y to track, track_b, bypass, bypass_b, hold | 0.000 fF each | 2 fF each |
-| Wiring on y | 30.3 fF, 2.9 % of C2 (1.05 pF) | 5 % |
-| Wiring on z | 128.8 fF | 50 fF |
-| Wiring on out | 48.6 fF | 50 fF |
+| Wiring on y | 32.2 fF, 3.1 % of C2 (1.05 pF) | 5 % |
+| Wiring on z | 108.2 fF | 50 fF |
+| Wiring on out | 47.6 fF | 50 fF |
 | Wiring on outb | 2.7 fF | |
+| Wiring on the cascode node | 48.2 fF | |
+| Wiring on boost | 39.8 fF | |
+| Wiring on the PMOS source (xstage source) | 86.0 fF | |
 
 The island's percentage is taken against C2 alone, so it is an upper bound. Its largest parts are
-vss (15.5 fF, the shield track and the stack) and out (8.0 fF, C2's own plate edge).
+vss (18.3 fF, the shield track, the stack and m1's gate) and out (9.4 fF, C2's own plate edge and
+the C1 plates beside it). y to z is 0.32 fF.
 
-z misses its budget. The ten C1 bottom plates to substrate and C1's plate edge give about 60 fF
-(z to vss 46 fF, z to out 13 fF), and the fingers of m3 and m2 give 39 fF more (z to the
-amplifier's source node 26 fF, to the cascode node 13 fF). The schematic's own estimate was 40 fF
-for C1's bottom plate alone, so no routing brings z to 50 fF while C1's bottom plate is on z. On
-out, C2's seven bottom plates give most of the 25 fF to vss, and C1's and C2's plate edges 13 fF
-and 8 fF.
+z misses its budget. z to vss (52 fF) is mostly C1's ten bottom plates to substrate and z to out
+(13 fF) C1's plate edge. The amplifier's fingers give most of the rest: m3's gates
+13 fF (z to vcp), m2's gates 6 fF (z to boost), and 6 fF each to the cascode node and the PMOS
+source through the staggered stripes. C1's bottom plate alone is near the budget, so no routing
+brings z to 50 fF while C1's bottom plate is on z. On out, C2's seven bottom plates give most of
+the 23 fF to vss, and C1's and C2's plate edges 13 fF and 9 fF. The first drawing, with the
+amplifier at a third of its present width, had 128.8 fF on z and 48.6 fF on out.
+
+The PMOS source is mostly m4's gates (30 fF to vbp) and its unstaggered stripes (31 fF to vdd),
+which are small against m3's gate capacitance on that node.
 
 ## Effect on the testbenches
 
 The pedestal row runs on the extracted core at every corner in signoff/goush_core.toml. Every bench
-of signoff/goush.toml that holds the core now simulates its extraction too. The schematic figures
-below are from the schematic without its wire estimates (`--schematic`), or, where marked, from the
-README's figures with the estimates.
+of signoff/goush.toml that holds the core simulates its extraction. The loop and noise benches keep
+the network and amplifier schematics, and take the wiring capacitance of y, z, out, the cascode node
+and boost from the table above.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|
-| Pedestal change, schematic | 0.009 mV | 0.028 mV | 0.030 mV | 0.019 mV | `signoff sim signoff/goush_core.toml pedestal --schematic` |
-| Pedestal change, extracted | 0.042 mV | 0.041 mV | 0.051 mV | 0.063 mV | `signoff sim signoff/goush_core.toml pedestal` |
-| Function error, schematic | 0.139 mV | | | 0.264 mV | `signoff sim signoff/goush.toml func --schematic` |
-| Function error, extracted | 0.167 mV | 0.321 mV | 0.557 mV | 0.222 mV | `signoff sim signoff/goush.toml func` |
-| Step settling, schematic with estimates | | | 0.643 mV (worst) | | README |
-Each run took all four corners with `--corner tt,ss_cold,ss_hot,ff_hot` (two for the schematic
-function run).
+| Pedestal change, extracted | 0.033 mV | 0.111 mV | 0.027 mV | 0.046 mV | `signoff run signoff/goush_core.toml -j 2` |
+| Pedestal change, schematic | 0.005 mV | 0.018 mV | 0.017 mV | 0.013 mV | amplifier note, Results |
+| Function error, extracted | 0.207 mV | 0.415 mV | 0.119 mV | 0.294 mV | `signoff sim signoff/goush.toml func --corner tt,ss_cold,ss_hot,ff_hot -j 2` |
+| Function error, schematic | 0.378 mV | 0.283 mV | 0.256 mV | 0.497 mV | amplifier note, Results |
+| Step settling, extracted | 0.217 mV | 0.453 mV | 0.368 mV | 0.250 mV | `signoff sim signoff/goush.toml step --corner tt,ss_cold,ss_hot,ff_hot -j 2` |
+| Step settling, schematic | 0.195 mV | 0.257 mV | 0.339 mV | 0.225 mV | amplifier note, Results |
 
-Input feedthrough is the effect to watch. The pedestal and function benches step the input at the
-clk rise, 0.2 ns before the hold switch opens and 0.45 ns before the ADC's switch opens, so the last
-part of each hold sees the step. Before the TG's contacts were staggered, its 7.6 fF of drain and
-source metal passed that step into out: the pedestal change read 0.328 mV (tt) to 0.374 mV
-(ff_hot) and the function error 0.98 mV (tt) to 1.19 mV (ff_hot), which fails the function rows.
+The limit is 0.5 mV for the pedestal change and 0.68 mV for the function error and step settling.
+
+Step settling is most sensitive to capacitance from z to the island. In hold the ADC's charge
+moves z by about 90 mV, and a capacitance C from z to y leaves C dz / C2 on out, which differs
+between a step up and a step down. The first drawing at the present sizes had 3.4 fF there and read
+0.644 mV at ss_cold (the failure note on island to z coupling). Most of what is left over the
+schematic at ss_cold comes from the extraction's devices rather than its wiring. The extracted
+netlist holds each finger of m1 as a device of its own, and scratch runs of the ss_cold step deck
+read 0.417 mV with no wiring capacitance at all, against 0.225 mV with m1 put back as one 32-finger
+device.
+
+Input feedthrough is the effect to watch on the pedestal and function benches. They step the input
+at the clk rise, 0.2 ns before the hold switch opens and 0.45 ns before the ADC's switch opens, so
+the last part of each hold sees the step. Before the TG's contacts were staggered, its 7.6 fF of
+drain and source metal passed that step into out and failed the function rows.
 
 ## Planted fault
 
 tests/faults/layout_tg_full_contacts.patch draws the TG with the generator's full contacts, as
-every other device. It is a [[fault]] of signoff/goush.toml, where function_tt reads 0.979 mV
-against 0.68 mV on the extracted core (`signoff sim signoff/goush.toml func --corner tt` on the
-patched copy).
+m4 and the bootstrap devices are drawn. It is a [[fault]] of signoff/goush.toml. On the patched
+copy, vin to out is 7.6 fF and function_tt reads 0.845 mV against 0.68 mV on the extracted core
+(`make -B layout` and `signoff sim signoff/goush.toml func --corner tt -j 1` in the copy).
 
 No single slip of the layout script that we tried fails the pedestal row of
-signoff/goush_core.toml. With full contacts the row reads 0.374 mV at ff_hot. A 6 um TopMetal2 line
-bringing vin in along C2's first row raises y to vin from 0 to 6.8 fF and the row to 0.209 mV (tt)
-and 0.290 mV (ff_hot); before the stagger it gave 0.596 mV at ff_hot. The row fails by charge only
-if gate_tg or the TG bootstrap's plates come within a few um of y, and this floorplan keeps them
-9 um or more away.
+signoff/goush_core.toml. With full contacts the row read 0.374 mV at ff_hot on the first drawing.
+A 6 um TopMetal2 line bringing vin in along C2's first row raised y to vin from 0 to 6.8 fF and the
+row to 0.290 mV at ff_hot there. The row fails by charge only if gate_tg or the TG bootstrap's
+plates come within a few um of y, and this floorplan keeps them 9 um or more away.
