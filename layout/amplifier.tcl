@@ -134,8 +134,8 @@ proc amplifier {x0 y0 width} {
     }
 
     # NMOS ROW
-    # m1, m2 and mb are contacted like m3, each stripe on the half that faces its bus. The gates of
-    # m2 and mb leave on the side away from their drains.
+    # The bypass, m1, m2 and mb are contacted like m3, each stripe on the half that faces its bus.
+    # The gates of m2 and mb leave on the side away from their drains.
     set cursor [expr {$x0 + 1.8}]
     set draw::staggered {amp_bypass amp_m1 amp_m2 amp_mb}
     lassign $bypass_size w l nf

@@ -132,6 +132,9 @@ and boost from the table above.
 | Step settling, schematic | 0.195 mV | 0.257 mV | 0.339 mV | 0.225 mV | amplifier note, Results |
 
 The limit is 0.5 mV for the pedestal change and 0.68 mV for the function error and step settling.
+The loop bench, still on the schematics and without the wiring above, reads pm_hold 85.4 degrees
+or more, pm_track 83.8 degrees or more and pm_booster 69.0 degrees or more at the four corners
+(`signoff sim signoff/goush.toml loop --corner tt,ss_cold,ss_hot,ff_hot -j 2`).
 
 Step settling is most sensitive to capacitance from z to the island. In hold the ADC's charge
 moves z by about 90 mV, and a capacitance C from z to y leaves C dz / C2 on out, which differs
