@@ -109,8 +109,8 @@ z misses its budget. z to vss (52 fF) is mostly C1's ten bottom plates to substr
 13 fF (z to vcp), m2's gates 6 fF (z to boost), and 6 fF each to the cascode node and the PMOS
 source through the staggered stripes. C1's bottom plate alone is near the budget, so no routing
 brings z to 50 fF while C1's bottom plate is on z. On out, C2's seven bottom plates give most of
-the 23 fF to vss, and C1's and C2's plate edges 13 fF and 9 fF. The first drawing, with the
-amplifier at a third of its present width, had 128.8 fF on z and 48.6 fF on out.
+the 23 fF to vss, and C1's and C2's plate edges 13 fF and 9 fF. The drawing at the amplifier's
+old sizes had 128.8 fF on z and 48.6 fF on out.
 
 The PMOS source is mostly m4's gates (30 fF to vbp) and its unstaggered stripes (31 fF to vdd),
 which are small against m3's gate capacitance on that node.
@@ -158,7 +158,7 @@ copy, vin to out is 7.6 fF and function_tt reads 0.845 mV against 0.68 mV on the
 (`make -B layout` and `signoff sim signoff/goush.toml func --corner tt -j 1` in the copy).
 
 No single slip of the layout script that we tried fails the pedestal row of
-signoff/goush_core.toml. With full contacts the row read 0.374 mV at ff_hot on the first drawing.
+signoff/goush_core.toml. With full contacts the row read 0.374 mV at ff_hot on the drawing at the amplifier's old sizes.
 A 6 um TopMetal2 line bringing vin in along C2's first row raised y to vin from 0 to 6.8 fF and the
 row to 0.290 mV at ff_hot there. The row fails by charge only if gate_tg or the TG bootstrap's
 plates come within a few um of y, and this floorplan keeps them 9 um or more away.
