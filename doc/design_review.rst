@@ -110,8 +110,10 @@ for them. Its findings and what was done:
        printed by every bench with edges; func at ss_hot and ff_cold_high with the ADC's edges
        50 ps earlier and later (design runs).
      - Met on the schematic. close_gap 136 ps (ss_hot) and reconnect_gap 156 ps (ff_hot) at
-       worst over the corners, CLOSE_X over the crossings. With the ADC's edges moved 50 ps every
-       sample is still kept (ADC_SHIFT).
+       worst over the corners, 141.1 ps (ss_hot_bcs) and 171 ps (ff_cold_high) over
+       the crossings. With the ADC's edges moved 50 ps both gaps
+       stay positive (85.7 ps at least), the function error moves by 0.011 mV at most and the
+       sample is kept within 0.027 mV.
    * - F2
      - The ADC's sample carries 0.82 to 1.13 mV of level-dependent error that only func sees.
      - medium
@@ -119,7 +121,9 @@ for them. Its findings and what was done:
        interface error (change of sample minus out across the span). The hold switch stays 6 um.
      - pedestal at every corner (interface_mv); ``make hold-share`` with a charge-free hold switch;
        outb's capacitance from the extraction.
-     - Interface error 0.38 to 0.72 mV on the schematic (ss_cold, ff_hot). HOLD_SHARE
+     - Interface error 0.38 to 0.72 mV on the schematic (ss_cold, ff_hot). The hold
+       switch's share is -0.02 to -0.32 mV (charge-free hold switch, design runs). outb's wiring
+       is 2.7 fF on the extracted core.
    * - F3
      - The amplifier runs out of headroom at the slow corners, 37 to 38 dB over z's hold range, and
        step_settling read 0.643 mV at ss_hot.
@@ -129,7 +133,7 @@ for them. Its findings and what was done:
      - The amplifier bench over VM - 0.12 V to VM + 0.08 V (gain_min_db) at every corner and
        crossing; step at every corner and crossing; step on the extracted core.
      - Met on the schematic. gain_min_db 57.7 dB or more (ss_hot), step_settling 0.389 mV at ss_hot
-       and STEP_X over the crossings. STEP_EXTRACTED
+       and 0.436 mV (ss_hot_bcs) over the crossings. STEP_EXTRACTED
    * - F4
      - XMreset pulls the TG bootstrap's bottom plate down while XMtrack still conducts, so vin dips
        by 107 to 203 mV at the TG's turn-off.
@@ -137,7 +141,7 @@ for them. Its findings and what was done:
      - XMreset takes its gate from hold, after the TG is off. The TG bootstrap follows out, so the
        charge drawn while its top plate falls with the gate comes from the held side.
      - kick_mv of func at every corner.
-     - The kick is 28 to 64 mV over the corners and KICK_X over the crossings. The top plate still
+     - The kick is 28 to 64 mV over the corners and 29 to 79 mV over the crossings (ff_cold_high). The top plate still
        falls with the gate while XMtrack conducts (input kick note in doc/failures).
    * - F5
      - The switch gates sit 1.77 to 1.86 V above the body for the whole track phase. In the clock
@@ -147,7 +151,8 @@ for them. Its findings and what was done:
        track detector got 75 fF to vss). The gate-to-body case is stated in the bootstrap note.
      - The stress bench (worst terminal pair, substrate pairs apart) at tt, ff_hot and
        ff_cold_high; the bootstrap bench at every corner.
-     - STRESS_TEXT
+     - Met in the clock driver: 1.42 V at most at 1.32 V (ff_cold_high). Network 1.39 V without
+       the substrate pairs, 1.89 V gate-bulk of the TG's NMOS, stated in the bootstrap note.
    * - F6
      - loop.py read only the first unity crossing and gave no gain margin; stale comments and notes;
        an absolute kit path in the bootstrap bench; copied decks.

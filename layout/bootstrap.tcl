@@ -1,9 +1,10 @@
 # GOUSH BOOTSTRAP
 # One row of devices between two channels, with the boost capacitor above. The left edge carries
 # the clocks and supplies. The bus order keeps on apart from on_b, and the gate beside the plate that
-# rises with it rather than beside pass_gate, which falls as the gate rises. The source bus leaves on source_side alone: the TG's (vin) goes left, the
-# bypass's (z) right, which keeps z short and off the clock buses. The gate bus ends right of the
-# capacitor, where the core takes it up or across on metal4.
+# rises with it rather than beside pass_gate, which falls as the gate rises. The source bus leaves
+# on source_side alone. Both instances take it to the right, toward out for the TG and z for the
+# bypass, which keeps it short and off the clock buses. The gate bus ends right of the capacitor, where the core takes it up or
+# across on metal4.
 
 proc bootstrap {cell source_side} {
     begin_cell $cell

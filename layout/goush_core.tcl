@@ -29,7 +29,7 @@ set switch_y [expr {$boot_y + 100.0}]
 proc core {} {
     uplevel #0 {
 bootstrap goush_bootstrap_bypass right
-bootstrap goush_bootstrap_tg left
+bootstrap goush_bootstrap_tg right
 begin_cell goush_core
 
 place goush_bootstrap_bypass $margin $boot_y
@@ -55,7 +55,7 @@ proc lane_tap {net y} {
 foreach {net local} {vss 2.1 hold 2.7 bypass 3.3 bypass_b 4.5 vdd 3.9} {
     lane_tap $net [expr {$boot_y + $local}]
 }
-foreach {net local} {vss 2.1 hold 2.7 vin 1.5 track 3.3 track_b 4.5 vdd 3.9} {
+foreach {net local} {vss 2.1 hold 2.7 track 3.3 track_b 4.5 vdd 3.9} {
     lane_tap $net [expr {$tg_boot_y + $local}]
 }
 foreach net {vin track_b hold} {
@@ -68,6 +68,14 @@ bus_reach sh vdd $lane(vdd)
 vwire metal4 $lane(vss) [expr {$boot_y + 2.1}] [expr {$tg_boot_y + 2.1}]
 vwire metal4 $lane(vdd) [expr {$boot_y + 3.9}] [bus_y sh vdd]
 vwire metal4 $lane(vin) [expr {$tg_boot_y + 1.5}] [bus_y sl vin]
+
+# The TG bootstrap follows out. Its source leaves on the right and rises in the gap beside the
+# array to the switch row's out bus.
+set tg_source_x [expr {$margin + $boot_width + 0.7}]
+hwire metal3 [expr {$tg_boot_y + 1.5}] [expr {$margin + $boot_width - 0.3}] $tg_source_x
+via 3 4 $tg_source_x [expr {$tg_boot_y + 1.5}]
+vwire metal4 $tg_source_x [expr {$tg_boot_y + 1.5}] [bus_y sh out]
+via 3 4 $tg_source_x [bus_y sh out]
 
 vwire metal4 $lane(track_b) [expr {$tg_boot_y + 4.5}] [bus_y sl track_b]
 vwire metal4 $lane(track) [expr {$tg_boot_y + 3.3}] [expr {$tg_boot_y + 8.0}]

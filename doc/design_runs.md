@@ -60,19 +60,19 @@ a 100 uA probe current.
 
 | Input (V) | R_TG tt (ohm) | R_TG ss_cold (ohm) | VGS TG tt (V) | VGS TG ss_cold (V) |
 |---|---|---|---|---|
-| 0.375 | 20.6 | 27.4 | 1.067 | 0.970 |
-| 0.433 | 21.1 | 28.4 | 1.063 | 0.966 |
-| 0.492 | 21.5 | 29.4 | 1.059 | 0.962 |
-| 0.550 | 21.9 | 30.5 | 1.055 | 0.958 |
-| 0.608 | 22.2 | 31.4 | 1.051 | 0.955 |
-| 0.667 | 22.5 | 32.2 | 1.047 | 0.951 |
-| 0.725 | 22.7 | 32.8 | 1.043 | 0.947 |
+| 0.375 | 20.2 | 26.3 | 1.077 | 0.980 |
+| 0.433 | 20.6 | 27.2 | 1.073 | 0.977 |
+| 0.492 | 21.0 | 28.1 | 1.070 | 0.974 |
+| 0.550 | 21.3 | 29.0 | 1.067 | 0.970 |
+| 0.608 | 21.6 | 29.8 | 1.064 | 0.967 |
+| 0.667 | 21.8 | 30.4 | 1.061 | 0.964 |
+| 0.725 | 21.9 | 30.9 | 1.058 | 0.962 |
 
 | Figure | tt | ss_cold | Plan |
 |---|---|---|---|
-| VM (V) | 0.431 | 0.503 | at most 0.6 at ss_cold |
-| Bypass resistance at VM (ohm) | 56.2 | 76.3 | at most 90 at ss_cold |
-| Bypass VGS (V) | 1.086 | 0.982 | about 0.85 vdd |
+| VM (V) | 0.459 | 0.545 | at most 0.6 at ss_cold |
+| Bypass resistance at VM (ohm) | 55.7 | 75.3 | at most 90 at ss_cold |
+| Bypass VGS (V) | 1.096 | 0.991 | about 0.85 vdd |
 
 ## Noise (`make noise`)
 
@@ -97,10 +97,11 @@ The sfdr bench with 3 cycles in 64 samples (4.6875 MHz, the coherent frequency n
 
 | Corner | SFDR (dB) | HD2 (dBc) | HD3 (dBc) | SFDR at 48.4375 MHz (dB) |
 |---|---|---|---|---|
-| tt | 79.6 | -79.6 | -86.3 | 58.2 |
-| ss_hot | 80.6 | -80.6 | -89.7 | 53.7 |
+| tt | 84.5 | -84.5 | -86.0 | 59.4 |
+| ss_hot | 82.0 | -82.0 | -89.6 | 55.8 |
 
-HD2 falls by 21 to 27 dB for the tenfold drop in frequency, so at 48 MHz the TG's resistance term
+The SFDR at 48.4375 MHz is from the sfdr row's bench at the same corners (schematic). HD2 falls by
+25 to 26 dB for the tenfold drop in frequency, so at 48 MHz the TG's resistance term
 (20 dB per decade) and the amplifier's square-law term (40 dB per decade) are of similar size.
 
 ## Control case (`make pedestal-figure`)
@@ -112,12 +113,13 @@ the TG before the bypass and so samples on the TG, from one run of the target.
 
 | Circuit | Pedestal change (mV) |
 |---|---|
-| GOUSH | 0.022 |
-| TG opening first | 0.313 |
+| GOUSH | 0.011 |
+| TG opening first | 0.877 |
 
-The Miller hold divides the input-dependent part of the pedestal by 14.2. The control case is
-already small because the TG's NMOS is bootstrapped, so its channel charge hardly depends on the
-input.
+The Miller hold divides the input-dependent part of the pedestal by 80. The control case was
+0.313 mV in the first cut. It grew because the TG's bootstrap now follows out: when the TG samples,
+the charge that the bootstrap's falling top plate draws comes from the sampled node and depends on
+the level.
 
 ## Loop bench against an AC analysis
 
@@ -172,3 +174,22 @@ sample hardly move. The gap rows are judged at the nominal edges only, so the 85
 close 50 ps early is not a miss of close_gap. At the nominal edges the gaps exceed the rows' 100 ps
 by 36 ps at least (close_gap, ss_hot) and 56 ps (reconnect_gap, ff_hot) over the corners and
 crossings.
+
+## Interface error and the hold switch's share (`make hold-share`)
+
+The pedestal bench of GOUSH and of a copy whose hold switch is an ideal switch with no channel
+charge and no junction (runs/charge_free_hold.patch), at tt, ss_cold and ff_hot. The interface
+error is the change of (ADC sample minus out) across the span.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Interface error (mV) | 0.473 | 0.378 | 0.716 |
+| Same, charge-free hold switch (mV) | 0.716 | 0.694 | 0.734 |
+| Hold switch's share (mV) | -0.243 | -0.316 | -0.018 |
+| ADC sample offset from the input (mV) | 24.9 | 20.7 | 30.2 |
+| Same, charge-free hold switch (mV) | 12.6 | 10.4 | 15.4 |
+
+Nearly all of the interface error is the bench's ADC switch. Its level-dependent charge reaches
+the sample through outb, whose wiring on the extracted core is 2.7 fF beside the hold switch's
+drain. The hold switch's own charge works against it and takes 0.02 to 0.32 mV off, and it adds
+about 12 mV to the sample's offset.
