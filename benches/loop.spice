@@ -41,6 +41,20 @@ xnetwork vin out outb y zb gate_tg gate_bypass track track_b bypass bypass_b hol
 xstage y za boostb cascode iref vcp vdd 0 goush_amplifier_stage
 xbooster cascode boosta iref vdd 0 goush_amplifier_booster
 
+* CORE WIRING
+* The network and amplifier schematics carry no wire estimates since the core is drawn. These are
+* the wiring capacitances of the drawn core's extraction, as printed by scripts/extraction_report.py
+* (make layout-doc): y 32.2 fF, z 108.4 fF and out 58.0 fF, of which 9.4 fF lie between y and out
+* and 13.5 fF between z and out. The cascode node and boost get theirs too, the amplifier's PMOS
+* source node is inside its subcircuit and gets none.
+xwire_y y 0 cparasitic c=22.8f
+xwire_z zb 0 cparasitic c=94.9f
+xwire_out out 0 cparasitic c=35.1f
+xwire_y_out y out cparasitic c=9.4f
+xwire_z_out zb out cparasitic c=13.5f
+xwire_cascode cascode 0 cparasitic c=48.2f
+xwire_boost boostb 0 cparasitic c=39.8f
+
 * PROBES
 vx za zb pwl(0 0 {t_inject} 0 {t_inject+20p} {vpulse} {t_inject+40p} 0)
 iinject 0 inject pwl(0 0 {t_inject} 0 {t_inject+20p} {ipulse} {t_inject+40p} 0)

@@ -34,6 +34,17 @@ xamplifier y z iref vcp vdd 0 goush_amplifier
 lisland z y 1k
 lout out vin 1k
 
+* CORE WIRING
+* The network and amplifier schematics carry no wire estimates since the core is drawn. These are
+* the wiring capacitances of y, z and out in the drawn core's extraction, as printed by
+* scripts/extraction_report.py (make layout-doc): y 32.2 fF, z 108.4 fF and out 58.0 fF, of which
+* 9.4 fF lie between y and out and 13.5 fF between z and out.
+xwire_y y 0 cparasitic c=22.8f
+xwire_z z 0 cparasitic c=94.9f
+xwire_out out 0 cparasitic c=35.1f
+xwire_y_out y out cparasitic c=9.4f
+xwire_z_out z out cparasitic c=13.5f
+
 * ADC INPUT
 vadcn adc_n 0 {(vdd+1)*(1-state)-0.5}
 vadcp adc_p 0 {vdd+0.5-(vdd+1)*(1-state)}

@@ -26,14 +26,14 @@ Review of the plan
      - high
      - The TG's NMOS gate is bootstrapped (goush_bootstrap); the PMOS stays with its gate at vss.
      - ``make switches`` at tt and ss_cold; func and sfdr at every corner.
-     - Met on the schematic. TG resistance 27 to 33 ohm over the span at ss_cold.
+     - Met on the schematic. TG resistance 26 to 31 ohm over the span at ss_cold.
    * - R2
      - The bypass NMOS has no overdrive at VM at ss_cold.
      - high
      - The bypass gate is bootstrapped from z. VM at or below 0.6 V at ss_cold, bypass resistance at
        most 90 ohm there.
      - ``make switches``; pm_track and func at ss_cold.
-     - Met on the schematic. VM 0.50 V and bypass 80 ohm at ss_cold; see ``doc/design_runs.md``.
+     - Met on the schematic. VM 0.545 V and bypass 75 ohm at ss_cold (design runs).
    * - R3
      - Nothing tells a track-and-hold from a wire.
      - high
@@ -45,18 +45,20 @@ Review of the plan
    * - R4
      - The noise budget was short (208 uV against 200 uV).
      - high
-     - C2 about 1 pF and 0.45 pF more at z. The PMOS source's gm is 0.57 of the input device's
-       (7.8 and 13.7 mS at tt), a little above the plan's half.
+     - C2 about 1 pF and 0.45 pF more at z. The PMOS source's gm is at most 0.4 of the input
+       device's.
      - ``make noise`` at 27 C and 85 C, in track and in hold, with the largest shares.
-     - Estimate only: 114 uV in hold and 81 uV frozen in track at 85 C (tt). The noise row needs
-       the model, which is not built; it stands in the open items.
+     - Estimate only: 87 uV in hold and 72 uV frozen in track at 85 C (tt, schematic with the
+       extraction's wiring of y, z and out). The noise row needs the model, which is not built; it
+       stands in the open items.
    * - R5
      - The SFDR budget left out the amplifier's square law under the tracking current.
      - medium
      - Amplifier term budgeted; amplifier at 1.2 mA.
      - sfdr at every corner with hd2_db and hd3_db; ``make sfdr-slow``.
-     - Met on the schematic, 53.7 dB worst (ss_hot), HD2 dominant. At 4.69 MHz HD2 falls by 21 dB
-       (tt) and 27 dB (ss_hot), between the TG's 20 dB and the amplifier's 40 dB per decade.
+     - Met on the extracted core, SFDR_X, HD2 dominant. At 4.69 MHz HD2 falls by 25 dB
+       (tt) and 26 dB (ss_hot) on the schematic, between the TG's 20 dB and the amplifier's 40 dB
+       per decade.
    * - R6
      - Acquisition was not budgeted, and a TG closing before the bypass drives z to a rail.
      - medium
@@ -78,7 +80,7 @@ Review of the plan
        after it (the clock driver holds the bypass off for at least 600 ps). func reads the ADC
        capacitor again late in the next track phase.
      - The edge check (adc_open before bypass_on); the project's row adc_sample_kept on func.kept_mv.
-     - Met; the sample moves by under 0.04 mV.
+     - Met; the sample moves by KEPT_X at most (extracted).
 
 Review of the first circuit
 ---------------------------

@@ -76,7 +76,8 @@ a 100 uA probe current.
 
 ## Noise (`make noise`)
 
-Small-signal .noise of the network, amplifier and bias at tt, 27 C and 85 C. In hold the noise of
+Small-signal .noise of the network, amplifier and bias at tt, 27 C and 85 C, on the schematics
+with the extraction's wiring of y, z and out. In hold the noise of
 out is integrated from 100 kHz to 100 GHz; in track the noise of v(y, out) stands for the charge
 that the bypass freezes on C2. In track the bootstrapped gates have no DC point and settle near
 vdd, so the switch resistances are higher than in a clocked run (their kT/C noise does not depend
@@ -84,12 +85,13 @@ on the resistance). These are estimates from .noise, not a sampled-noise analysi
 
 | State | 27 C (uV rms) | 85 C (uV rms) | Largest shares at 85 C (uV rms) |
 |---|---|---|---|
-| hold, at out | 101.7 | 114.1 | M3 59.4, M1 54.3, M4 45.1, bias reference 32.4, booster 29.8 |
-| track, frozen | 71.9 | 79.5 | bypass 49.0, M1 28.0, TG NMOS 27.5, bias reference 25.5, M4 22.5 |
+| hold, at out | 79.7 | 87.3 | M3 50.5, M1 41.0, M4 28.7, booster 21.7, ADC switch 21.6 |
+| track, frozen | 67.1 | 72.2 | bypass 48.6, TG NMOS 29.0, M1 21.5, source resistor 20.4, M3 15.7 |
 
-The two states together give about 139 uV at 85 C against the 200 uV of the noise row, which the
-model must confirm. The hold figure counts the bench's ADC switch (24 uV at 27 C), which is the
-ADC's.
+The network and amplifier carry the drawn core's wiring capacitance of y, z and out, typed in from
+its extraction (see the bench). The two states together give about 113 uV at 85 C against the
+200 uV of the noise row, which the model must confirm. The hold figure counts the bench's ADC
+switch, which is the ADC's.
 
 ## SFDR at a tenth of the frequency (`make sfdr-slow`)
 
