@@ -43,12 +43,15 @@ note on the booster's slow tail). The booster runs at 100 uA, so its loop crosse
 | xstage.xm4 | sg13_lv_pmos | 560 / 1.5, 70 | 1.17 mA source, gate on vbp |
 | xbooster.xmb | sg13_lv_nmos | 192 / 0.5, 24 | Booster input, weak inversion |
 | xbooster.xmbl | sg13_lv_pmos | 32 / 1, 4 | 100 uA booster load |
-| wiring | cparasitic | 20 fF (cascode, z), 15 fF (source), 10 fF (boost) | Estimates until the core is drawn |
 
 The cascode gate section of `goush_bias` runs its diode (xmcp, 12 / 0.5 um) at 200 uA (xmn2,
 32 / 1 um), since a step of z kicks vcp through xm3's gate-drain capacitance and vcp must recover
 within the hold phase. The input device's gate, with its overlaps, puts 358 fF on the island at tt,
 65 fF more than the first circuit's (an AC run of the amplifier alone, not a row).
+
+The amplifier is drawn as part of the core (layout/amplifier.tcl), so its schematic carries no
+wire estimates. The extraction puts 48 fF of wiring on the cascode node, 40 fF on boost and 86 fF
+on the PMOS source (core layout note).
 
 The PMOS source's gm is 0.35 to 0.40 of the input device's, which keeps its noise within the
 budget (operating points at VM from a scratch run of the amplifier bench's circuit at the ten
@@ -56,7 +59,8 @@ corners).
 
 ## Results
 
-Every figure is from the schematic (estimated wire loads), by `signoff sim` from the project's root
+Every figure in this section is from the schematic with the wire estimates that it carried before
+the core was drawn, by `signoff sim` from the project's root
 with `--out` under build/. The locked corners come from signoff/goush.toml and the crossings from
 runs/crossings.toml. VM and the gain come from the amplifier bench, which sweeps z from VM - 0.12 V
 to VM + 0.08 V in steps of 0.04 V and prints the least gain over the range as gain_min_db.

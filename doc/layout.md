@@ -35,6 +35,8 @@ gate reach the amplifier's channels on short risers.
   above row 4) and joined by one Metal4 riser beside a vdd riser.
 - The clocks, vin and the supplies run up the left margin on Metal4, more than 45 um from the
   island. The TG's gate rises beside its bootstrap capacitor, 9 um from the nearest C2 plate.
+- The TG bootstrap follows out. Its source bus leaves on the right, like the bypass bootstrap's,
+  and a Metal4 riser in the gap beside the array takes it up to the switch row's out bus.
 - The amplifier and each bootstrap have a substrate-tie ring, and the PMOS of each has an n-well tie
   beside every device. The two wells of a bootstrap are apart, since the well of XMcharge and XMpass
   sits on the boosted plate.
@@ -93,8 +95,8 @@ the metal of the devices' fingers, because the extraction does not tell them fro
 | y to the TG bootstrap's bottom plate | 0.000 fF | 0.3 fF |
 | y to track, track_b, bypass, bypass_b, hold | 0.000 fF each | 2 fF each |
 | Wiring on y | 32.2 fF, 3.1 % of C2 (1.05 pF) | 5 % |
-| Wiring on z | 108.2 fF | 50 fF |
-| Wiring on out | 47.6 fF | 50 fF |
+| Wiring on z | 108.4 fF | 50 fF |
+| Wiring on out | 58.0 fF | 50 fF |
 | Wiring on outb | 2.7 fF | |
 | Wiring on the cascode node | 48.2 fF | |
 | Wiring on boost | 39.8 fF | |
@@ -104,13 +106,15 @@ The island's percentage is taken against C2 alone, so it is an upper bound. Its 
 vss (18.3 fF, the shield track, the stack and m1's gate) and out (9.4 fF, C2's own plate edge and
 the C1 plates beside it). y to z is 0.32 fF.
 
-z misses its budget. z to vss (52 fF) is mostly C1's ten bottom plates to substrate and z to out
+z and out miss their budgets. z to vss (52 fF) is mostly C1's ten bottom plates to substrate and z to out
 (13 fF) C1's plate edge. The amplifier's fingers give most of the rest: m3's gates
 13 fF (z to vcp), m2's gates 6 fF (z to boost), and 6 fF each to the cascode node and the PMOS
 source through the staggered stripes. C1's bottom plate alone is near the budget, so no routing
 brings z to 50 fF while C1's bottom plate is on z. On out, C2's seven bottom plates give most of
-the 23 fF to vss, and C1's and C2's plate edges 13 fF and 9 fF. The drawing at the amplifier's
-old sizes had 128.8 fF on z and 48.6 fF on out.
+the 29 fF to vss, and C1's and C2's plate edges 13 fF and 9 fF. The TG bootstrap's source bus and
+riser, on out since the bootstrap follows it, add about 10 fF (47.6 fF before), including 2.4 fF
+to the bootstrap's bottom plate. The drawing at the amplifier's old sizes had 128.8 fF on z and
+48.6 fF on out.
 
 The PMOS source is mostly m4's gates (30 fF to vbp) and its unstaggered stripes (31 fF to vdd),
 which are small against m3's gate capacitance on that node.
@@ -124,17 +128,18 @@ and boost from the table above.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|
-| Pedestal change, extracted | 0.033 mV | 0.111 mV | 0.027 mV | 0.046 mV | `signoff run signoff/goush_core.toml -j 2` |
-| Pedestal change, schematic | 0.005 mV | 0.018 mV | 0.017 mV | 0.013 mV | amplifier note, Results |
-| Function error, extracted | 0.207 mV | 0.415 mV | 0.119 mV | 0.294 mV | `signoff sim signoff/goush.toml func --corner tt,ss_cold,ss_hot,ff_hot -j 2` |
-| Function error, schematic | 0.378 mV | 0.283 mV | 0.256 mV | 0.497 mV | amplifier note, Results |
-| Step settling, extracted | 0.217 mV | 0.453 mV | 0.368 mV | 0.250 mV | `signoff sim signoff/goush.toml step --corner tt,ss_cold,ss_hot,ff_hot -j 2` |
-| Step settling, schematic | 0.195 mV | 0.257 mV | 0.339 mV | 0.225 mV | amplifier note, Results |
+| Pedestal change, extracted | 0.042 mV | 0.109 mV | 0.041 mV | 0.067 mV | `signoff run signoff/goush_core.toml` |
+| Pedestal change, schematic | 0.011 mV | 0.023 mV | 0.025 mV | 0.033 mV | design runs note |
+| Function error, extracted | 0.202 mV | 0.409 mV | 0.127 mV | 0.290 mV | `signoff sim signoff/goush.toml func --corner tt,ss_cold,ss_hot,ff_hot` |
+| Function error, schematic | 0.173 mV | 0.095 mV | 0.135 mV | 0.285 mV | design runs note |
+| Step settling, extracted | 0.217 mV | 0.460 mV | 0.416 mV | 0.248 mV | `signoff sim signoff/goush.toml step --corner tt,ss_cold,ss_hot,ff_hot` |
+| Step settling, schematic | 0.194 mV | 0.278 mV | 0.389 mV | 0.219 mV | design runs note |
+| SFDR, extracted | 59.2 dB | 56.2 dB | 55.4 dB | 61.2 dB | `signoff sim signoff/goush.toml sfdr --corner tt,ss_cold,ss_hot,ff_hot` |
 
-The limit is 0.5 mV for the pedestal change and 0.68 mV for the function error and step settling.
-The loop bench, still on the schematics and without the wiring above, reads pm_hold 85.4 degrees
-or more, pm_track 83.8 degrees or more and pm_booster 69.0 degrees or more at the four corners
-(`signoff sim signoff/goush.toml loop --corner tt,ss_cold,ss_hot,ff_hot -j 2`).
+The limit is 0.5 mV for the pedestal change, 0.68 mV for the function error and step settling,
+and 50 dB for the SFDR. With the wiring above, the loop bench reads pm_hold 85.0 degrees or more,
+pm_track 82.9 degrees or more and pm_booster 70.4 degrees or more at the four corners (`signoff sim
+signoff/goush.toml loop --schematic --corner tt,ss_cold,ss_hot,ff_hot`).
 
 Step settling is most sensitive to capacitance from z to the island. In hold the ADC's charge
 moves z by about 90 mV, and a capacitance C from z to y leaves C dz / C2 on out, which differs

@@ -9,6 +9,11 @@ The extraction puts 129 fF on z, where the schematic estimated 40 fF, and 30 fF 
 estimated). About 60 fF of z is C1's own bottom plate and its edge, and 39 fF the metal of the
 fingers of m3 and m2, so routing cannot bring z near its budget of 50 fF.
 
-No layout change fixes this. The row needs the amplifier's gain and settling margin of finding F3
-(0.45 mV or less on the schematic), which the amplifier's resizing addresses. The row stands in
-signoff/pending until then.
+No layout change fixed this on its own. The row needed the amplifier's gain and settling margin of
+finding F3 (0.45 mV or less on the schematic).
+
+Fix: the amplifier was resized for headroom (amplifier note), redrawn at the new sizes with
+staggered contacts, and the island's coupling to z was taken from 3.4 fF to 0.3 fF (failure note on
+island to z coupling). The extracted step reads 0.217 mV (tt), 0.460 mV (ss_cold), 0.416 mV
+(ss_hot) and 0.248 mV (ff_hot) (`signoff sim signoff/goush.toml step --corner
+tt,ss_cold,ss_hot,ff_hot`).

@@ -12,3 +12,8 @@ Attempts, each with the four-corner step, func and sfdr runs:
   widened to 14 um; SFDR 53.7 dB.
 
 The row is met with 37 uV to spare at ss_hot, which leaves little room for the extracted layout.
+
+Later fix: the review of the first circuit traced the thin margin to the amplifier's headroom at
+the slow corners (finding F3). The amplifier was resized so that its gain stays at 57.7 dB or more
+over z's hold range, and step_settling reads 0.389 mV at ss_hot on the schematic and 0.416 mV on
+the extracted core.
