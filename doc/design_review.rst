@@ -56,7 +56,7 @@ Review of the plan
      - medium
      - Amplifier term budgeted; amplifier at 1.2 mA.
      - sfdr at every corner with hd2_db and hd3_db; ``make sfdr-slow``.
-     - Met on the extracted core, SFDR_X, HD2 dominant. At 4.69 MHz HD2 falls by 25 dB
+     - Met on the extracted core, 55.4 dB worst (ss_hot), HD2 dominant. At 4.69 MHz HD2 falls by 25 dB
        (tt) and 26 dB (ss_hot) on the schematic, between the TG's 20 dB and the amplifier's 40 dB
        per decade.
    * - R6
@@ -80,7 +80,7 @@ Review of the plan
        after it (the clock driver holds the bypass off for at least 600 ps). func reads the ADC
        capacitor again late in the next track phase.
      - The edge check (adc_open before bypass_on); the project's row adc_sample_kept on func.kept_mv.
-     - Met; the sample moves by KEPT_X at most (extracted).
+     - Met; the sample moves by 0.041 mV at most (extracted, ff_hot).
 
 Review of the first circuit
 ---------------------------
@@ -135,7 +135,8 @@ for them. Its findings and what was done:
      - The amplifier bench over VM - 0.12 V to VM + 0.08 V (gain_min_db) at every corner and
        crossing; step at every corner and crossing; step on the extracted core.
      - Met on the schematic. gain_min_db 57.7 dB or more (ss_hot), step_settling 0.389 mV at ss_hot
-       and 0.436 mV (ss_hot_bcs) over the crossings. STEP_EXTRACTED
+       and 0.436 mV (ss_hot_bcs) over the crossings. On the extracted core 0.460 mV
+       (ss_cold) against the row's 0.68 mV.
    * - F4
      - XMreset pulls the TG bootstrap's bottom plate down while XMtrack still conducts, so vin dips
        by 107 to 203 mV at the TG's turn-off.

@@ -115,21 +115,16 @@ rect metal6 [expr {$stack_x - 0.82}] $stack_y [expr {$stack_x + 0.82}] [expr {$u
 
 # Z AND VSS TO THE ARRAY
 set right [expr {$amp_x + $amp_width}]
-lassign [unit_center $amp_x $array_y 4 2] unit_x z_y
-set z_x [expr {$right + 0.5}]
-rect metal5 [expr {$unit_x + 5.0}] [expr {$z_y - 1.0}] [expr {$z_x + 0.35}] [expr {$z_y + 1.0}]
-via 4 5 $z_x $z_y
-vwire metal4 $z_x [bus_y c z] $z_y
-via 3 4 $z_x [bus_y c z]
-bus_reach c z $z_x
-
-lassign [unit_center $amp_x $array_y 4 3] unit_x vss_y
-set vss_x [expr {$right + 1.3}]
-rect metal5 [expr {$unit_x + 5.0}] [expr {$vss_y - 1.0}] [expr {$vss_x + 0.35}] [expr {$vss_y + 1.0}]
-via 4 5 $vss_x $vss_y
-vwire metal4 $vss_x [bus_y c vss] $vss_y
-via 3 4 $vss_x [bus_y c vss]
-bus_reach c vss $vss_x
+foreach {net row offset} {z 2 0.5 vss 3 1.3} {
+    lassign [unit_center $amp_x $array_y 4 $row] unit_x net_y
+    set net_x [expr {$right + $offset}]
+    rect metal5 [expr {$unit_x + 5.0}] [expr {$net_y - 1.0}] [expr {$net_x + 0.35}] [expr {$net_y + 1.0}]
+    via 4 5 $net_x $net_y
+    vwire metal4 $net_x [bus_y c $net] $net_y
+    via 3 4 $net_x [bus_y c $net]
+    bus_reach c $net $net_x
+    set ${net}_x $net_x
+}
 
 foreach net {vbp vcp} {
     bus_reach b $net [expr {$right + 2.0}]

@@ -11,7 +11,7 @@ from measure.stress import read_devices, read_voltages, stress_figures
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
 LISTING = CASES / "good" / "stress_listing.txt"
-RAW = CASES / "good" / "stress.raw"
+RAW = CASES / "good" / "stress_rawfile.txt"
 
 EXPECTED = {
     "stress_clock_v": 1.3,

@@ -10,7 +10,7 @@ input transmission gate (TG) opens afterwards, and its charge is divided by the 
 Capacitance", IEEE Journal of Solid-State Circuits, 1991, section III-A).
 
 ```
-                 track, track_b  (NMOS gate bootstrapped)              ADC input (testbench)
+           track, track_b  (NMOS gate bootstrapped from out)           ADC input (testbench)
   vin ------o---[ TG ]---+------------------- out ---o--[ADC switch]--+
                          |                                            | 0.3 pF
                  C2 ====== ====== C1 (1.5 pF)                         |
@@ -23,43 +23,56 @@ Capacitance", IEEE Journal of Solid-State Circuits, 1991, section III-A).
 ```
 
 The amplifier is a common-source stage with a regulated NMOS cascode and a PMOS cascode load, at
-1.2 mA. Both the TG's NMOS and the bypass have bootstrapped gates, because plain switches have no
+1.17 mA. Both the TG's NMOS and the bypass have bootstrapped gates, because plain switches have no
 overdrive at 1.08 V and -40 C. The clock driver is built from transistors and gives the order bypass
 off, TG off, hold on at the start of hold, and hold off, ADC switch open, bypass on, TG on at its
-end.
+end. Its edges next to the ADC's are timed by capacitor ramps discharged by currents mirrored from
+iref, so they do not follow the corner as inverter chains do.
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads), printed by
-`signoff run signoff/goush.toml` in CI (`make test`), and is the worst over the four corners
-(tt 1.2 V 27 C; ss 1.08 V -40 C; ss 1.08 V 85 C; ff 1.32 V 85 C) unless the row names fewer. The
-core is not drawn yet, so no figure is from an extracted layout.
+Every figure below is printed by `signoff run signoff/goush.toml` in CI (`make test`) and is the
+worst over the four corners (tt 1.2 V 27 C; ss 1.08 V -40 C; ss 1.08 V 85 C; ff 1.32 V 85 C)
+unless the row names fewer. The benches that hold the core (func, step, pedestal, sfdr, power)
+simulate its extraction, with the clock driver and the bias as schematics. The loop bench holds the
+network and amplifier schematics with the extraction's wiring capacitance of y, z, out, the
+cascode node and boost.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| Pedestal change across the span | at most 0.5 mV | 0.038 mV | ff_hot | schematic, pedestal bench |
-| Pedestal change, 40 mismatch samples | at most 0.8 mV | 0.022 mV | ss_cold, sample 39 | schematic, pedestal bench |
-| Step settling 4 ns into hold | at most 0.68 mV | 0.643 mV | ss_hot | schematic, step bench |
-| SFDR at 48.4375 MHz | at least 50 dB | 53.7 dB | ss_hot | schematic, sfdr bench |
-| Hold phase margin | at least 50 deg | 86.6 deg | tt | schematic, loop bench |
-| Track phase margin | at least 50 deg | 89.4 deg | ff_hot | schematic, loop bench |
-| Power at 100 MS/s | at most 2.5 mW | 1.94 mW | tt | schematic, power bench |
-| Function, tt | at most 0.68 mV | 0.397 mV | tt | schematic, func bench |
-| Function, every corner | at most 0.68 mV | 0.497 mV | ff_hot | schematic, func bench |
-| ADC sample kept through track (project row) | at most 0.68 mV | 0.037 mV | ff_hot | schematic, func bench |
+| Pedestal change across the span | at most 0.5 mV | 0.109 mV | ss_cold | extracted core, pedestal bench |
+| Pedestal change, 40 mismatch samples | at most 0.8 mV | 0.256 mV | ss_cold, sample 27 | extracted core, pedestal bench |
+| Step settling 4 ns into hold | at most 0.68 mV | 0.460 mV | ss_cold | extracted core, step bench |
+| SFDR at 48.4375 MHz | at least 50 dB | 55.4 dB | ss_hot | extracted core, sfdr bench |
+| Hold phase margin | at least 50 deg | 85.0 deg | tt | schematic with extracted wiring, loop bench |
+| Track phase margin | at least 50 deg | 82.9 deg | ff_hot | schematic with extracted wiring, loop bench |
+| Booster phase margin | at least 50 deg | 70.4 deg | tt | schematic with extracted wiring, loop bench |
+| Power at 100 MS/s | at most 2.5 mW | 2.25 mW | tt | extracted core, power bench |
+| Function, tt | at most 0.68 mV | 0.202 mV | tt | extracted core, func bench |
+| Function, every corner | at most 0.68 mV | 0.409 mV | ss_cold | extracted core, func bench |
+| ADC sample kept through track (project row) | at most 0.68 mV | 0.041 mV | ff_hot | extracted core, func bench |
+| Hold on to ADC switch closing (project row) | at least 100 ps | 132.4 ps | ss_hot | extracted core, func bench |
+| ADC switch opening to bypass on (project row) | at least 100 ps | 157 ps | ff_hot | extracted core, func bench |
 | Held-output noise at 85 C | at most 0.2 mV | not measured | | the model is not built |
 | Model against transistors | at most 0.15 mV | not measured | | the model is not built |
-| Stretch: pedestal change | at most 0.25 mV | 0.038 mV | ff_hot | schematic, pedestal bench |
-| Stretch: SFDR | at least 60 dB | 53.7 dB | ss_hot | schematic, sfdr bench |
+| Stretch: pedestal change | at most 0.25 mV | 0.109 mV | ss_cold | extracted core, pedestal bench |
+| Stretch: SFDR | at least 60 dB | 55.4 dB | ss_hot | extracted core, sfdr bench |
 
-The offset is not trimmed: the held output at out is 11.5 to 19.3 mV above the input over the
-corners (pedestal bench), and across the ADC capacitor the hold switch's charge adds about 12 mV
-more (26.8 mV in all at tt, func bench).
+The offset is not trimmed: on the extracted core the held output at out is 10.2 to 15.1 mV above the
+input over the corners (`signoff run signoff/goush_core.toml`, pedestal bench), and across the ADC
+capacitor the hold switch's charge adds about 12 mV more (schematic, design runs). The interface
+error, the change of the ADC's sample minus out across the span, is 0.56 to 0.87 mV on the extracted
+core and is nearly all the bench's ADC switch. outb carries 2.7 fF of wiring beside the hold
+switch's drain (core layout note).
 
-The control case shows the technique: with the TG opening before the bypass, the pedestal change at
-tt rises from 0.022 mV to 0.313 mV, a ratio of 14.2 (`make pedestal-figure`, schematic, plotted in
-[doc/pedestal_control.png](doc/pedestal_control.png)). The design runs behind the review's findings
-are in [doc/design_runs.md](doc/design_runs.md).
+The core is drawn: 128.9 um x 135.0 um (17,399 um2), DRC clean and LVS matched
+([doc/layout.md](doc/layout.md), picture [doc/layout.png](doc/layout.png)). The crossings of
+process, supply, temperature and passives, the review's runs (F1 to F5) and the control case of the
+technique are recorded on the schematic in [doc/design_runs.md](doc/design_runs.md). With the TG
+opening before the bypass, the pedestal change at tt rises from 0.011 mV to 0.877 mV (`make
+pedestal-figure`, schematic, plotted in [doc/pedestal_control.png](doc/pedestal_control.png)). The
+findings of both design reviews, with their fixes and covering runs, are in
+[doc/design_review.rst](doc/design_review.rst).
 
 ## Commands
 
@@ -69,17 +82,25 @@ are in [doc/design_runs.md](doc/design_runs.md).
 `make test` needs `signoff`, the project's sign-off command, on the PATH, with ngspice and the kit
 under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN today,
 because the rows and parts in [signoff/pending](signoff/pending) are open: the model (and with it the
-noise and model agreement rows), the layout, the datasheet and their planted faults. CI installs
-Debian's python3-numpy, python3-scipy, python3-pytest and python3-matplotlib and uses
-/usr/bin/python3. In a fresh clone with an empty HOME, `make test` took 447 s of wall time on 8 cores, after the package installation.
+noise and model agreement rows), the datasheet and the model's planted fault. `make test` also
+builds the core's GDS from layout/ with Magic (`make layout`) and checks it with our own LU.b and
+wide-metal script (`make layout-rules`). CI installs Debian's python3-numpy, python3-scipy,
+python3-pytest and python3-matplotlib, and KLayout's Python module where /usr/bin/python3 lacks it.
+In a fresh clone with an empty HOME, `make test` took 2696 s of wall time on 8 cores, after the
+package installation, above the 30 minutes that CI aims at. Most of it is the pedestal bench on the
+extracted core (44 runs with the mismatch samples, about 20 minutes) and the planted faults
+(7 minutes).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit a file: goush, goush_core, goush_network, goush_bootstrap, goush_amplifier, goush_bias, goush_clock |
+| layout/ | Magic Tcl scripts that draw goush_core from the kit's device generators |
 | benches/ | ngspice testbenches; the `*_input.spice` files are written by benches/stimuli.py |
 | measure/ | Measurement code (edges, held samples, spectrum, loop gain, noise shares) run after the benches |
 | tests/ | Tests of the measurement code (inputs in tests/cases/) and the planted faults (tests/faults/) |
-| signoff/ | The sign-off configuration, the locked limits and the open items |
+| scripts/ | The layout rule script, the extraction's wiring report and the plots of the docs |
+| signoff/ | The sign-off configurations (goush, goush_core), the locked limits and the open items |
+| runs/ | The crossing corners and the design-run patch for the hold switch's share |
 | doc/ | Design review table, block notes, design runs and design failures |

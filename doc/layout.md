@@ -159,8 +159,9 @@ drain and source metal passed that step into out and failed the function rows.
 
 tests/faults/layout_tg_full_contacts.patch draws the TG with the generator's full contacts, as
 m4 and the bootstrap devices are drawn. It is a [[fault]] of signoff/goush.toml. On the patched
-copy, vin to out is 7.6 fF and function_tt reads 0.845 mV against 0.68 mV on the extracted core
-(`make -B layout` and `signoff sim signoff/goush.toml func --corner tt -j 1` in the copy).
+copy, vin to out is 7.6 fF and function_tt reads 0.843 mV against 0.68 mV on the extracted core
+(the faults check of `signoff run signoff/goush.toml`, which rebuilds the layout with `make -B
+layout` in the copy).
 
 No single slip of the layout script that we tried fails the pedestal row of
 signoff/goush_core.toml. With full contacts the row read 0.374 mV at ff_hot on the drawing at the amplifier's old sizes.
