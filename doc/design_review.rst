@@ -151,7 +151,7 @@ for them. Its findings and what was done:
        driver hold_delay overshot vdd, with 1.59 V across xhold_delay_n at ff_hot.
      - medium
      - The ramp-timed clock has no node beyond the rails by more than 0.1 V (a floating stack of the
-       track detector got 75 fF to vss). The gate-to-body case is stated in the bootstrap note.
+       track detector got 96 fF to vss). The gate-to-body case is stated in the bootstrap note.
      - The stress bench (worst terminal pair, substrate pairs apart) at tt, ff_hot and
        ff_cold_high; the bootstrap bench at every corner.
      - Met in the clock driver: 1.42 V at most at 1.32 V (ff_cold_high). Network 1.39 V without

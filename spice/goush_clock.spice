@@ -49,7 +49,7 @@ xtrack_late3_n track_late3 track_late2 vss vss sg13_lv_nmos w=2u l=0.13u        
 xtrack_late3_p track_late3 track_late2 vdd vdd sg13_lv_pmos w=4u l=0.13u                  ; turns the helper on with the ramp reset
 xtrack_det_clock_n track_det clk track_det_stack vss sg13_lv_nmos w=12u l=0.13u ng=3      ; off before the ramp starts
 xtrack_det_late_n track_det_stack track_late3 vss vss sg13_lv_nmos w=12u l=0.13u ng=3     ; sharp track turn-on edge
-xtrack_det_stack_cap track_det_stack vss cap_cmim w=8u l=8u                             ; 75 fF keeps the floating stack near vss when clk falls
+xtrack_det_stack_cap track_det_stack vss cap_cmim w=8u l=8u                             ; 96 fF keeps the floating stack near vss when clk falls
 xtrack_on_n track_on track_det vss vss sg13_lv_nmos w=5u l=0.13u ng=2                     ; drives the large track_b driver
 xtrack_on_p track_on track_det vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4                    ; drives the large track_b driver
 

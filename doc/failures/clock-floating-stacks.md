@@ -13,3 +13,10 @@ Fix: the bypass stack keeps its order and gets 45 fF of MIM, the hold stack gets
 clk that holds it at vss in track, the clock_b PMOS of the reset stack moved to the vdd side, and
 track_late2 got a stronger NMOS against the ramp's kick. At ff_hot and ff_cold_high every node now
 stays within 0.1 V of the rails and the largest terminal pair is 1.43 V.
+
+The whole-circuit stress bench later found a third one. The stack of the track detector's series
+pair (track_det_stack) floats while clk and track_late3 are both low and was kicked to -0.19 V when
+clk fell, which put 1.48 V from drain to source of xtrack_det_clock_n at ff_hot. It got 96 fF of MIM
+to vss, like the bypass stack, and the clock driver's largest terminal pair in that bench is now
+1.40 V at ff_hot and 1.42 V at ff_cold_high (`signoff sim runs/crossings.toml stress --schematic
+--corner tt,ff_hot,ff_cold_high`). The track edge moves by 7 to 11 ps.
