@@ -19,4 +19,4 @@ pair (track_det_stack) floats while clk and track_late3 are both low and was kic
 clk fell, which put 1.48 V from drain to source of xtrack_det_clock_n at ff_hot. It got 96 fF of MIM
 to vss, like the bypass stack, and the clock driver's largest terminal pair in that bench is now
 1.40 V at ff_hot and 1.42 V at ff_cold_high (`signoff sim runs/crossings.toml stress --schematic
---corner tt,ff_hot,ff_cold_high`). The track edge moves by 7 to 11 ps.
+--corner tt,ff_hot,ff_cold_high`). The TG turn-on moves 5 to 11 ps later (track_gap_ps of func at tt, ss_hot and ff_hot).
