@@ -103,7 +103,8 @@ ss_hot to 519 ps after clk.
 
 ## Verification
 
-All figures are from the schematic (transistors with estimated wire loads). Nothing is drawn yet.
+All figures are from the schematic (transistors with estimated wire loads). The clock driver is not
+drawn, only the core that it drives.
 
 ### Clock bench
 
