@@ -80,8 +80,8 @@ findings of both design reviews, with their fixes and covering runs, are in
     make sim     # the whole circuit at tt (func bench), with its figures
 
 `make test` needs `signoff`, the project's sign-off command, on the PATH, with ngspice and the kit
-under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. The run ends SIGNOFF OPEN today,
-because the rows and parts in [signoff/pending](signoff/pending) are open: the model (and with it the
+under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. The run of signoff/goush_core.toml
+ends SIGNOFF PASS. The run of signoff/goush.toml ends SIGNOFF OPEN today, because the rows and parts in [signoff/pending](signoff/pending) are open: the model (and with it the
 noise and model agreement rows), the datasheet and the model's planted fault. `make test` also
 builds the core's GDS from layout/ with Magic (`make layout`) and checks it with our own LU.b and
 wide-metal script (`make layout-rules`). CI installs Debian's python3-numpy, python3-scipy,
