@@ -112,9 +112,9 @@ for them. Its findings and what was done:
        printed by every bench with edges; func at ss_hot and ff_cold_high with the ADC's edges
        50 ps earlier and later (design runs).
      - Met on the schematic. close_gap 136 ps (ss_hot) and reconnect_gap 156 ps (ff_hot) at
-       worst over the corners, 141.1 ps (ss_hot_bcs) and 171 ps (ff_cold_high) over
-       the crossings. With the ADC's edges moved 50 ps both gaps
-       stay positive (85.7 ps at least), the function error moves by 0.011 mV at most and the
+       worst over the corners, 141.1 ps (ss_hot_bcs) and 171 ps (ff_cold_high) over the
+       crossings, 132.4 ps and 157 ps on the extracted core. With the ADC's edges moved 50 ps both
+       gaps stay positive (85.7 ps at least), the function error moves by 0.011 mV at most and the
        sample is kept within 0.027 mV.
    * - F2
      - The ADC's sample carries 0.82 to 1.13 mV of level-dependent error that only func sees.
@@ -144,14 +144,15 @@ for them. Its findings and what was done:
      - XMreset takes its gate from hold, after the TG is off. The TG bootstrap follows out, so the
        charge drawn while its top plate falls with the gate comes from the held side.
      - kick_mv of func at every corner.
-     - The kick is 28 to 64 mV over the corners and 29 to 79 mV over the crossings (ff_cold_high). The top plate still
-       falls with the gate while XMtrack conducts (input kick note in doc/failures).
+     - The kick is 28 to 64 mV over the corners and 29 to 79 mV (ff_cold_high) over the crossings
+       on the schematic, 26 to 57 mV on the extracted core. The top plate still falls with the gate
+       while XMtrack conducts (input kick note in doc/failures).
    * - F5
      - The switch gates sit 1.77 to 1.86 V above the body for the whole track phase. In the clock
        driver hold_delay overshot vdd, with 1.59 V across xhold_delay_n at ff_hot.
      - medium
-     - The ramp-timed clock has no node beyond the rails by more than 0.1 V (a floating stack of the
-       track detector got 96 fF to vss). The gate-to-body case is stated in the bootstrap note.
+     - In the ramp-timed clock no terminal pair exceeds vdd + 0.1 V (a floating stack of the track
+       detector got 96 fF to vss). The gate-to-body case is stated in the bootstrap note.
      - The stress bench (worst terminal pair, substrate pairs apart) at tt, ff_hot and
        ff_cold_high; the bootstrap bench at every corner.
      - Met in the clock driver: 1.42 V at most at 1.32 V (ff_cold_high). Network 1.39 V without
