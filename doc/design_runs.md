@@ -52,6 +52,10 @@ the schematic. At the four corners the same benches give:
 (`signoff sim signoff/goush.toml func step pedestal amplifier --schematic --samples 0 --corner
 tt,ss_cold,ss_hot,ff_hot`.)
 
+The pedestal bench with its 40 mismatch samples at ss_cold (`signoff sim signoff/goush.toml
+pedestal --schematic`) gives 0.026 mV at worst (sample 4) on the schematic, against 0.256 mV
+(sample 27) on the extracted core in CI.
+
 ## Switches (`make switches`)
 
 TG resistance at seven levels, bypass resistance at VM, VM and the gate-source voltage of each
