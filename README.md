@@ -86,7 +86,7 @@ noise and model agreement rows), the datasheet and the model's planted fault. `m
 builds the core's GDS from layout/ with Magic (`make layout`) and checks it with our own LU.b and
 wide-metal script (`make layout-rules`). CI installs Debian's python3-numpy, python3-scipy,
 python3-pytest and python3-matplotlib, and KLayout's Python module where /usr/bin/python3 lacks it.
-In a fresh clone with an empty HOME, `make test` took 2696 s of wall time on 8 cores, after the
+In a fresh clone with an empty HOME, `make test` took 2780 s of wall time on 8 cores, after the
 package installation, above the 30 minutes that CI aims at. Most of it is the pedestal bench on the
 extracted core (44 runs with the mismatch samples, about 20 minutes) and the planted faults
 (7 minutes).
