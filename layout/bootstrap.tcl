@@ -2,11 +2,11 @@
 # One row of devices between two channels, with the boost capacitor above. The left edge carries
 # the clocks and supplies. The bus order keeps on apart from on_b, and the gate beside the plate that
 # rises with it rather than beside pass_gate, which falls as the gate rises. The source bus leaves
-# on source_side alone. Both instances take it to the right, toward out for the TG and z for the
-# bypass, which keeps it short and off the clock buses. The gate bus ends right of the capacitor, where the core takes it up or
-# across on metal4.
+# on the right alone, toward out for the TG and z for the bypass, which keeps it short and off the
+# clock buses. The gate bus ends right of the capacitor, where the core takes it up or across on
+# metal4.
 
-proc bootstrap {cell source_side} {
+proc bootstrap {cell} {
     begin_cell $cell
     set width 44.0
     set row 10.5
@@ -60,12 +60,12 @@ proc bootstrap {cell source_side} {
     foreach net {vdd vss} {
         bus_reach low $net $width
     }
-    bus_reach low source [expr {$source_side eq "left" ? 0.0 : $width}]
+    bus_reach low source $width
     bus_reach high gate $gate_x
     foreach net {vss reset on on_b vdd} {
         pin $net metal3 0.2 [bus_y low $net]
     }
-    pin source metal3 [expr {$source_side eq "left" ? 0.2 : $width - 0.2}] [bus_y low source]
+    pin source metal3 [expr {$width - 0.2}] [bus_y low source]
     pin gate metal3 $gate_x [bus_y high gate]
     buses_paint
 }

@@ -28,8 +28,8 @@ set switch_y [expr {$boot_y + 100.0}]
 
 proc core {} {
     uplevel #0 {
-bootstrap goush_bootstrap_bypass right
-bootstrap goush_bootstrap_tg right
+bootstrap goush_bootstrap_bypass
+bootstrap goush_bootstrap_tg
 begin_cell goush_core
 
 place goush_bootstrap_bypass $margin $boot_y
