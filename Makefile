@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK := ihp-sg13g2
 
-.PHONY: sim test pytest layout layout-rules layout-doc signoff pending stimuli switches noise sfdr-slow pedestal-figure hold-share crossings clean
+.PHONY: sim test pytest layout layout-rules layout-doc signoff pending stimuli switches noise sfdr-slow pedestal-figure hold-share crossings step-figure datasheet-figures clean
 
 # WHOLE CIRCUIT AT TT
 sim:
@@ -84,6 +84,30 @@ CROSSINGS := ss_cold,ff_cold_high,ff_hot_low,ss_hot_bcs,ff_hot_wcs,sf_low,fs_low
 crossings:
 	$(SIGNOFF) sim runs/crossings.toml func step pedestal --schematic --samples 0 --corner $(CROSSINGS) --out build/runs/crossings
 	$(SIGNOFF) sim runs/crossings.toml amplifier --schematic --corner $(CROSSINGS) --out build/runs/crossings_amplifier
+
+# DATASHEET FIGURES
+# The step figure comes from its own run of the step bench with the waveforms written
+# (runs/step_figure.toml), on the extracted core at tt.
+STEP_FIGURE := build/runs/step_figure
+step-figure: layout
+	$(SIGNOFF) sim runs/step_figure.toml step_wave --corner tt --out $(STEP_FIGURE)
+	$(PYTHON) scripts/plot_step.py $(STEP_FIGURE)/spec/step_wave/tt doc/step_response.png --run "make step-figure"
+
+# The loop and spectrum figures are read from CI's folder after signoff run signoff/goush.toml, or
+# from FIGURE_RUNS (the --out folder of a signoff sim of the loop and sfdr benches at tt) where
+# CI's is missing. MODEL_SINE adds a spectrum panel of a 4096-sample record with MODEL_CYCLES input
+# cycles, made by MODEL_RUN.
+CI_RUNS := build/signoff/goush
+FIGURE_RUN ?= signoff sim signoff/goush.toml loop sfdr --corner tt
+MODEL_RUN ?= $(MODEL_SINE)
+RUNS := $(if $(wildcard $(CI_RUNS)/spec),$(CI_RUNS),$(FIGURE_RUNS))
+RUN_LABEL := $(if $(wildcard $(CI_RUNS)/spec),signoff run signoff/goush.toml,$(FIGURE_RUN))
+datasheet-figures:
+	@test -n "$(RUNS)" || { echo "no $(CI_RUNS)/spec, run signoff run signoff/goush.toml or give FIGURE_RUNS"; exit 1; }
+	$(PYTHON) scripts/plot_loop.py $(RUNS)/spec/loop/tt doc/loop_gain.png --run "$(RUN_LABEL)"
+	$(PYTHON) scripts/plot_spectrum.py $(RUNS)/spec/sfdr/tt doc/spectrum.png --run "$(RUN_LABEL)" \
+		$(if $(MODEL_SINE),--long $(MODEL_SINE) --cycles "$(MODEL_CYCLES)" --long-run "$(MODEL_RUN)")
+	$(MAKE) step-figure
 
 # GENERATED BENCH INPUTS
 stimuli:
