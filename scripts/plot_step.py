@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError, files  # noqa: E402
 from plot_run import describe_run  # noqa: E402
 
-WAVE_COLUMNS = ("time", "clk", "vin", "out", "adc")
+WAVE_COLUMNS = ("time", "clk", "out", "adc")
 STEP_PERIOD = 3  # the step bench's step up
 READ_DELAY = 4e-9  # after clk falls
 BAND_MV = 0.68

@@ -125,7 +125,7 @@ def test_step_edges_missing_period(tmp_path):
 
 
 def test_wave_read(tmp_path):
-    (tmp_path / "wave.txt").write_text(" 0 1.2 0.375 0.375 0.38\n 1e-12 1.2 0.375 0.376 0.38\n")
+    (tmp_path / "wave.txt").write_text(" 0 1.2 0.375 0.38\n 1e-12 1.2 0.376 0.38\n")
     wave = plot_step.read_wave(tmp_path / "wave.txt")
     assert wave["out"][1] == 0.376
     assert wave["adc"][0] == 0.38
@@ -133,10 +133,10 @@ def test_wave_read(tmp_path):
 
 
 @pytest.mark.parametrize("text", [
-    " 0 1.2 0.375 0.375 0.38\n 0 1.2 0.375 0.376 0.38\n",
-    " 0 1.2 0.375 0.375 0.38\n 1e-12 1.2 0.375 0.376\n",
-    " 0 1.2 0.375 0.375 0.38\n 1e-12 1.2 nan 0.376 0.38\n",
-    " 0 1.2 0.375 0.375 0.38\n",
+    " 0 1.2 0.375 0.38\n 0 1.2 0.376 0.38\n",
+    " 0 1.2 0.375 0.38\n 1e-12 1.2 0.376\n",
+    " 0 1.2 0.375 0.38\n 1e-12 1.2 nan 0.38\n",
+    " 0 1.2 0.375 0.38\n",
 ])
 def test_wave_refused(tmp_path, text):
     (tmp_path / "wave.txt").write_text(text)
