@@ -91,7 +91,7 @@ def main(arguments):
     axes = axes[0]
     try:
         figures = draw(axes[0], short, SHORT_CYCLES,
-                       f"64 held samples at {corner}, {kind}\n{options.run}")
+                       f"64 held samples at {corner}\n{kind}")
         print(f"sfdr_db = {figures['sfdr_db']:.4g}")
         if long is not None:
             figures = draw(axes[1], long, options.cycles,
@@ -100,6 +100,7 @@ def main(arguments):
     except MeasureError as error:
         sys.exit(f"error: {error}")
     axes[0].set_ylabel("power (dBFS)", fontsize=8)
+    figure.suptitle(f"{options.run}: {options.folder}", fontsize=7)
     figure.tight_layout()
     figure.savefig(options.picture, dpi=90)
 
