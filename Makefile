@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK := ihp-sg13g2
 
-.PHONY: sim test pytest layout layout-rules layout-doc signoff pending stimuli switches noise sfdr-slow pedestal-figure hold-share crossings step-figure datasheet-figures clean
+.PHONY: sim test pytest layout layout-rules layout-doc signoff pending stimuli switches noise sfdr-slow pedestal-figure hold-share crossings step-figure datasheet-figures model-records clean
 
 # WHOLE CIRCUIT AT TT
 sim:
@@ -93,21 +93,27 @@ step-figure: layout
 	$(SIGNOFF) sim runs/step_figure.toml step_wave --corner tt --out $(STEP_FIGURE)
 	$(PYTHON) scripts/plot_step.py $(STEP_FIGURE)/spec/step_wave/tt doc/step_response.png --run "make step-figure"
 
-# The loop and spectrum figures are read from CI's folder after signoff run signoff/goush.toml, or
-# from FIGURE_RUNS (the --out folder of a signoff sim of the loop and sfdr benches at tt) where
-# CI's is missing. MODEL_SINE adds a spectrum panel of a 4096-sample record with MODEL_CYCLES input
-# cycles, made by MODEL_RUN.
+# The loop, spectrum and model figures are read from CI's folder after signoff run
+# signoff/goush.toml, or from FIGURE_RUNS (the --out folder of a signoff sim of the loop, sfdr and
+# model benches at tt) where CI's is missing. The spectrum's second panel is the model's 4096-sample
+# record at tt from the same folder.
 CI_RUNS := build/signoff/goush
-FIGURE_RUN ?= signoff sim signoff/goush.toml loop sfdr --corner tt
-MODEL_RUN ?= $(MODEL_SINE)
+FIGURE_RUN ?= signoff sim signoff/goush.toml loop sfdr model --corner tt
 RUNS := $(if $(wildcard $(CI_RUNS)/spec),$(CI_RUNS),$(FIGURE_RUNS))
 RUN_LABEL := $(if $(wildcard $(CI_RUNS)/spec),signoff run signoff/goush.toml,$(FIGURE_RUN))
 datasheet-figures:
 	@test -n "$(RUNS)" || { echo "no $(CI_RUNS)/spec, run signoff run signoff/goush.toml or give FIGURE_RUNS"; exit 1; }
 	$(PYTHON) scripts/plot_loop.py $(RUNS)/spec/loop/tt doc/loop_gain.png --run "$(RUN_LABEL)"
 	$(PYTHON) scripts/plot_spectrum.py $(RUNS)/spec/sfdr/tt doc/spectrum.png --run "$(RUN_LABEL)" \
-		$(if $(MODEL_SINE),--long $(MODEL_SINE) --cycles "$(MODEL_CYCLES)" --long-run "$(MODEL_RUN)")
+		--long $(RUNS)/spec/model/tt/model_spectrum.txt --cycles 1983 --long-run "$(RUN_LABEL), model"
+	$(PYTHON) scripts/plot_model_pedestal.py $(RUNS)/spec/model/tt/pedestal_curves.txt doc/pedestal_model.png --run "$(RUN_LABEL)"
 	$(MAKE) step-figure
+
+# Records too long for CI, on the model with the parameters of each corner's model bench run
+MODEL_PARAMETERS ?= $(wildcard $(RUNS)/spec/model/*/goush.params)
+model-records:
+	@test -n "$(MODEL_PARAMETERS)" || { echo "no model bench run: give MODEL_PARAMETERS or FIGURE_RUNS"; exit 1; }
+	$(PYTHON) scripts/model_records.py $(MODEL_PARAMETERS)
 
 # GENERATED BENCH INPUTS
 stimuli:
