@@ -33,8 +33,8 @@ iref, so they do not follow the corner as inverter chains do.
 
 Every figure below is printed by `signoff run signoff/goush.toml` in CI (`make test`) and is the
 worst over the four corners (tt 1.2 V 27 C; ss 1.08 V -40 C; ss 1.08 V 85 C; ff 1.32 V 85 C)
-unless the row names fewer. The benches that hold the core (func, step, pedestal, sfdr, power)
-simulate its extraction, with the clock driver and the bias as schematics. The loop bench holds the
+unless the row names fewer. The benches that hold the core (func, step, pedestal, sfdr, power,
+model) simulate its extraction, with the clock driver and the bias as schematics. The loop bench holds the
 network and amplifier schematics with the extraction's wiring capacitance of y, z, out, the
 cascode node and boost.
 
@@ -53,14 +53,26 @@ cascode node and boost.
 | ADC sample kept through track (project row) | at most 0.68 mV | 0.041 mV | ff_hot | extracted core, func bench |
 | Hold on to ADC switch closing (project row) | at least 100 ps | 132.4 ps | ss_hot | extracted core, func bench |
 | ADC switch opening to bypass on (project row) | at least 100 ps | 157 ps | ff_hot | extracted core, func bench |
-| Held-output noise at 85 C | at most 0.2 mV | not measured | | the model is not built |
-| Model against transistors | at most 0.15 mV | not measured | | the model is not built |
+| Held-output noise at 85 C (estimate from .noise) | at most 0.2 mV | 0.132 mV | ff_hot | model, with .noise of the extracted core |
+| Model against transistors | at most 0.15 mV | 0.095 mV | tt | model against the extracted core, model bench |
 | Stretch: pedestal change | at most 0.25 mV | 0.109 mV | ss_cold | extracted core, pedestal bench |
 | Stretch: SFDR | at least 60 dB | 55.4 dB | ss_hot | extracted core, sfdr bench |
 
+The datasheet for the engineer who places GOUSH in front of an ADC, with the ADC's edge window, the
+electrical characteristics at every corner and the ratings, is [doc/datasheet.md](doc/datasheet.md).
+
+The noise and agreement rows come from the real-number model (model/goush.sv, Icarus Verilog),
+whose parameters the model bench takes from block simulations of the extracted core at the same
+corner: capacitances and amplifier admittances, the bypass's and the TG's charges, the Miller hold
+capacitance from an injected charge, and .noise in track and in hold. The noise is an estimate from
+.noise. The bench also simulates the transistors' pedestal curve for the comparison, and reports the
+model's 4096-sample SNDR and SFDR (55.7 to 58.4 dB and 56.5 to 63.5 dB over the corners). The
+equations, each parameter's block simulation and the records too long for CI are in
+[doc/model.md](doc/model.md).
+
 The offset is not trimmed: on the extracted core the held output at out is 10.2 to 15.1 mV above the
-input over the corners (`signoff run signoff/goush_core.toml`, pedestal bench), and across the ADC
-capacitor the hold switch's charge adds about 12 mV more (schematic, design runs). The interface
+input over the corners (`signoff run signoff/goush.toml`, pedestal bench), and across the ADC
+capacitor the ADC's sample sits 17.3 to 25.3 mV above it with the testbench's ADC switch. The interface
 error, the change of the ADC's sample minus out across the span, is 0.56 to 0.87 mV on the extracted
 core and is nearly all the bench's ADC switch. outb carries 2.7 fF of wiring beside the hold
 switch's drain (core layout note).
@@ -76,16 +88,22 @@ findings of both design reviews, with their fixes and covering runs, are in
 
 ## Commands
 
-    make test    # the CI check: the measurement tests, then signoff run on each configuration
-    make sim     # the whole circuit at tt (func bench), with its figures
+    make test               # the CI check: the measurement tests, then signoff run on each configuration
+    make sim                # the whole circuit at tt (func bench), with its figures
+    make datasheet-figures  # the datasheet's plots from CI's run folder, and the step figure's own run
+    make model-records      # ramp and 65536-sample spectra on the model, from CI's model bench runs
 
 `make test` needs `signoff`, the project's sign-off command, on the PATH, with ngspice and the kit
 under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. The run of signoff/goush_core.toml
-ends SIGNOFF PASS. The run of signoff/goush.toml ends SIGNOFF OPEN today, because the rows and parts in [signoff/pending](signoff/pending) are open: the model (and with it the
-noise and model agreement rows), the datasheet and the model's planted fault. `make test` also
+ends SIGNOFF PASS. The run of signoff/goush.toml ends SIGNOFF PASS too, with
+nothing left in [signoff/pending](signoff/pending) and its four planted faults caught: two in the
+clocking of the TG, the TG drawn with full contacts, and C2 drawn from two units, which moves the
+model's noise estimate past its row. The stretch SFDR row (60 dB)
+is printed as missed and gates nothing. `make test` also
 builds the core's GDS from layout/ with Magic (`make layout`) and checks it with our own LU.b and
 wide-metal script (`make layout-rules`). CI installs Debian's python3-numpy, python3-scipy,
-python3-pytest and python3-matplotlib, and KLayout's Python module where /usr/bin/python3 lacks it.
+python3-pytest and python3-matplotlib, KLayout's Python module where /usr/bin/python3 lacks it, and
+Debian's Icarus Verilog where the machine has no iverilog of its own.
 In a fresh clone with an empty HOME, `make test` took 2780 s of wall time on 8 cores, after the
 package installation, above the 30 minutes that CI aims at. Most of it is the pedestal bench on the
 extracted core (44 runs with the mismatch samples, about 20 minutes) and the planted faults
@@ -98,7 +116,8 @@ extracted core (44 runs with the mismatch samples, about 20 minutes) and the pla
 | spice/ | One hand-written subcircuit a file: goush, goush_core, goush_network, goush_bootstrap, goush_amplifier, goush_bias, goush_clock |
 | layout/ | Magic Tcl scripts that draw goush_core from the kit's device generators |
 | benches/ | ngspice testbenches; the `*_input.spice` files are written by benches/stimuli.py |
-| measure/ | Measurement code (edges, held samples, spectrum, loop gain, noise shares) run after the benches |
+| model/ | The real-number model of the track-and-hold and its testbench (SystemVerilog, Icarus) |
+| measure/ | Measurement code (edges, held samples, spectrum, loop gain, noise shares) and the model bench's command |
 | tests/ | Tests of the measurement code (inputs in tests/cases/) and the planted faults (tests/faults/) |
 | scripts/ | The layout rule script, the extraction's wiring report and the plots of the docs |
 | signoff/ | The sign-off configurations (goush, goush_core), the locked limits and the open items |

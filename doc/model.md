@@ -97,14 +97,42 @@ makes itself), model.sndr_db and model.sfdr_db (4096 samples, 1983 cycles, 48.41
 count nearest 48.4375 MHz). The model's pedestal curve is taken with its noise terms set to zero,
 since a transient run has no noise.
 
-| Run | noise_uv | agree_mv | sndr_db | sfdr_db |
+| Corner | noise_uv | agree_mv | sndr_db | sfdr_db |
 |---|---|---|---|---|
 | tt, 27 C | 110.3 | 0.095 | 58.4 | 61.7 |
 | tt, 85 C | 122.8 | 0.104 | 57.7 | 61.4 |
+| ss_cold (-40 C) | 81.7 | 0.073 | 55.7 | 56.5 |
+| ss_hot (85 C) | 112.3 | 0.143 | 55.9 | 57.5 |
+| ff_hot (85 C) | 132.4 | 0.109 | 58.0 | 63.5 |
+
+These come from `signoff sim signoff/goush.toml model --corner tt` and `--corner
+ss_hot,ff_hot,ss_cold`. The rows judge the noise at tt, ss_hot and ff_hot at 85 C (at most 200 uV)
+and the agreement at tt (at most 0.15 mV). The agreement at the other corners is printed and judged
+by no row.
 
 The noise is an estimate from .noise of the core in each state; ngspice has no periodic noise
 analysis. The ADC's own kT/C on its 0.3 pF is the ADC's and is printed apart (model.adc_ktc_uv,
 115 uV at 27 C, 126 uV at 85 C). The model's SFDR is set by the square-law term (HD2).
+
+## Records too long for CI
+
+`make model-records` runs the model on the parameters that each corner's model bench wrote in CI's
+folder. The figures below were made from the runs named above (tt and ss_hot). The ramp holds 351
+DC levels 1 mV apart across the span and reads each on its third period, without noise. The long
+spectra hold 65536 samples at the odd cycle counts nearest 48.4375 MHz (31743 cycles) and 9.6 MHz
+(6291 cycles), with noise.
+
+| Record | tt | ss_hot |
+|---|---|---|
+| Ramp: gain error | -0.0028 % | -0.0042 % |
+| Ramp: largest deviation from a straight line | 0.35 uV | 0.47 uV |
+| Ramp: pedestal change across the span | 9.8 uV | 14.7 uV |
+| 65536 samples, 48.436 MHz: SFDR, SNDR | 61.7 dB, 58.3 dB | 57.4 dB, 55.8 dB |
+| 65536 samples, 9.599 MHz: SFDR, SNDR | 81.1 dB, 61.0 dB | 74.0 dB, 60.7 dB |
+
+The model's held value is linear to far below one LSB (0.68 mV) over the whole span. Its distortion
+at 48 MHz is the square-law term, second order in the input's slope, which falls by 28 dB at 9.6
+MHz as expected from a fivefold lower slope.
 
 ## What the model leaves out
 

@@ -1,0 +1,159 @@
+# GOUSH datasheet
+
+GOUSH is a 100 MS/s, 9-bit track-and-hold for the ADC of a direct-conversion receiver, on IHP
+SG13G2 with sg13_lv devices. It tracks a 0.35 V input span while clk is high and holds the sample
+while clk is low, driving the ADC's 0.3 pF sampling capacitor. The sample is taken when a bypass
+switch across an inverting amplifier opens, so the charge of the sampling switch does not depend on
+the input. The input transmission gate (TG) opens after it, and its charge is divided by the Miller
+hold capacitance of the amplifier and two MIM capacitors (Lim and Wooley, "A High-Speed
+Sample-and-Hold Technique Using a Miller Hold Capacitance", section III-A).
+
+## Block diagram
+
+```
+                   track, track_b                                    ADC input
+  vin ------o---[ TG ]---+------------------ out ---o--[ADC switch]--+
+                         |                                           | 0.3 pF
+               C2 1.05 pF=      = C1 1.5 pF                          |
+                         |      |                   outb ------------+
+                    y ---+      +--- z              |
+                      |  +-|>o--+    |           hold switch
+                      +-[ bypass ]---+              |
+                                                   vss
+  clk --> clock driver --> track, track_b, bypass, bypass_b, hold
+  iref --> bias --> cascode gate of the amplifier's load
+```
+
+Both the TG's NMOS and the bypass have bootstrapped gates. The clock driver opens the bypass, then
+the TG, then closes the hold switch at the start of hold, and at its end opens the hold switch,
+then closes the bypass and the TG. The edges next to the ADC's are timed by capacitor ramps driven
+from iref, so they do not follow the corner.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vin | input | Analog input, 0.375 to 0.725 V, from a 50 ohm source |
+| out | output | Held output. Connect the top plate of the ADC's sampling capacitor through the ADC's own switch |
+| outb | output | Bottom plate of the ADC's sampling capacitor. Grounded by GOUSH's hold switch during hold, open in track |
+| clk | input | 100 MHz clock, rail to rail. High is track, low is hold |
+| iref | input | Bias reference. Draw 50 uA from this pin to vss |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | supply | Ground and substrate |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Input span (single-ended, full scale 0.35 V peak to peak) | 0.375 | 0.55 | 0.725 | V |
+| Input source resistance | | 50 | | ohm |
+| Clock frequency | | 100 | | MHz |
+| Clock edges (10 to 90 %) | | 80 | | ps |
+| Reference current drawn from iref | | 50 | | uA |
+| Load on out and outb (ADC sampling capacitor) | | 0.3 | | pF |
+
+## ADC interface
+
+The ADC samples with its own switch between out and its capacitor's top plate, and GOUSH's hold
+switch grounds the bottom plate (outb) during hold. The ADC's switch must close only after the hold
+switch is on, and must open before the bypass turns on at the end of hold. With a margin of 100 ps
+at each end, measured on the extracted core at the four corners by the func bench
+(`signoff run signoff/goush.toml`), the window is:
+
+| Edge | Limit | Worst corner |
+|---|---|---|
+| ADC switch closes | 0.62 ns or more after clk falls (hold switch on at 0.52 ns) | ss_hot |
+| ADC switch opens | 0.51 ns or less after clk rises (bypass on at 0.61 ns) | ff_hot |
+
+The testbenches close the ADC's switch 0.65 ns after clk falls and open it 0.45 ns after clk rises,
+which leaves 132 ps (ss_hot) and 157 ps (ff_hot) at the worst corners. The ADC's switch opens while
+outb floats, so its own charge reaches the sample only through the parasitic capacitance of outb,
+2.7 fF of wiring beside the hold switch's drain in the drawn core. With the testbenches' 2 um
+complementary switch this leaves an interface error (the change of sample minus out across the
+span) of 0.56 to 0.87 mV, nearly all of it the ADC switch's own charge. The ADC's designer budgets
+it with the ADC's switch. Both plates of the ADC's capacitor float in track, so each hold phase
+starts with the step from the previous sample.
+
+## Electrical characteristics
+
+Over the four corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 85 C) and
+ff_hot (ff, 1.32 V, 85 C), with worst-case and best-case passives at the slow and fast corners.
+Source names the netlist: extracted is the drawn core's extraction with the clock driver and the
+bias as schematics, loop is the network and amplifier schematics with the extraction's wiring
+capacitance typed in, and model is the real-number model with parameters from block simulations of
+the extracted core at the same corner. CI is `signoff run signoff/goush.toml`.
+
+| Parameter | Min | Typ (tt) | Max | Unit | Source |
+|---|---|---|---|---|---|
+| Pedestal change across the span | 0.041 | 0.042 | 0.109 | mV | extracted, CI pedestal |
+| Pedestal change, 40 mismatch samples at ss_cold | 0.025 | | 0.256 | mV | extracted, CI pedestal |
+| Step settling error 4 ns into hold, 0.35 V step | 0.217 | 0.217 | 0.460 | mV | extracted, CI step |
+| SFDR, 64 samples, 48.4375 MHz full scale | 55.4 | 59.2 | 61.2 | dB | extracted, CI sfdr |
+| SNDR, 64 samples, 48.4375 MHz full scale | 55.4 | 59.1 | 61.2 | dB | extracted, CI sfdr |
+| SFDR, 4096 samples, 48.413 MHz full scale | 56.5 | 61.7 | 63.5 | dB | model, CI model |
+| SNDR, 4096 samples, 48.413 MHz full scale | 55.7 | 58.4 | 58.4 | dB | model, CI model |
+| Phase margin, Miller loop in hold | 85.0 | 85.0 | 90.0 | deg | loop, CI loop |
+| Phase margin, bypass loop in track | 82.9 | 84.7 | 85.5 | deg | loop, CI loop |
+| Phase margin, cascode booster | 70.4 | 70.4 | 72.2 | deg | loop, CI loop |
+| Held-output noise at 85 C (estimate from .noise) | 112.3 | 122.8 | 132.4 | uV rms | model, CI model |
+| ADC's own kT/C on its 0.3 pF at 85 C (not GOUSH's) | 120 | 126 | 132 | uV rms | model bench, CI model |
+| Power at 100 MS/s, with clock driver and bias | | 2.25 | | mW | extracted, CI power |
+| Offset of out, untrimmed | 10.2 | 12.6 | 15.1 | mV | extracted, CI pedestal |
+| Offset of the ADC's sample, untrimmed, testbench ADC switch | 17.3 | 21.3 | 25.3 | mV | extracted, CI pedestal |
+| Interface error (sample minus out across the span) | 0.56 | 0.66 | 0.87 | mV | extracted, CI pedestal |
+| Input kickback (dip of vin at the TG's turn-off, 50 ohm source) | 26 | 44 | 57 | mV | extracted, CI func |
+| Held-sample error, full-scale staircase, offset removed | 0.127 | 0.202 | 0.409 | mV | extracted, CI func |
+| Model against transistors, pedestal curve with offset | | 0.095 | | mV | model, CI model |
+| Core area (128.9 um x 135.0 um) | | 17,399 | | um2 | layout, `signoff run signoff/goush_core.toml` |
+
+The IP has no trim, so the offsets are given as they are. The 64-sample figures are the worst held
+samples of 64 periods on transistors; the 4096-sample figures come from the model at the coherent
+frequency nearest 48.4375 MHz with an odd number of cycles (1983), at each corner that the model
+bench runs. Acquisition is covered by the held-sample error: the func input jumps across the span
+in every period and the held sample must be the new level, so a full-scale step is acquired within
+the 4.4 ns track phase at every corner. The track time constant (source, TG and the capacitance on
+out) is 0.19 ns at tt (model parameters).
+
+The noise is an estimate. ngspice has no periodic noise analysis, so .noise of the drawn core in
+track (the noise frozen when the bypass opens) and in hold (with the ADC capacitor on out) gives the
+two rms values that the model draws from. The ADC's kT/C on its own capacitor is left out of the
+figure.
+
+## Ratings
+
+| Case | Worst voltage | Where | Source |
+|---|---|---|---|
+| Any two terminals, clock driver | 1.415 V | ff, 1.32 V, -40 C | stress bench, schematic (design runs) |
+| Any two terminals, network and bootstraps, substrate pairs left out | 1.393 V | ff, 1.32 V, -40 C | stress bench, schematic |
+| Gate to p-substrate of the TG's NMOS and of the bootstrap devices on the switch gate | 1.89 V | ff, 1.32 V, -40 C | stress bench, schematic |
+
+Every pair of terminals stays within vdd + 0.1 V and below the 1.5 V drain-source maximum of the
+kit's model library, except the bootstrapped gates against the grounded substrate. Those gates sit
+up to 0.87 vdd above the switch's source for the whole track phase. The channel is then inverted
+and sits at the source level, so the oxide sees the gate-to-channel voltage (1.05 to 1.18 V at
+1.32 V) and the rest drops across the depletion layer under the channel. The kit's documents give
+1.65 V for the gate oxide (VGS) and no gate-to-body rating.
+
+## Plots
+
+Pedestal against input at tt, transistors and model, offset kept:
+
+![Pedestal of the model and the transistors](pedestal_model.png)
+
+Spectrum of the held samples at tt, 64 samples on transistors and 4096 samples on the model:
+
+![Spectrum](spectrum.png)
+
+Step response at tt on the extracted core (`make step-figure`):
+
+![Step response](step_response.png)
+
+Loop gain of the Miller loop in hold and of the bypass loop in track at tt:
+
+![Loop gain](loop_gain.png)
+
+Layout of the drawn core (`make layout-doc`):
+
+![Layout](layout.png)
