@@ -41,9 +41,11 @@ signoff:
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
+# An empty list is printed as none; a missing list fails.
 pending:
 	@echo "== open items (signoff/pending)"
-	@grep -v '^#' signoff/pending | grep -v '^ *$$'
+	@test -f signoff/pending
+	@grep -v '^#' signoff/pending | grep -v '^ *$$' || echo "none"
 
 # DESIGN RUNS
 # Runs outside CI, recorded in doc/design_runs.md.

@@ -47,10 +47,10 @@ Review of the plan
      - high
      - C2 about 1 pF and 0.45 pF more at z. The PMOS source's gm is at most 0.4 of the input
        device's.
-     - ``make noise`` at 27 C and 85 C, in track and in hold, with the largest shares.
-     - Estimate only: 87 uV in hold and 72 uV frozen in track at 85 C (tt, schematic with the
-       extraction's wiring of y, z and out). The noise row needs the model, which is not built; it
-       stands in the open items.
+     - ``make noise`` at 27 C and 85 C, in track and in hold, with the largest shares; the noise
+       row at tt, ss_hot and ff_hot (model bench, .noise of the extracted core in each state).
+     - Met, as an estimate from .noise: 132 uV worst at ff_hot, 85 C (model bench). The planted
+       fault ``layout_c2_two_units`` (C2 of two units) reads 260 uV at ff_hot and fails the row.
    * - R5
      - The SFDR budget left out the amplifier's square law under the tracking current.
      - medium

@@ -66,7 +66,8 @@ whose parameters the model bench takes from block simulations of the extracted c
 corner: capacitances and amplifier admittances, the bypass's and the TG's charges, the Miller hold
 capacitance from an injected charge, and .noise in track and in hold. The noise is an estimate from
 .noise. The bench also simulates the transistors' pedestal curve for the comparison, and reports the
-model's 4096-sample SNDR and SFDR (55.7 to 58.4 dB and 56.5 to 63.5 dB over the corners). The
+model's 4096-sample SNDR and SFDR (55.9 to 58.4 dB and 57.5 to 63.5 dB at the corners where CI runs
+it). The
 equations, each parameter's block simulation and the records too long for CI are in
 [doc/model.md](doc/model.md).
 
@@ -104,10 +105,11 @@ builds the core's GDS from layout/ with Magic (`make layout`) and checks it with
 wide-metal script (`make layout-rules`). CI installs Debian's python3-numpy, python3-scipy,
 python3-pytest and python3-matplotlib, KLayout's Python module where /usr/bin/python3 lacks it, and
 Debian's Icarus Verilog where the machine has no iverilog of its own.
-In a fresh clone with an empty HOME, `make test` took 2780 s of wall time on 8 cores, after the
-package installation, above the 30 minutes that CI aims at. Most of it is the pedestal bench on the
-extracted core (44 runs with the mismatch samples, about 20 minutes) and the planted faults
-(7 minutes).
+In the last fresh-clone run with an empty HOME, `signoff run signoff/goush.toml` took 2354 s for
+its rows and 992 s for its four planted faults, and the whole of CI took about an hour on 8 cores,
+twice the 30 minutes that CI aims at. Most of it is the pedestal bench on the extracted core (44
+runs with the mismatch samples), the model bench (four corners, each with its own pedestal run) and
+the model's planted fault, which reruns the model bench at three corners.
 
 ## Files
 

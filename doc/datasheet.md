@@ -92,8 +92,8 @@ the extracted core at the same corner. CI is `signoff run signoff/goush.toml`.
 | Step settling error 4 ns into hold, 0.35 V step | 0.217 | 0.217 | 0.460 | mV | extracted, CI step |
 | SFDR, 64 samples, 48.4375 MHz full scale | 55.4 | 59.2 | 61.2 | dB | extracted, CI sfdr |
 | SNDR, 64 samples, 48.4375 MHz full scale | 55.4 | 59.1 | 61.2 | dB | extracted, CI sfdr |
-| SFDR, 4096 samples, 48.413 MHz full scale | 56.5 | 61.7 | 63.5 | dB | model, CI model |
-| SNDR, 4096 samples, 48.413 MHz full scale | 55.7 | 58.4 | 58.4 | dB | model, CI model |
+| SFDR, 4096 samples, 48.413 MHz full scale | 57.5 | 61.7 | 63.5 | dB | model, CI model |
+| SNDR, 4096 samples, 48.413 MHz full scale | 55.9 | 58.4 | 58.4 | dB | model, CI model |
 | Phase margin, Miller loop in hold | 85.0 | 85.0 | 90.0 | deg | loop, CI loop |
 | Phase margin, bypass loop in track | 82.9 | 84.7 | 85.5 | deg | loop, CI loop |
 | Phase margin, cascode booster | 70.4 | 70.4 | 72.2 | deg | loop, CI loop |
@@ -111,7 +111,7 @@ the extracted core at the same corner. CI is `signoff run signoff/goush.toml`.
 The IP has no trim, so the offsets are given as they are. The 64-sample figures are the worst held
 samples of 64 periods on transistors; the 4096-sample figures come from the model at the coherent
 frequency nearest 48.4375 MHz with an odd number of cycles (1983), at each corner that the model
-bench runs. Acquisition is covered by the held-sample error: the func input jumps across the span
+bench runs in CI (tt at 27 C and 85 C, ss_hot, ff_hot). Acquisition is covered by the held-sample error: the func input jumps across the span
 in every period and the held sample must be the new level, so a full-scale step is acquired within
 the 4.4 ns track phase at every corner. The track time constant (source, TG and the capacitance on
 out) is 0.19 ns at tt (model parameters).

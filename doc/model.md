@@ -106,7 +106,8 @@ since a transient run has no noise.
 | ff_hot (85 C) | 132.4 | 0.109 | 58.0 | 63.5 |
 
 These come from `signoff sim signoff/goush.toml model --corner tt` and `--corner
-ss_hot,ff_hot,ss_cold`. The rows judge the noise at tt, ss_hot and ff_hot at 85 C (at most 200 uV)
+ss_hot,ff_hot,ss_cold`. CI runs the bench at tt, at tt taken to 85 C, at ss_hot and at ff_hot, and
+prints the same figures there (`signoff run signoff/goush.toml`). The rows judge the noise at tt, ss_hot and ff_hot at 85 C (at most 200 uV)
 and the agreement at tt (at most 0.15 mV). The agreement at the other corners is printed and judged
 by no row.
 
