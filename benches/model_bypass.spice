@@ -2,9 +2,9 @@
 
 * The TG is held open and out is fed at the level through 1 Mohm, whose time constant with out is
 * microseconds, so the hold loop is closed from the bypass edge on. The first run gives the charge
-* that the bypass leaves on the island. The second adds a known charge on out, and the change of out at the read point gives the hold
-* capacitance of equation (2). The pulse is centred 70 ps after the bypass edge, about where the
-* TG's charge lands.
+* that the bypass leaves on the island. The second adds a known charge on out, and the change of
+* out at the read point gives the hold capacitance of equation (2). The pulse is centred 70 ps
+* after the bypass edge, about where the TG's charge lands.
 
 .param level=0.55 q_inject=0 t_inject=16.3n
 

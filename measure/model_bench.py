@@ -7,9 +7,6 @@ from measure import MeasureError, files
 from measure import model
 from measure.noise import read_noise
 
-# Block decks in the order they run; each later deck takes parameters from the earlier results.
-BLOCKS = ("capacitance", "tg", "bypass", "noise")
-
 
 def environment_path(name):
     value = os.environ.get(name)
