@@ -105,9 +105,9 @@ builds the core's GDS from layout/ with Magic (`make layout`) and checks it with
 wide-metal script (`make layout-rules`). CI installs Debian's python3-numpy, python3-scipy,
 python3-pytest and python3-matplotlib, KLayout's Python module where /usr/bin/python3 lacks it, and
 Debian's Icarus Verilog where the machine has no iverilog of its own.
-In the last fresh-clone run with an empty HOME, `signoff run signoff/goush.toml` took 2354 s for
-its rows and 992 s for its four planted faults, and the whole of CI took about an hour on 8 cores,
-twice the 30 minutes that CI aims at. Most of it is the pedestal bench on the extracted core (44
+In the last fresh-clone run with an empty HOME, `signoff run signoff/goush.toml` took 2345 s for
+its rows and 833 s for its four planted faults, and `make test` took 3402 s of wall time on 8 cores
+after the package installation, nearly twice the 30 minutes that CI aims at. Most of it is the pedestal bench on the extracted core (44
 runs with the mismatch samples), the model bench (four corners, each with its own pedestal run) and
 the model's planted fault, which reruns the model bench at three corners.
 
