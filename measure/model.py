@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, files
-from measure.figures import pedestal_figures, spectrum_figures
+from measure.figures import spectrum_figures
 
 BOLTZMANN = 1.380649e-23
 LEVELS = (0.375, 0.433333, 0.491667, 0.55, 0.608333, 0.666667, 0.725)
@@ -19,10 +19,20 @@ PERIOD = 10e-9
 CLK_FALL = 16.05e-9
 ADC_CLOSE = 0.65e-9
 
+
+
+def odd_cycles(frequency, points):
+    """The odd cycle count whose frequency is nearest, the lower one on a tie."""
+    exact = frequency * points * PERIOD
+    lower = int(math.floor(exact))
+    lower -= 1 - lower % 2
+    return lower if exact - lower <= lower + 2 - exact else lower + 2
+
+
 # Spectrum of the model: 4096 held samples at 100 MS/s, the odd cycle count nearest 48.4375 MHz
 # (1984 cycles would be even), after periods that let the ADC capacitor's memory settle.
 SPECTRUM_POINTS = 4096
-SPECTRUM_CYCLES = 1983
+SPECTRUM_CYCLES = odd_cycles(48.4375e6, SPECTRUM_POINTS)
 SPECTRUM_WARMUP = 16
 SEED = 1
 

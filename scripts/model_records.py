@@ -17,14 +17,6 @@ LONG_POINTS = 65536
 LONG_INPUTS = (48.4375e6, 9.6e6)
 
 
-def odd_cycles(frequency, points):
-    """The odd cycle count whose frequency is nearest, the lower one on a tie."""
-    exact = frequency * points * model.PERIOD
-    lower = int(np.floor(exact))
-    lower -= 1 - lower % 2
-    return lower if exact - lower <= lower + 2 - exact else lower + 2
-
-
 def ramp_figures(program, parameters, folder):
     """Held value against a DC input over the whole span, 1 mV apart, each level read on its third period."""
     levels = np.arange(0.375, 0.725 + RAMP_STEP / 2, RAMP_STEP)
@@ -45,7 +37,7 @@ def ramp_figures(program, parameters, folder):
 
 
 def long_spectrum(program, parameters, folder, frequency):
-    cycles = odd_cycles(frequency, LONG_POINTS)
+    cycles = model.odd_cycles(frequency, LONG_POINTS)
     stimulus = model.sine_stimulus(points=LONG_POINTS, cycles=cycles)
     model.write_stimulus(folder / "long.txt", stimulus)
     record = model.run_model(program, parameters, folder / "long.txt", folder / "long_record.txt")

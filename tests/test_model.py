@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, model
-from scripts.model_records import odd_cycles, ramp_figures
+from scripts.model_records import ramp_figures
 
 pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 
@@ -213,9 +213,9 @@ def test_sine_stimulus_is_coherent_and_full_scale():
 # LONG RECORDS
 
 def test_odd_cycles_nearest_the_input():
-    assert odd_cycles(48.4375e6, 4096) == model.SPECTRUM_CYCLES
-    assert odd_cycles(48.4375e6, 65536) == 31743
-    assert odd_cycles(9.6e6, 65536) == 6291
+    assert model.odd_cycles(48.4375e6, 4096) == model.SPECTRUM_CYCLES == 1983
+    assert model.odd_cycles(48.4375e6, 65536) == 31743
+    assert model.odd_cycles(9.6e6, 65536) == 6291
 
 
 def test_ramp_of_an_ideal_model_is_straight(program, tmp_path):
