@@ -131,14 +131,18 @@ meas tran vbp_max max v(iref) from=21.05n to=41.05n
 meas tran vbp_min min v(iref) from=21.05n to=41.05n
 meas tran vcp_max max v(vcp) from=21.05n to=41.05n
 meas tran vcp_min min v(vcp) from=21.05n to=41.05n
+meas tran ramp_bias_max max v(xclock.ramp_bias) from=21.05n to=41.05n
+meas tran ramp_bias_min min v(xclock.ramp_bias) from=21.05n to=41.05n
 let power_uw = i_clock * vsupply * 1e6
 let bias_power_uw = -(i_supply + i_clock) * vsupply * 1e6
 let vbp_ripple_mv = (vbp_max - vbp_min) * 1e3
 let vcp_ripple_mv = (vcp_max - vcp_min) * 1e3
+let ramp_bias_ripple_mv = (ramp_bias_max - ramp_bias_min) * 1e3
 echo "power_uw = $&power_uw"
 echo "bias_power_uw = $&bias_power_uw"
 echo "vbp_ripple_mv = $&vbp_ripple_mv"
 echo "vcp_ripple_mv = $&vcp_ripple_mv"
+echo "ramp_bias_ripple_mv = $&ramp_bias_ripple_mv"
 
 * TERMINAL STRESS AND NODE RANGE OVER THE WHOLE RUN
 * Each device is name, drain, gate, source, bulk. A capacitor is listed as plus, plus, minus,
