@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK := ihp-sg13g2
 
-.PHONY: sim test pytest layout layout-rules layout-doc signoff pending stimuli switches noise sfdr-slow pedestal-figure hold-share crossings step-figure datasheet-figures model-records clean
+.PHONY: sim test pytest layout layout-rules layout-doc signoff pending stimuli switches noise sfdr-slow pedestal-figure hold-share crossings clock-wiring clock-sensitivity step-figure datasheet-figures model-records clean
 
 # WHOLE CIRCUIT AT TT
 sim:
@@ -86,6 +86,40 @@ CROSSINGS := ss_cold,ff_cold_high,ff_hot_low,ss_hot_bcs,ff_hot_wcs,sf_low,fs_low
 crossings:
 	$(SIGNOFF) sim runs/crossings.toml func step pedestal --schematic --samples 0 --corner $(CROSSINGS) --out build/runs/crossings
 	$(SIGNOFF) sim runs/crossings.toml amplifier --schematic --corner $(CROSSINGS) --out build/runs/crossings_amplifier
+
+# func at the corners and crossings on the tracked tree and on a copy whose clock driver carries 5 fF
+# more on every inner node and 10 fF more on each output (loads written by runs/clock_wiring.py),
+# both on the extracted core.
+CLOCK_WIRING := build/clock_wiring
+WIRING_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold_high,ff_hot_low,ss_hot_bcs,ff_hot_wcs,sf_low,fs_low
+JOBS ?= 2
+clock-wiring: layout
+	rm -rf $(CLOCK_WIRING) build/runs/clock_wiring && mkdir -p $(CLOCK_WIRING)/build/layout
+	git ls-files | tar -cf - -T - | tar -xf - -C $(CLOCK_WIRING)
+	cp build/layout/goush_core.gds $(CLOCK_WIRING)/build/layout/
+	$(PYTHON) runs/clock_wiring.py $(CLOCK_WIRING)/spice/goush_clock.spice
+	$(SIGNOFF) sim runs/crossings.toml func --corner $(WIRING_CORNERS) -j $(JOBS) --out build/runs/clock_wiring/clean
+	cd $(CLOCK_WIRING) && $(SIGNOFF) sim runs/crossings.toml func --corner $(WIRING_CORNERS) -j $(JOBS) --out $(CURDIR)/build/runs/clock_wiring/wired
+
+# Clock bench at ss_hot and ff_hot on the tracked tree and on one copy a node, each copy with 5 fF
+# more on that node of the clock driver (runs/clock_wiring.py --node), then the edge shifts per fF.
+CLOCK_SENSITIVITY := build/clock_sensitivity
+SENSITIVITY_RUNS := build/runs/clock_sensitivity
+SENSITIVITY_CORNERS := ss_hot,ff_hot
+SENSITIVITY_LOAD := 5
+SENSITIVITY_NODES = $(shell $(PYTHON) runs/clock_wiring.py --list spice/goush_clock.spice) track track_b bypass bypass_b hold
+clock-sensitivity:
+	rm -rf $(CLOCK_SENSITIVITY) $(SENSITIVITY_RUNS) && mkdir -p $(CLOCK_SENSITIVITY)
+	$(SIGNOFF) sim signoff/goush.toml clock --corner $(SENSITIVITY_CORNERS) -j $(JOBS) --out $(SENSITIVITY_RUNS)/none
+	echo $(SENSITIVITY_NODES) > $(SENSITIVITY_RUNS)/order.txt
+	for node in $(SENSITIVITY_NODES); do \
+		mkdir -p $(CLOCK_SENSITIVITY)/$$node && \
+		git ls-files | tar -cf - -T - | tar -xf - -C $(CLOCK_SENSITIVITY)/$$node && \
+		$(PYTHON) runs/clock_wiring.py $(CLOCK_SENSITIVITY)/$$node/spice/goush_clock.spice --node $$node --load $(SENSITIVITY_LOAD) && \
+		(cd $(CLOCK_SENSITIVITY)/$$node && $(SIGNOFF) sim signoff/goush.toml clock --corner $(SENSITIVITY_CORNERS) -j $(JOBS) \
+			--out $(CURDIR)/$(SENSITIVITY_RUNS)/$$node) || exit 1; \
+	done
+	$(PYTHON) runs/clock_sensitivity.py $(SENSITIVITY_RUNS) --load $(SENSITIVITY_LOAD) --corners $(SENSITIVITY_CORNERS)
 
 # DATASHEET FIGURES
 # The step figure comes from its own run of the step bench with the waveforms written

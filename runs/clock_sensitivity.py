@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Prints the clock bench's edge shifts per fF of the runs that make clock-sensitivity writes, one table a corner."""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+# EDGES, NAME AND CLOCK REFERENCE
+EDGES = (
+    ("bypass off", "t_bypass_fall", "t_clk_fall"),
+    ("bypass_b on", "t_bypass_b_rise", "t_clk_fall"),
+    ("TG off (track_b)", "t_track_b_rise", "t_clk_fall"),
+    ("TG off (track)", "t_track_fall", "t_clk_fall"),
+    ("hold on", "t_hold_rise", "t_clk_fall"),
+    ("hold off", "t_hold_fall", "t_clk_rise"),
+    ("bypass on", "t_bypass_rise", "t_clk_rise"),
+    ("bypass_b off", "t_bypass_b_fall", "t_clk_rise"),
+    ("TG on (track)", "t_track_rise", "t_clk_rise"),
+)
+
+
+def read_log(path):
+    text = path.read_text()
+    return {name: float(value) for name, value in re.findall(r"^(t_\w+)\s*=\s*(\S+)", text, re.M)}
+
+
+def edge_times(path):
+    values = read_log(path)
+    return {label: (values[edge] - values[reference]) * 1e12 for label, edge, reference in EDGES}
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", type=Path, help="folder holding none/ and one folder a node")
+    parser.add_argument("--load", type=float, default=5.0, help="fF added on each node")
+    parser.add_argument("--corners", default="ss_hot,ff_hot")
+    options = parser.parse_args(arguments)
+
+    nodes = sorted(folder.name for folder in options.runs.iterdir() if folder.is_dir() and folder.name != "none")
+    order = (options.runs / "order.txt")
+    if order.exists():
+        nodes = [node for node in order.read_text().split() if node in nodes]
+
+    for corner in options.corners.split(","):
+        base = edge_times(options.runs / "none" / "spec" / "clock" / corner / "run.log")
+        print(f"\n{corner}, ps per fF ({options.load:g} fF added on one node at a time, clock bench)\n")
+        print("| Node | " + " | ".join(label for label, _, _ in EDGES) + " |")
+        print("|---" * (len(EDGES) + 1) + "|")
+        for node in nodes:
+            loaded = edge_times(options.runs / node / "spec" / "clock" / corner / "run.log")
+            shifts = [(loaded[label] - base[label]) / options.load for label, _, _ in EDGES]
+            print(f"| {node} | " + " | ".join(f"{shift:.2f}" for shift in shifts) + " |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
