@@ -39,7 +39,7 @@ xtrack_late2_n track_late2 track_late1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2   
 xtrack_late2_p track_late2 track_late1 vdd vdd sg13_lv_pmos w=6u l=0.13u                  ; not timed
 xtrack_ramp_source track_ramp ramp_bias track_tail vss sg13_lv_nmos w=20u l=0.3u ng=5     ; 0.65 to 0.78 mA into mostly its own device capacitance
 xtrack_ramp_switch track_tail clock_b vss vss sg13_lv_nmos w=16u l=0.13u ng=4             ; on the source side, so the ramp sees no charge sharing
-xtrack_ramp_cap track_ramp vss cap_cmim w=2.6u l=2.6u                                     ; 10 fF sets the TG gap at 60 ps or more at ff_hot
+xtrack_ramp_cap track_ramp vss cap_cmim w=1.8u l=1.8u                                     ; 5 fF sets the TG gap at 60 ps or more at ff_hot
 xtrack_reset_p track_reset clock_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2                 ; on the vdd side, keeps the clock_b kick off the ramp
 xtrack_reset_late_p track_ramp track_late2 track_reset vdd sg13_lv_pmos w=5u l=0.13u ng=2 ; wider loads the ramp, narrower leaves the track edge slow
 xtrack_det_n track_det track_ramp vss vss sg13_lv_nmos w=2u l=0.13u                       ; weak, so the detector trips high on the falling ramp
@@ -52,7 +52,7 @@ xtrack_det_clock_n track_det clk track_det_stack vss sg13_lv_nmos w=18u l=0.13u 
 xtrack_det_late_n track_det_stack track_late3 vss vss sg13_lv_nmos w=18u l=0.13u ng=3     ; sharp track turn-on edge against the strong detector PMOS
 xtrack_det_stack_cap track_det_stack vss cap_cmim w=8u l=8u                             ; 96 fF keeps the floating stack near vss when clk falls
 xtrack_on_n track_on track_det vss vss sg13_lv_nmos w=5u l=0.13u ng=2                     ; drives the large track_b driver
-xtrack_on_p track_on track_det vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4                    ; drives the large track_b driver
+xtrack_on_p track_on track_det vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4                    ; drives the large track_b driver, sized for the turn-on skew
 
 * BYPASS DRIVERS
 * Each pair meets at its driver inputs: the true side through an always-on
@@ -69,7 +69,7 @@ xtrack_pass_n track_det vdd track_pass vss sg13_lv_nmos w=8u l=0.13u ng=2       
 xtrack_pass_p track_det vss track_pass vdd sg13_lv_pmos w=12u l=0.13u ng=3                ; matches track_on delay, rising edge
 xtrack_n track track_pass vss vss sg13_lv_nmos w=16u l=0.13u ng=4                         ; bootstrap gates in under 50 ps at ss_hot, fast TG turn-off
 xtrack_p track track_pass vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8                         ; bootstrap gates in under 50 ps at ss_hot
-xtrack_b_n track_b track_on vss vss sg13_lv_nmos w=8.3u l=0.13u ng=2                      ; TG PMOS and bootstrap gates in under 50 ps at ss_hot
+xtrack_b_n track_b track_on vss vss sg13_lv_nmos w=12u l=0.13u ng=3                       ; TG PMOS and bootstrap gates in under 50 ps, within 10 ps of track
 xtrack_b_p track_b track_on vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6                       ; fast TG turn-off, so the TG's NMOS follows its PMOS sooner
 
 * HOLD DELAY
@@ -79,7 +79,7 @@ xtrack_b_p track_b track_on vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6             
 xhold_ramp_p hold_ramp track_det vdd vdd sg13_lv_pmos w=2u l=0.13u                        ; recharges the ramp in track, not timed
 xhold_ramp_source hold_ramp ramp_bias hold_tail vss sg13_lv_nmos w=10u l=0.3u ng=2        ; 0.37 to 0.43 mA at mid-ramp, under 2 ps per fF on the ramp
 xhold_ramp_switch hold_tail track_det vss vss sg13_lv_nmos w=8u l=0.13u ng=2              ; on the source side, so the ramp sees no charge sharing, wide for little drop
-xhold_ramp_cap hold_ramp vss cap_cmim w=5.2u l=5.2u                                       ; 41 fF beside the detector's gate, sets the hold gap
+xhold_ramp_cap hold_ramp vss cap_cmim w=5.4u l=5.4u                                       ; 44 fF beside the detector's gate, sets the hold gap
 xhold_enable_n hold_enable hold_ramp vss vss sg13_lv_nmos w=8u l=0.13u ng=2               ; moves the trip point to mid-supply, so the hold gap does not grow at ss
 xhold_enable_p hold_enable hold_ramp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4              ; drives the hold gate's NMOS hard once tripped
 
