@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK := ihp-sg13g2
 
-.PHONY: sim test pytest layout layout-rules layout-doc signoff pending stimuli switches noise sfdr-slow pedestal-figure hold-share crossings step-figure datasheet-figures model-records clean
+.PHONY: sim test pytest run-cost layout layout-rules layout-doc signoff pending stimuli switches noise sfdr-slow pedestal-figure hold-share crossings step-figure datasheet-figures model-records clean
 
 # WHOLE CIRCUIT AT TT
 sim:
@@ -30,16 +30,31 @@ layout-doc: layout
 	$(PYTHON) scripts/extraction_report.py build/extracted/goush_core.spice
 
 # CI
-test: pytest layout-rules signoff pending
+test: pytest layout-rules signoff pending run-cost
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The core's configuration runs on one core beside the whole circuit's, which takes the others.
+# Its output is printed once it ends.
+CORES := $(shell nproc)
+MAIN_CORES := $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )))
+CORE_CONFIG := signoff/goush_core.toml
+MAIN_CONFIG := signoff/goush.toml
 signoff:
-	@for config in $(CONFIGS); do \
-		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+	@test "$(sort $(CONFIGS))" = "$(sort $(CORE_CONFIG) $(MAIN_CONFIG))" || { echo "configurations are $(CONFIGS), the signoff target knows $(CORE_CONFIG) $(MAIN_CONFIG)"; exit 1; }
+	@mkdir -p build
+	@echo "== $(SIGNOFF) run $(CORE_CONFIG) -j 1, beside $(MAIN_CONFIG) -j $(MAIN_CORES)"
+	@$(SIGNOFF) run $(CORE_CONFIG) -j 1 > build/goush_core.signoff.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(MAIN_CONFIG) -j $(MAIN_CORES); main=$$?; \
+	wait $$core; core_status=$$?; \
+	echo "== $(SIGNOFF) run $(CORE_CONFIG)"; cat build/goush_core.signoff.log; \
+	test $$main -eq 0 && test $$core_status -eq 0
+
+# CPU seconds of every simulation of both configurations' runs, for the CI budget
+run-cost:
+	@echo "== CPU time of the simulations"
+	$(PYTHON) -m measure.run_cost build/signoff/goush build/signoff/goush_core
 
 # An empty list is printed as none; a missing list fails.
 pending:

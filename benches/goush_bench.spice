@@ -5,6 +5,12 @@
 .param period=10n start=1n
 .param adc_close=0.65n adc_open=0.45n
 
+* TIME STEP
+* The benches allow 100 ps steps between edges and hold the truncation error to a seventh of the
+* default. With the default, the ADC switch's charge splits differently with the step size and
+* the ADC's sample moves by 0.05 mV.
+.options trtol=1
+
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 iref iref 0 50u

@@ -105,6 +105,9 @@ foreach state_value 0 1
     end
     reset
     tran 2p 60n 25n 2p
+    let simulated_ns = time[length(time) - 1] * 1e9
+    echo "# simulated_ns $&simulated_ns"
+    rusage time
     linearize v(za) v(zb) i(vx) i(vinject) v(boosta) v(boostb) i(vbx) i(vbinject)
     * One base run serves both loops.
     if $run eq 0

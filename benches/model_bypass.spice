@@ -8,6 +8,11 @@
 
 .param level=0.55 q_inject=0 t_inject=16.3n
 
+* TIME STEP
+* The whole-circuit benches' control: 100 ps steps between edges, a seventh of the default
+* truncation error.
+.options trtol=1
+
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 iref iref 0 50u
@@ -38,7 +43,7 @@ foreach run 0 1
     alterparam t_inject=$inject_time
     reset
   end
-  tran 5p 21.6n
+  tran 5p 21.6n 0 100p
   let drive_bypass = v(xcore.gate_bypass) - v(xcore.z)
   meas tran bypass_on when drive_bypass=0.35 rise=1 td=11n
   meas tran bypass_off when drive_bypass=0.35 fall=1 td=16n

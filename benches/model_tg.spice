@@ -10,6 +10,11 @@
 
 .param level=0.55 vm=0.46 hold_ohms=1m
 
+* TIME STEP
+* The whole-circuit benches' control: 100 ps steps between edges, a seventh of the default
+* truncation error.
+.options trtol=1
+
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 iref iref 0 50u
@@ -40,7 +45,7 @@ echo "# level q_tg r_tg t_tg_off" > tg.txt
 foreach value 0.375 0.433333 0.491667 0.55 0.608333 0.666667 0.725
   alterparam level=$value
   reset
-  tran 5p 17n
+  tran 5p 17n 0 100p
   let gate_level = $value + 0.35
   meas tran current find i(vout) at=16n
   meas tran t_tg_off when v(xcore.gate_tg)=$&gate_level fall=1 td=16n
@@ -55,7 +60,7 @@ end
 alterparam level=0.55
 alterparam hold_ohms=1e12
 reset
-tran 5p 17n
+tran 5p 17n 0 100p
 meas tran t_tg_off when v(xcore.gate_tg)=0.9 fall=1 td=16n
 meas tran y_ref find v(xcore.y) at=16n
 meas tran z_ref find v(xcore.z) at=16n
