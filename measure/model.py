@@ -221,26 +221,32 @@ def agreement_mv(model_pedestal, transistor_pedestal):
     return float(np.max(np.abs(model_pedestal - transistor_pedestal))) * 1e3
 
 
-def model_figures(pedestal_record, sine_record, transistor_levels, transistor_held, temperature_c, c_adc):
-    """noise_uv, agree_mv, sndr_db, sfdr_db and the figures printed beside them."""
-    if not np.allclose(transistor_levels, LEVELS, atol=1e-5):
-        raise MeasureError("the transistors' pedestal levels are not the model's")
+def model_figures(pedestal_record, sine_record, temperature_c, c_adc, transistors=None):
+    """noise_uv, sndr_db, sfdr_db and the figures printed beside them, with agree_mv where the
+    transistors' pedestal curve, (levels, held), is given. Returns (figures, model curve,
+    transistor curve or None)."""
     model_pedestal = pedestal_curve(pedestal_record)
-    transistor_pedestal = np.asarray(transistor_held) - np.asarray(transistor_levels)
     held = sine_record[SPECTRUM_WARMUP:, 0]
     noise = sine_record[SPECTRUM_WARMUP:, 2]
     spectrum = spectrum_figures(held, cycles=SPECTRUM_CYCLES)
     kelvin = temperature_c + 273.15
     figures = {
         "noise_uv": float(np.sqrt(np.mean(noise ** 2))) * 1e6,
-        "agree_mv": agreement_mv(model_pedestal, transistor_pedestal),
         "sndr_db": spectrum["sndr_db"],
         "sfdr_db": spectrum["sfdr_db"],
         "hd2_db": spectrum["hd2_db"],
         "hd3_db": spectrum["hd3_db"],
         "offset_mv": float(np.mean(model_pedestal)) * 1e3,
         "change_mv": float(np.ptp(model_pedestal)) * 1e3,
-        "transistor_offset_mv": float(np.mean(transistor_pedestal)) * 1e3,
         "adc_ktc_uv": math.sqrt(BOLTZMANN * kelvin / c_adc) * 1e6,
     }
+    if transistors is None:
+        return figures, model_pedestal, None
+
+    transistor_levels, transistor_held = transistors
+    if not np.allclose(transistor_levels, LEVELS, atol=1e-5):
+        raise MeasureError("the transistors' pedestal levels are not the model's")
+    transistor_pedestal = np.asarray(transistor_held) - np.asarray(transistor_levels)
+    figures["agree_mv"] = agreement_mv(model_pedestal, transistor_pedestal)
+    figures["transistor_offset_mv"] = float(np.mean(transistor_pedestal)) * 1e3
     return figures, model_pedestal, transistor_pedestal

@@ -1,4 +1,6 @@
+import argparse
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -8,11 +10,15 @@ from measure import model
 from measure.noise import read_noise
 
 
-def environment_path(name):
+def environment_value(name):
     value = os.environ.get(name)
     if not value:
         raise MeasureError(f"{name} is not set")
-    return Path(value)
+    return value
+
+
+def environment_path(name):
+    return Path(environment_value(name))
 
 
 def run_deck(folder, name, header, netlist, include, parameters=None):
@@ -31,12 +37,27 @@ def run_deck(folder, name, header, netlist, include, parameters=None):
         raise MeasureError(f"ngspice on {deck.name}: {reason}")
 
 
-def main():
+def compares_here(corner, temperature, compare_corner, compare_temperature):
+    """True where the model is compared with the transistors: at compare_corner, at its own temperature."""
+    return corner == compare_corner and abs(temperature - compare_temperature) < 0.5
+
+
+def main(arguments):
+    options = argparse.ArgumentParser(description="Block simulations, the model and its figures at one corner")
+    options.add_argument("--compare-corner", required=True, help="corner where the pedestal curve is compared")
+    options.add_argument("--compare-temp", type=float, required=True, help="temperature of that comparison, C")
+    options = options.parse_args(arguments)
+
     root = Path.cwd()
     folder = environment_path("SIGNOFF_DIR")
     header = environment_path("SIGNOFF_HEADER")
     netlist = environment_path("SIGNOFF_NETLIST")
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    corner = environment_value("SIGNOFF_CORNER")
+    try:
+        temperature = float(environment_value("SIGNOFF_TEMP"))
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP '{os.environ['SIGNOFF_TEMP']}' is not a number") from None
+    compare = compares_here(corner, temperature, options.compare_corner, options.compare_temp)
     benches = root / "benches"
 
     # BLOCK SIMULATIONS
@@ -56,8 +77,13 @@ def main():
     noise_frozen, _ = read_noise(folder / "noise_track.txt")
 
     # TRANSISTORS' PEDESTAL CURVE
-    run_deck(folder, "pedestal", header, netlist, benches / "pedestal.spice")
-    transistor_levels, transistor_held, _ = files.read_pedestal(folder / "pedestal.txt")
+    # The whole circuit's transient is the bench's longest run, so it is made only where
+    # model_agree is judged.
+    transistors = None
+    if compare:
+        run_deck(folder, "pedestal", header, netlist, benches / "pedestal.spice")
+        transistor_levels, transistor_held, _ = files.read_pedestal(folder / "pedestal.txt")
+        transistors = (transistor_levels, transistor_held)
 
     # MODEL
     parameters = model.model_parameters(capacitance, tg, gap, bypass, noise_hold, noise_frozen)
@@ -74,14 +100,15 @@ def main():
                                   folder / "model_sine.txt")
 
     figures, model_pedestal, transistor_pedestal = model.model_figures(
-        pedestal_record, sine_record, transistor_levels, transistor_held, temperature, parameters["c_adc"])
-    with open(folder / "pedestal_curves.txt", "w") as curves:
-        curves.write("# vin model_pedestal transistor_pedestal\n")
-        for level, modelled, simulated in zip(model.LEVELS, model_pedestal, transistor_pedestal):
-            curves.write(f"{level} {modelled:.9e} {simulated:.9e}\n")
+        pedestal_record, sine_record, temperature, parameters["c_adc"], transistors)
+    if compare:
+        with open(folder / "pedestal_curves.txt", "w") as curves:
+            curves.write("# vin model_pedestal transistor_pedestal\n")
+            for level, modelled, simulated in zip(model.LEVELS, model_pedestal, transistor_pedestal):
+                curves.write(f"{level} {modelled:.9e} {simulated:.9e}\n")
 
     with open(folder / "model_spectrum.txt", "w") as spectrum:
-        spectrum.write(f"# held, {model.SPECTRUM_CYCLES} cycles in {model.SPECTRUM_POINTS} samples, model at {os.environ.get('SIGNOFF_CORNER', '')}\n")
+        spectrum.write(f"# held, {model.SPECTRUM_CYCLES} cycles in {model.SPECTRUM_POINTS} samples, model at {corner}\n")
         spectrum.writelines(f"{value:.9e}\n" for value in sine_record[model.SPECTRUM_WARMUP:, 0])
 
     for name, value in parameters.items():
@@ -89,10 +116,14 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
+    # The CPU time of ngspice and Icarus, for the CI budget
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# cpu_seconds {children.ru_utime + children.ru_stime:.1f}")
+
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
