@@ -15,6 +15,10 @@ LOOP_RUNS = ("base", "v", "i")
 LOOP_FIELDS = 5  # TIME VA VB IX IINJ
 LOOP_MIN_SAMPLES = 64
 
+LOOP_AC_RUNS = ("v", "i")
+LOOP_AC_FIELDS = 9  # frequency, then real and imaginary parts of VA VB IX IINJ
+LOOP_AC_MIN_POINTS = 20
+
 # Printed times carry a few digits only, so the grid may wander by rounding but never by a step.
 GRID_TOLERANCE = 1e-2
 
@@ -142,4 +146,30 @@ def read_loop(folder, state):
             raise MeasureError(f"{names[run]}: {len(record)} records, {names['base']} has {len(base)}")
         if np.max(np.abs(record[:, 0] - base[:, 0])) > GRID_TOLERANCE * step:
             raise MeasureError(f"{names[run]}: time grid differs from {names['base']}")
+    return runs
+
+
+def read_loop_ac_record(path):
+    """Frequencies in Hz, rising, and a complex array of VA VB IX IINJ columns."""
+    path = Path(path)
+    rows = [[parse_number(word, place) for word in words] for place, words in read_records(path, LOOP_AC_FIELDS)]
+    if len(rows) < LOOP_AC_MIN_POINTS:
+        raise MeasureError(f"{path.name}: {len(rows)} records, expected at least {LOOP_AC_MIN_POINTS}")
+
+    record = np.array(rows)
+    frequencies = record[:, 0]
+    if not frequencies[0] > 0 or not np.all(np.diff(frequencies) > 0):
+        raise MeasureError(f"{path.name}: frequencies do not rise from above 0 Hz")
+    return frequencies, record[:, 1::2] + 1j * record[:, 2::2]
+
+
+def read_loop_ac(folder, state):
+    """{run: (frequencies, values)} for the v and i runs of one AC loop state, on one frequency grid."""
+    names = {run: f"loop_ac_{state}_{run}.txt" for run in LOOP_AC_RUNS}
+    runs = {run: read_loop_ac_record(Path(folder) / name) for run, name in names.items()}
+
+    frequencies = runs["v"][0]
+    other = runs["i"][0]
+    if len(other) != len(frequencies) or not np.allclose(other, frequencies, rtol=1e-6, atol=0):
+        raise MeasureError(f"{names['i']}: frequencies differ from {names['v']}")
     return runs

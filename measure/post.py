@@ -7,11 +7,13 @@ from measure import MeasureError, files
 from measure.edges import edge_gaps
 from measure.figures import func_figures, pedestal_figures, spectrum_figures, step_figures
 from measure.loop import loop_figures
+from measure.loop_ac import loop_ac_figures
 from measure.noise import noise_figures, read_noise
 from measure.stress import read_devices, read_voltages, stress_figures
 
 LOOP_STATES = ("hold", "track", "booster_hold", "booster_track")
 LOOP_WORST = {"pm_booster_deg": ("booster_hold", "booster_track")}
+LOOP_AC_STATES = ("hold", "track")
 NOISE_STATES = ("hold", "track")
 
 BENCHES = {
@@ -22,20 +24,21 @@ BENCHES = {
     "sfdr_slow": lambda folder: spectrum_figures(files.read_sfdr(folder / "sfdr.txt"), cycles=3),
     "pedestal_curve": lambda folder: pedestal_figures(*files.read_pedestal(folder / "pedestal.txt")),
     "loop": lambda folder: loop_figures({state: files.read_loop(folder, state) for state in LOOP_STATES}, LOOP_WORST),
+    "loop_ac": lambda folder: loop_ac_figures({state: files.read_loop_ac(folder, state) for state in LOOP_AC_STATES}),
     "noise": lambda folder: noise_figures(
         {state: read_noise(folder / f"noise_{state}.txt") for state in NOISE_STATES}),
     "stress": lambda folder: stress_figures(
         read_devices(folder / "listing.txt"), read_voltages(folder / "stress.raw")),
 }
 
-# The loop bench breaks the feedback path, the noise bench is a small-signal run and the stress
+# The loop benches break the feedback path, the noise bench is a small-signal run and the stress
 # bench reads every node instead, so none of them writes an edges.txt. The pedestal curve is drawn
 # for copies with their edges out of order too.
-WITHOUT_EDGES = {"loop", "noise", "pedestal_curve", "stress"}
+WITHOUT_EDGES = {"loop", "loop_ac", "noise", "pedestal_curve", "stress"}
 
 # These benches give (figures, comment lines). The comments name what the figures measure, or say
 # why a figure is missing.
-WITH_NOTES = {"noise", "loop", "stress"}
+WITH_NOTES = {"noise", "loop", "loop_ac", "stress"}
 
 
 def measure_bench(bench, folder, notes=None):

@@ -1,0 +1,93 @@
+import math
+
+import numpy as np
+
+from measure import MeasureError
+from measure.loop import double_injection, margin_figures
+
+VA, VB, IX, IINJ = range(4)
+
+MISSING_DRIVE = 1e-6  # injection against the response it causes, at every frequency
+
+# The DC loop gain is read on the plateau between the held nodes' leakage, which lowers the hold
+# loop's gain below about 1 kHz, and the dominant pole near 1 MHz.
+PLATEAU = 10e3  # Hz
+PLATEAU_SPAN = 3  # the plateau must be flat from PLATEAU / 3 to 3 PLATEAU
+FLATNESS = 0.5  # dB
+PLATEAU_PHASE = 30  # degrees either side of 0, for negative feedback
+
+
+def check_drive(drive, reaction, name):
+    """Raise MeasureError unless the injection stands out at every frequency."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        share = np.abs(drive) / np.max(np.abs(reaction), axis=1)
+    if not np.all(share > MISSING_DRIVE):
+        raise MeasureError(f"{name}: no injection at some frequencies")
+
+
+def ac_loop_gain(voltage, current):
+    """Frequencies in Hz and the loop gain from the (frequencies, values) of the v and i runs."""
+    frequencies, voltage = voltage
+    current = current[1]
+    check_drive(voltage[:, VA] - voltage[:, VB], voltage[:, [VA, VB]], "voltage run")
+    check_drive(current[:, IINJ], current[:, [IX]], "current run")
+
+    # RETURN RATIOS
+    voltage_ratio = -voltage[:, VA] / voltage[:, VB]
+    current_ratio = -current[:, IX] / (current[:, IX] + current[:, IINJ])
+    gain = double_injection(voltage_ratio, current_ratio)
+    if not np.all(np.isfinite(gain)):
+        raise MeasureError("loop gain is not finite")
+    return frequencies, gain
+
+
+def ac_figures(frequencies, gain):
+    """Margins of one loop as margin_figures gives them from the plateau up, and the DC loop gain
+    in dB under dc_gain."""
+    low, high = PLATEAU / PLATEAU_SPAN, PLATEAU * PLATEAU_SPAN
+    if not (frequencies[0] <= low and frequencies[-1] >= high):
+        raise MeasureError(f"sweep from {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz misses the plateau "
+                           f"from {low:.4g} to {high:.4g} Hz")
+
+    # PLATEAU
+    level = 20 * np.log10(np.abs(gain))
+    plateau = (frequencies >= low) & (frequencies <= high)
+    if np.count_nonzero(plateau) < 2:
+        raise MeasureError(f"fewer than two points from {low:.4g} to {high:.4g} Hz")
+    spread = np.ptp(level[plateau])
+    if spread > FLATNESS:
+        raise MeasureError(f"loop gain moves {spread:.3g} dB from {low:.4g} to {high:.4g} Hz, no flat plateau")
+
+    start = int(np.searchsorted(frequencies, PLATEAU))
+    phase = math.degrees(np.angle(gain[start]))
+    if abs(phase) > PLATEAU_PHASE:
+        raise MeasureError(f"loop gain has {phase:.4g} degrees at {frequencies[start]:.4g} Hz, "
+                           "expected near 0 for negative feedback")
+
+    margins = margin_figures(frequencies[start:], gain[start:])
+    margins["dc_gain"] = float(np.interp(math.log(PLATEAU), np.log(frequencies), level))
+    return margins
+
+
+def loop_ac_figures(states):
+    """Figures of each loop state and notes, from {state: {run: (frequencies, values)}}.
+
+    Each state gives dc_gain_<state>_db, ugb_<state>_mhz, pm_<state>_deg, and gm_<state>_db with
+    gm_<state>_mhz, or a note where the phase stays above -180 degrees up to the end of the sweep.
+    """
+    figures, notes = {}, []
+    for state, runs in states.items():
+        try:
+            margins = ac_figures(*ac_loop_gain(runs["v"], runs["i"]))
+        except MeasureError as error:
+            raise MeasureError(f"{state} loop: {error}") from None
+        figures[f"dc_gain_{state}_db"] = margins["dc_gain"]
+        figures[f"ugb_{state}_mhz"] = margins["unity"] / 1e6
+        figures[f"pm_{state}_deg"] = margins["phase_margin"]
+        if margins["gain_margin"] is None:
+            notes.append(f"# {state}: no gain margin, the phase stays above -180 degrees up to "
+                         f"{margins['band_top'] / 1e6:.4g} MHz, the end of the sweep")
+        else:
+            figures[f"gm_{state}_db"] = margins["gain_margin"]
+            figures[f"gm_{state}_mhz"] = margins["phase_crossover"] / 1e6
+    return figures, notes
