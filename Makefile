@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK := ihp-sg13g2
 
-.PHONY: sim test pytest layout layout-rules layout-doc signoff pending stimuli switches noise sfdr-slow pedestal-figure hold-share crossings step-figure datasheet-figures model-records clean
+.PHONY: sim test pytest layout layout-rules layout-doc signoff pending stimuli switches noise sfdr-slow pedestal-figure hold-share crossings step-figure loop-figure datasheet-figures model-records clean
 
 # WHOLE CIRCUIT AT TT
 sim:
@@ -105,11 +105,20 @@ RUNS := $(if $(wildcard $(CI_RUNS)/spec),$(CI_RUNS),$(FIGURE_RUNS))
 RUN_LABEL := $(if $(wildcard $(CI_RUNS)/spec),signoff run signoff/goush.toml,$(FIGURE_RUN))
 datasheet-figures:
 	@test -n "$(RUNS)" || { echo "no $(CI_RUNS)/spec, run signoff run signoff/goush.toml or give FIGURE_RUNS"; exit 1; }
-	$(PYTHON) scripts/plot_loop.py $(RUNS)/spec/loop/tt doc/loop_gain.png --run "$(RUN_LABEL)"
+	$(MAKE) loop-figure
 	$(PYTHON) scripts/plot_spectrum.py $(RUNS)/spec/sfdr/tt doc/spectrum.png --run "$(RUN_LABEL)" \
 		--long $(RUNS)/spec/model/tt/model_spectrum.txt --cycles 1983 --long-run "$(RUN_LABEL), model"
 	$(PYTHON) scripts/plot_model_pedestal.py $(RUNS)/spec/model/tt/pedestal_curves.txt doc/pedestal_model.png --run "$(RUN_LABEL)"
 	$(MAKE) step-figure
+
+# The loop-gain figure draws the loop_ac deck's curves at tt, run here and not in CI, with the loop
+# bench's points from the same RUNS on top.
+LOOP_FIGURE := build/runs/loop_figure
+loop-figure:
+	@test -n "$(RUNS)" || { echo "no $(CI_RUNS)/spec, run signoff run signoff/goush.toml or give FIGURE_RUNS"; exit 1; }
+	$(SIGNOFF) sim signoff/goush.toml loop_ac --corner tt -j 1 --out $(LOOP_FIGURE)
+	$(PYTHON) scripts/plot_loop.py $(RUNS)/spec/loop/tt doc/loop_gain.png --run "$(RUN_LABEL)" \
+		--ac $(LOOP_FIGURE)/spec/loop_ac/tt --ac-run "make loop-figure"
 
 # Records too long for CI, on the model with the parameters of each corner's model bench run
 MODEL_PARAMETERS ?= $(wildcard $(RUNS)/spec/model/*/goush.params)

@@ -8,8 +8,12 @@ import pytest
 
 from measure import MeasureError
 from measure.figures import spectrum_figures
+from test_loop import LIGHT_CB, write_states
+from test_loop_ac import FREQUENCIES, TWO_POLE_MARGIN, UNITY, leaky_two_pole, one_pole
+from test_loop_ac import write_state as write_ac_state
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import plot_loop  # noqa: E402
 import plot_run  # noqa: E402
 import plot_spectrum  # noqa: E402
 import plot_step  # noqa: E402
@@ -147,3 +151,63 @@ def test_wave_refused(tmp_path, text):
 def test_wave_missing(tmp_path):
     with pytest.raises(MeasureError):
         plot_step.read_wave(tmp_path / "wave.txt")
+
+
+# LOOP
+
+
+def test_thin_spreads_bins_on_a_log_grid():
+    frequencies = np.arange(1, 1001) * 10e6
+    shown = plot_loop.thin(frequencies, per_decade=4)
+    assert list(shown) == sorted(set(shown))
+    assert shown[0] == 0 and shown[-1] == 999
+    assert len(shown) == 13
+
+    # Above the first decade, where the linear bins are dense enough
+    steps = np.diff(np.log10(frequencies[shown]))
+    assert np.all(np.abs(steps[4:] - 0.25) < 0.01)
+
+
+@pytest.mark.parametrize("turns", [-2, 0, 1])
+def test_phase_from_plateau(turns):
+    phase = np.radians(np.array([60, 20, -10, -100, -170, -200]) + 360 * turns)
+    gain = np.exp(1j * phase)
+    assert plot_loop.phase_from(gain, 2) == pytest.approx([60, 20, -10, -100, -170, -200])
+
+
+def loop_runs(folder, corner_case):
+    """Loop bench and loop_ac folders at one corner, with the corner files of corner_case."""
+    bench, ac = folder / "loop" / "ss_hot", folder / "loop_ac" / "ss_hot"
+    shutil.copytree(CASES / "schematic" / "ss_hot", bench)
+    shutil.copytree(CASES / corner_case, ac)
+    write_states(bench, (LIGHT_CB, LIGHT_CB, LIGHT_CB, LIGHT_CB))
+    write_ac_state(ac, "hold", leaky_two_pole(FREQUENCIES))
+    write_ac_state(ac, "track", one_pole(FREQUENCIES))
+    return bench, ac
+
+
+def test_loop_figure(tmp_path, capsys):
+    bench, ac = loop_runs(tmp_path, "schematic/ss_hot")
+    picture = tmp_path / "loop_gain.png"
+    plot_loop.main([str(bench), str(picture), "--run", "bench run", "--ac", str(ac), "--ac-run", "ac run"])
+    assert picture.stat().st_size > 10000
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["dc_gain_hold_db"]) == pytest.approx(60, abs=0.01)
+    assert float(printed["pm_hold_deg (.ac)"]) == pytest.approx(TWO_POLE_MARGIN, abs=0.2)
+    assert float(printed["ugb_hold_mhz (.ac)"]) == pytest.approx(UNITY / 1e6, rel=5e-3)
+
+
+@pytest.mark.parametrize("corner_case, message", [
+    ("extracted/tt", "is not a run at ss_hot"),
+    ("schematic/missing", "cannot read .*loop_ac_track_i.txt"),
+])
+def test_loop_figure_refuses_other_runs(tmp_path, corner_case, message):
+    if corner_case.endswith("missing"):
+        bench, ac = loop_runs(tmp_path, "schematic/ss_hot")
+        (ac / "loop_ac_track_i.txt").unlink()
+    else:
+        bench, ac = loop_runs(tmp_path, corner_case)
+    picture = tmp_path / "loop_gain.png"
+    with pytest.raises(SystemExit, match=f"^error: .*{message}"):
+        plot_loop.main([str(bench), str(picture), "--run", "bench run", "--ac", str(ac), "--ac-run", "ac run"])
+    assert not picture.exists()
