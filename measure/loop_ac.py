@@ -9,10 +9,9 @@ VA, VB, IX, IINJ = range(4)
 
 MISSING_DRIVE = 1e-6  # injection against the response it causes, at every frequency
 
-# The DC loop gain is read on the plateau between the held nodes' leakage, which lowers the hold
-# loop's gain below about 1 kHz, and the dominant pole near 1 MHz.
-PLATEAU = 10e3  # Hz
-PLATEAU_SPAN = 3  # the plateau must be flat from PLATEAU / 3 to 3 PLATEAU
+# The DC loop gain is the largest gain of the sweep, on the plateau between the held nodes'
+# leakage, which lowers the hold loop's gain below 1 to 5 kHz, and the dominant pole near 1 MHz.
+PLATEAU_SPAN = 3  # the gain must be flat from a third to three times the plateau's frequency
 FLATNESS = 0.5  # dB
 PLATEAU_PHASE = 30  # degrees either side of 0, for negative feedback
 
@@ -42,38 +41,35 @@ def ac_loop_gain(voltage, current):
 
 
 def ac_figures(frequencies, gain):
-    """Margins of one loop as margin_figures gives them from the plateau up, and the DC loop gain
-    in dB under dc_gain."""
-    low, high = PLATEAU / PLATEAU_SPAN, PLATEAU * PLATEAU_SPAN
-    if not (frequencies[0] <= low and frequencies[-1] >= high):
-        raise MeasureError(f"sweep from {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz misses the plateau "
-                           f"from {low:.4g} to {high:.4g} Hz")
-
-    # PLATEAU
+    """Margins of one loop as margin_figures gives them from the plateau up, with the DC loop gain
+    in dB under dc_gain and the plateau's frequency in Hz under plateau."""
     level = 20 * np.log10(np.abs(gain))
-    plateau = (frequencies >= low) & (frequencies <= high)
-    if np.count_nonzero(plateau) < 2:
+    peak = int(np.argmax(level))
+    low, high = frequencies[peak] / PLATEAU_SPAN, frequencies[peak] * PLATEAU_SPAN
+    around = (frequencies >= low) & (frequencies <= high)
+    if np.count_nonzero(around) < 2:
         raise MeasureError(f"fewer than two points from {low:.4g} to {high:.4g} Hz")
-    spread = np.ptp(level[plateau])
+    spread = np.ptp(level[around])
     if spread > FLATNESS:
-        raise MeasureError(f"loop gain moves {spread:.3g} dB from {low:.4g} to {high:.4g} Hz, no flat plateau")
+        raise MeasureError(f"loop gain moves {spread:.3g} dB from {low:.4g} to {high:.4g} Hz around its largest "
+                           "value, no flat plateau")
 
-    start = int(np.searchsorted(frequencies, PLATEAU))
-    phase = math.degrees(np.angle(gain[start]))
+    phase = math.degrees(np.angle(gain[peak]))
     if abs(phase) > PLATEAU_PHASE:
-        raise MeasureError(f"loop gain has {phase:.4g} degrees at {frequencies[start]:.4g} Hz, "
+        raise MeasureError(f"loop gain has {phase:.4g} degrees at {frequencies[peak]:.4g} Hz, "
                            "expected near 0 for negative feedback")
 
-    margins = margin_figures(frequencies[start:], gain[start:])
-    margins["dc_gain"] = float(np.interp(math.log(PLATEAU), np.log(frequencies), level))
+    margins = margin_figures(frequencies[peak:], gain[peak:])
+    margins["dc_gain"] = float(level[peak])
+    margins["plateau"] = float(frequencies[peak])
     return margins
 
 
 def loop_ac_figures(states):
     """Figures of each loop state and notes, from {state: {run: (frequencies, values)}}.
 
-    Each state gives dc_gain_<state>_db, ugb_<state>_mhz, pm_<state>_deg, and gm_<state>_db with
-    gm_<state>_mhz, or a note where the phase stays above -180 degrees up to the end of the sweep.
+    Each state gives dc_gain_<state>_db at plateau_<state>_khz, ugb_<state>_mhz, pm_<state>_deg, and
+    gm_<state>_db with gm_<state>_mhz, or a note where the phase stays above -180 degrees up to the end of the sweep.
     """
     figures, notes = {}, []
     for state, runs in states.items():
@@ -82,6 +78,7 @@ def loop_ac_figures(states):
         except MeasureError as error:
             raise MeasureError(f"{state} loop: {error}") from None
         figures[f"dc_gain_{state}_db"] = margins["dc_gain"]
+        figures[f"plateau_{state}_khz"] = margins["plateau"] / 1e3
         figures[f"ugb_{state}_mhz"] = margins["unity"] / 1e6
         figures[f"pm_{state}_deg"] = margins["phase_margin"]
         if margins["gain_margin"] is None:

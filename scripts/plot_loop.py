@@ -2,6 +2,7 @@
 import argparse
 import math
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -13,7 +14,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError, files  # noqa: E402
 from measure.loop import loop_gain, margin_figures  # noqa: E402
-from measure.loop_ac import PLATEAU, ac_figures, ac_loop_gain  # noqa: E402
+from measure.loop_ac import ac_figures, ac_loop_gain  # noqa: E402
 from plot_run import describe_run  # noqa: E402
 
 LOOPS = (("hold", "Miller loop, hold", "C0"), ("track", "bypass loop, track", "C1"))
@@ -71,7 +72,7 @@ def main(arguments):
     figure, (magnitude_axes, phase_axes) = plt.subplots(2, 1, sharex=True, figsize=(5.4, 4.0))
     for place, curve in enumerate(curves):
         state, label, colour, ac_frequencies, ac_gain, ac_margins, bench_frequencies, bench_gain, bench_margins = curve
-        start = int(np.searchsorted(ac_frequencies, PLATEAU))
+        start = int(np.searchsorted(ac_frequencies, ac_margins["plateau"]))
         shown = thin(bench_frequencies)
         print(f"dc_gain_{state}_db = {ac_margins['dc_gain']:.4g}")
         for source, margins in ((".ac", ac_margins), ("bench", bench_margins)):
@@ -109,8 +110,9 @@ def main(arguments):
     for axes in (magnitude_axes, phase_axes):
         axes.tick_params(labelsize=7)
         axes.grid(True, which="major", alpha=0.3)
-    magnitude_axes.set_title(f"Loop gain at {corner}\n.ac design deck: {options.ac_run}: {options.ac}\n"
-                             f"loop bench: {options.run}: {options.folder}", fontsize=6.5)
+    sources = (f".ac design deck: {options.ac_run}: {options.ac}", f"loop bench: {options.run}: {options.folder}")
+    title = [f"Loop gain at {corner}"] + [textwrap.fill(source, 100, subsequent_indent="    ") for source in sources]
+    magnitude_axes.set_title("\n".join(title), fontsize=6.5)
     figure.tight_layout()
     figure.savefig(options.picture, dpi=90)
 

@@ -120,15 +120,23 @@ def test_positive_feedback():
 
 
 def test_no_plateau():
-    gain = A0 / (1 + 1j * FREQUENCIES / 10e3)
+    # A leakage corner at 10 kHz and a pole at 30 kHz leave a peak instead of a plateau.
+    gain = A0 * 1j * FREQUENCIES / (10e3 + 1j * FREQUENCIES) / (1 + 1j * FREQUENCIES / 30e3)
     with pytest.raises(MeasureError, match="no flat plateau"):
         ac_figures(FREQUENCIES, gain)
 
 
-def test_sweep_misses_plateau():
+def test_sweep_starts_on_the_pole():
     frequencies = np.geomspace(1e6, 10e9, 81)
-    with pytest.raises(MeasureError, match="misses the plateau"):
+    with pytest.raises(MeasureError, match="no flat plateau"):
         ac_figures(frequencies, two_pole(frequencies))
+
+
+def test_plateau_frequency():
+    # The leaky loop's gain peaks near sqrt(LEAK POLE), 16 kHz.
+    figures = ac_figures(FREQUENCIES, leaky_two_pole(FREQUENCIES))
+    assert figures["plateau"] == pytest.approx(math.sqrt(LEAK * POLE), rel=0.13)
+    assert ac_figures(FREQUENCIES, one_pole(FREQUENCIES))["plateau"] == FREQUENCIES[0]
 
 
 # DOUBLE INJECTION
@@ -189,7 +197,7 @@ def test_post_loop_ac(tmp_path):
     lines = result.stdout.splitlines()
     figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
     assert list(figures) == [name.format(state) for state in ("hold", "track")
-                             for name in ("dc_gain_{}_db", "ugb_{}_mhz", "pm_{}_deg")]
+                             for name in ("dc_gain_{}_db", "plateau_{}_khz", "ugb_{}_mhz", "pm_{}_deg")]
     assert float(figures["dc_gain_hold_db"]) == pytest.approx(60, abs=0.01)
     assert float(figures["ugb_hold_mhz"]) == pytest.approx(UNITY / 1e6, rel=5e-3)
     assert float(figures["pm_hold_deg"]) == pytest.approx(TWO_POLE_MARGIN, abs=0.2)
