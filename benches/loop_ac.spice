@@ -8,7 +8,9 @@
 * An AC analysis needs a DC point, so the switch controls are static bench sources, not the clock
 * driver's pulses, and the deck uses these bench-side DC paths:
 * - In hold, y and out float. 1e9 H inductors tie y to z and out to vin. They are open from
-*   100 Hz up, where the sweep starts (1e12 H gives the same curve there).
+*   100 Hz up, where the sweep starts (1e12 H gives the same curve there). z then rests at VM.
+*   hold_shift moves it by a source in series with that inductor, to reach the hold point of
+*   another bench (the loop bench ends its hold 0.14 to 0.16 V above VM).
 * - In track, the bootstrapped gates have no DC point of their own and settle near vdd. A
 *   transient in the clock driver's order measures the voltage that each boost capacitor holds in
 *   track, and a source behind a 1e9 H inductor keeps it across the capacitor for the AC runs.
@@ -19,7 +21,7 @@
 .include ../spice/goush_amplifier.spice
 .include ../spice/goush_bias.spice
 
-.param state=0 vac=0 iac=0 keep=1e15 charge_tg=0 charge_bypass=0
+.param state=0 vac=0 iac=0 keep=1e15 charge_tg=0 charge_bypass=0 hold_shift=0
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -59,7 +61,10 @@ xwire_cascode cascode 0 cparasitic c=48.2f
 xwire_boost boostb 0 cparasitic c=39.8f
 
 * DC PATHS
-lisland y zb 1e9
+* The shift source sits on the y side. On the z side it stopped the transient at ff_hot with
+* 'timestep too small'.
+lisland island_shift zb 1e9
+vshift island_shift y {hold_shift}
 lout out vin 1e9
 vcharge_tg xnetwork.xboot_tg.top charge_tg_coil {charge_tg}
 lcharge_tg charge_tg_coil charge_tg_open 1e9
@@ -108,8 +113,9 @@ destroy all
 
 * BOOST CHARGE IN TRACK
 * A failed measurement would leave the gates unboosted, so the track runs are skipped and their
-* missing files fail the post script.
+* missing files fail the post script. The bypass shorts the shift in track, so it is taken out.
 alterparam state=1
+alterparam hold_shift=0
 alterparam iac=0
 reset
 tran 5p 11n
