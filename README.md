@@ -91,7 +91,7 @@ findings of both design reviews, with their fixes and covering runs, are in
 
     make test               # the CI check: the measurement tests, then signoff run on each configuration
     make sim                # the whole circuit at tt (func bench), with its figures
-    make datasheet-figures  # the datasheet's plots from CI's run folder, and the step figure's own run
+    make datasheet-figures  # the datasheet's plots from CI's run folder, with the step figure's and the loop figure's own runs
     make model-records      # ramp and 65536-sample spectra on the model, from CI's model bench runs
 
 `make test` needs `signoff`, the project's sign-off command, on the PATH, with ngspice and the kit

@@ -150,7 +150,12 @@ Step response at tt on the extracted core (`make step-figure`):
 
 ![Step response](step_response.png)
 
-Loop gain of the Miller loop in hold and of the bypass loop in track at tt:
+Loop gain of the Miller loop in hold and of the bypass loop in track at tt (`make loop-figure`), on
+the network and amplifier schematics with the extraction's wiring typed in. The lines are the .ac
+analysis of the loop_ac design deck from 100 Hz to 10 GHz, and the circles are bins of the loop
+bench run named in the title, which resolves the loop from 28.6 MHz up. The DC loop gain is the
+gain of the plateau. Below about 1 kHz the hold loop's gain falls because the held nodes leak,
+which a 5 ns hold phase does not see.
 
 ![Loop gain](loop_gain.png)
 

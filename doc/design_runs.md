@@ -127,14 +127,50 @@ The Miller hold divides the input-dependent part of the pedestal by 80. The cont
 the charge that the bootstrap's falling top plate draws comes from the sampled node and depends on
 the level.
 
-## Loop bench against an AC analysis
+## Loop gain from an AC analysis (loop_ac bench)
 
-The loop bench measures the loop gain from pulse responses because the bootstrapped gates have no
-DC point in track. In hold they do, so the hold loop was also taken with a plain .ac analysis and
-Middlebrook's double injection, with inductors as the DC paths of the floating nodes (a scratch
-deck, not in the project). At tt it gave a unity-gain frequency of 716 MHz and 87.8 degrees of
-margin, against 720 MHz and 87.2 degrees from the loop bench on the same circuit (before the bypass
-was widened to 14 um).
+`signoff sim signoff/goush.toml loop_ac --corner tt,ss_hot,ff_hot -j 1`, against the loop bench at
+the same corners (`signoff sim signoff/goush.toml loop --corner tt -j 1`, then `--corner
+ss_hot,ff_hot`). Both decks hold the network and amplifier schematics with the extraction's wiring
+capacitance typed in, so `--schematic` changes nothing for them.
+
+The loop_ac deck takes the loop gain with a plain .ac analysis and Middlebrook's double injection at
+the loop bench's break point, between the amplifier's output and z. Its switch controls are static.
+In hold, 1e9 H inductors give y and out their DC point. In track, a source behind a 1e9 H inductor
+keeps each boost capacitor at the voltage that a short transient in the clock driver's order leaves
+on it (1.07 V on the TG's and 1.10 V on the bypass's at tt), so the gates are boosted as in the
+loop bench. The DC loop gain is the gain of the plateau. In hold the plateau lies at 16 kHz (tt,
+ss_hot) and 63 kHz (ff_hot), because below 1 to 5 kHz the held nodes' leakage lowers the gain. In
+track it reaches down to the start of the sweep at 100 Hz. With both inductors at 1e12 H (a local
+edit of the deck, run once at tt) the hold curve moved by 0.03 dB and 0.4 degrees at most from
+100 Hz up, so the leakage is the circuit's and not the inductors'.
+
+| Corner | Loop | DC loop gain (dB) | Unity gain, .ac / loop bench (MHz) | Phase margin, .ac / loop bench (deg) |
+|---|---|---|---|---|
+| tt | hold | 55.4 | 765 / 762 | 85.4 / 85.0 |
+| tt | track | 66.6 | 787 / 787 | 84.7 / 84.7 |
+| ss_hot | hold | 52.2 | 737 / 626 | 87.2 / 90.0 |
+| ss_hot | track | 61.4 | 660 / 659 | 85.5 / 85.5 |
+| ff_hot | hold | 51.4 | 631 / 638 | 86.6 / 85.5 |
+| ff_hot | track | 63.0 | 695 / 695 | 82.9 / 82.9 |
+
+The track loop agrees within 0.4 MHz and 0.04 degrees. The hold loop does not at ss_hot, because
+the two decks hold z at different points. The loop_ac deck rests z at VM. The loop bench's hold
+state ends with z 0.157 V (tt), 0.142 V (ss_hot) and 0.140 V (ff_hot) above VM (the last value of
+zb in its base run), which is beyond the VM + 0.08 V end of the hold range (Miller amplifier,
+Headroom). With the loop_ac deck's hold_shift set to these offsets (`--at hold_shift=0.157` at tt
+and so on), the two agree:
+
+| Corner | hold_shift (V) | DC loop gain (dB) | Unity gain, .ac / loop bench (MHz) | Phase margin, .ac / loop bench (deg) |
+|---|---|---|---|---|
+| tt | 0.157 | 54.9 | 764 / 762 | 84.9 / 85.0 |
+| ss_hot | 0.142 | 44.0 | 630 / 626 | 89.9 / 90.0 |
+| ff_hot | 0.140 | 52.6 | 640 / 638 | 85.5 / 85.5 |
+
+The loop bench's hold margin is therefore taken where the hold loop's DC gain at ss_hot is 44.0 dB
+instead of the 52.2 dB at VM. We have not traced where the bench's offset comes from, and the bench
+is unchanged. The figure in the datasheet is drawn by `make loop-figure` from the loop_ac deck at
+tt with z at VM.
 
 ## Terminal voltages (stress bench)
 
