@@ -74,12 +74,12 @@ xtrack_b_p track_b track_on vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6             
 
 * HOLD DELAY
 * Started by the track detector, so hold always follows the TG. The detector trips near mid-supply
-* rather than early, which takes longer at ff and shorter at ss and keeps the hold gap within
-* 108 to 135 ps at every corner.
+* rather than early, which takes longer at ff and shorter at ss, so the hold gap spreads little
+* from ff to ss.
 xhold_ramp_p hold_ramp track_det vdd vdd sg13_lv_pmos w=2u l=0.13u                        ; recharges the ramp in track, not timed
 xhold_ramp_source hold_ramp ramp_bias hold_tail vss sg13_lv_nmos w=10u l=0.3u ng=2        ; 0.37 to 0.43 mA at mid-ramp, under 2 ps per fF on the ramp
 xhold_ramp_switch hold_tail track_det vss vss sg13_lv_nmos w=8u l=0.13u ng=2              ; on the source side, so the ramp sees no charge sharing, wide for little drop
-xhold_ramp_cap hold_ramp vss cap_cmim w=5.4u l=5.4u                                       ; 44 fF beside the detector's gate, sets the hold gap
+xhold_ramp_cap hold_ramp vss cap_cmim w=5.8u l=5.8u                                       ; 50 fF beside the detector's gate, sets the hold gap on the extracted core
 xhold_enable_n hold_enable hold_ramp vss vss sg13_lv_nmos w=8u l=0.13u ng=2               ; moves the trip point to mid-supply, so the hold gap does not grow at ss
 xhold_enable_p hold_enable hold_ramp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4              ; drives the hold gate's NMOS hard once tripped
 
