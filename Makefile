@@ -116,8 +116,9 @@ clock-wiring: layout
 	$(SIGNOFF) sim runs/crossings.toml func --corner $(WIRING_CORNERS) -j $(JOBS) --out build/runs/clock_wiring/clean
 	cd $(CLOCK_WIRING) && $(SIGNOFF) sim runs/crossings.toml func --corner $(WIRING_CORNERS) -j $(JOBS) --out $(CURDIR)/build/runs/clock_wiring/wired
 
-# Clock bench at ss_hot and ff_hot on the tracked tree and on one copy a node, each copy with 5 fF
-# more on that node of the clock driver (runs/clock_wiring.py --node), then the edge shifts per fF.
+# Clock bench at ss_hot and ff_hot on the tracked tree, on one copy a node, each copy with 5 fF more
+# on that node of the clock driver (runs/clock_wiring.py --node), and on a copy with the loads of
+# make clock-wiring, then the edge shifts per fF and the check of their sum against the loaded copy.
 CLOCK_SENSITIVITY := build/clock_sensitivity
 SENSITIVITY_RUNS := build/runs/clock_sensitivity
 SENSITIVITY_CORNERS := ss_hot,ff_hot
@@ -134,6 +135,11 @@ clock-sensitivity:
 		(cd $(CLOCK_SENSITIVITY)/$$node && $(SIGNOFF) sim signoff/goush.toml clock --corner $(SENSITIVITY_CORNERS) -j $(JOBS) \
 			--out $(CURDIR)/$(SENSITIVITY_RUNS)/$$node) || exit 1; \
 	done
+	mkdir -p $(CLOCK_SENSITIVITY)/all
+	git ls-files | tar -cf - -T - | tar -xf - -C $(CLOCK_SENSITIVITY)/all
+	$(PYTHON) runs/clock_wiring.py $(CLOCK_SENSITIVITY)/all/spice/goush_clock.spice
+	cd $(CLOCK_SENSITIVITY)/all && $(SIGNOFF) sim signoff/goush.toml clock --corner $(SENSITIVITY_CORNERS) -j $(JOBS) \
+		--out $(CURDIR)/$(SENSITIVITY_RUNS)/all
 	$(PYTHON) runs/clock_sensitivity.py $(SENSITIVITY_RUNS) --load $(SENSITIVITY_LOAD) --corners $(SENSITIVITY_CORNERS)
 
 # DATASHEET FIGURES

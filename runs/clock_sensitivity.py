@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+OUTPUTS = ("track", "track_b", "bypass", "bypass_b", "hold")
+
 # EDGES, NAME AND CLOCK REFERENCE
 EDGES = (
     ("bypass off", "t_bypass_fall", "t_clk_fall"),
@@ -35,9 +37,11 @@ def main(arguments):
     parser.add_argument("runs", type=Path, help="folder holding none/ and one folder a node")
     parser.add_argument("--load", type=float, default=5.0, help="fF added on each node")
     parser.add_argument("--corners", default="ss_hot,ff_hot")
+    parser.add_argument("--inner", type=float, default=5.0, help="fF on every inner node in all/")
+    parser.add_argument("--output", type=float, default=10.0, help="fF more on each output in all/")
     options = parser.parse_args(arguments)
 
-    nodes = sorted(folder.name for folder in options.runs.iterdir() if folder.is_dir() and folder.name != "none")
+    nodes = sorted(folder.name for folder in options.runs.iterdir() if folder.is_dir() and folder.name not in ("none", "all"))
     order = (options.runs / "order.txt")
     if order.exists():
         nodes = [node for node in order.read_text().split() if node in nodes]
@@ -47,10 +51,24 @@ def main(arguments):
         print(f"\n{corner}, ps per fF ({options.load:g} fF added on one node at a time, clock bench)\n")
         print("| Node | " + " | ".join(label for label, _, _ in EDGES) + " |")
         print("|---" * (len(EDGES) + 1) + "|")
+        total = [0.0] * len(EDGES)
         for node in nodes:
             loaded = edge_times(options.runs / node / "spec" / "clock" / corner / "run.log")
             shifts = [(loaded[label] - base[label]) / options.load for label, _, _ in EDGES]
             print(f"| {node} | " + " | ".join(f"{shift:.2f}" for shift in shifts) + " |")
+            load = options.output if node in OUTPUTS else options.inner
+            total = [sum_shift + shift * load for sum_shift, shift in zip(total, shifts)]
+
+        # Linearity check against the copy with every load at once
+        everything = options.runs / "all" / "spec" / "clock" / corner / "run.log"
+        if everything.exists():
+            loaded = edge_times(everything)
+            print(f"\n{corner}, shift in ps with {options.inner:g} fF on every inner node and {options.output:g} fF "
+                  "more on each output\n")
+            print("| Sum | " + " | ".join(label for label, _, _ in EDGES) + " |")
+            print("|---" * (len(EDGES) + 1) + "|")
+            print("| single-node runs, summed | " + " | ".join(f"{shift:.1f}" for shift in total) + " |")
+            print("| all loads at once | " + " | ".join(f"{loaded[label] - base[label]:.1f}" for label, _, _ in EDGES) + " |")
     return 0
 
 
