@@ -9,6 +9,14 @@ capacitor ramps discharged by currents mirrored from the reference. The referenc
 bench's 50 uA and does not change with corner, so each ramp's delay is close to C dV / I. The cell
 holds 55 sg13_lv transistors, six cap_cmim capacitors and five 10 fF wire estimates.
 
+The driver is sized to keep that window once it is drawn. Every ramp source is 18 or more copies of
+the 25 uA bias (0.45 mA or more by ratio), so 1 fF of wiring on a ramp node moves its edge by
+1.8 ps or less, and the detectors and gates on the hold-on path are strong enough that no other
+node moves hold on by more than 1.2 ps per fF (`make clock-sensitivity`, clock bench). With 5 fF
+added on every inner node and 10 fF more on each output, close_gap stays at 122.9 ps or more and
+reconnect_gap at 167 ps or more at every corner and crossing (`make clock-wiring`, extracted core).
+The figures in the circuit description below come from the same runs.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -28,83 +36,103 @@ in the clock cell itself.
 
 ## Circuit
 
-The turn-off and turn-on edges take separate paths, as in the first circuit, and each output pair
-meets at its drivers: the true side through an always-on transmission gate, the complement through
-one inverter of matched delay.
+The turn-off and turn-on edges take separate paths, and each output pair meets at its drivers: the
+true side through an always-on transmission gate, the complement through one inverter of matched
+delay.
 
 - **Ramp bias.** A PMOS copy of the reference diode (8 um of its 16 um) feeds 25 uA into a narrow
-  NMOS diode, ramp_bias, decoupled by 1 pF. Every ramp discharges through an NMOS copy of that
-  diode. The switch of each ramp sits between the source and vss, so the ramp node sees no charge
-  sharing when it starts. The copy's drain sits on the diode, so the kicks of the ramp sources stay
-  on ramp_bias and do not reach vbp.
+  NMOS diode, ramp_bias, decoupled by 1.6 pF. Every ramp discharges through an NMOS copy of that
+  diode: 18 copies for the bypass ramp, 40 for the track ramp and 20 for the hold ramp (0.45, 1.0
+  and 0.5 mA by ratio). The switch of each ramp sits between the source and vss, so the ramp node
+  sees no charge sharing when it starts. The copy's drain sits on the diode, so the kicks of the
+  ramp sources stay on ramp_bias (22 to 30 mV of ripple) and do not reach vbp (0.23 mV at most).
 - **Bypass gate.** bypass_off is the NAND of clk and clock_late. It rises straight from clk when
   clk falls, padded by a slightly long clk PMOS (0.15 um), so the bypass bootstrap turns off 100 ps
   or more after clk at ff_cold_high. A 45 fF MIM holds the NAND's stack node near vss when
   clock_late falls.
-- **Bypass on-delay.** clk rising starts a 50 uA ramp on about 25 fF. It crosses mid-supply 300 to
-  370 ps after clk rises, and clock_late then lets bypass_off fall. The bootstrap adds its own
-  turn-on delay, and the bypass switch is on 600 to 930 ps after clk rises.
-- **Track delay.** clock_b starts a second ramp, 1.1 mA into mostly the node's own device
-  capacitance, which crosses mid-supply 48 to 62 ps later at every corner. A detector with a strong
-  PMOS (track_det) trips early on it and drives the pair: track through the transmission gate,
-  track_b through track_on. This path holds about 1.5 gate stages more than the bypass path, which
-  is what the bypass bootstrap's turn-off adds from ff to ss, so the TG's gap after the bypass stays
-  at 58 to 92 ps. The ramp resets only after the bypass is back on, through a short late chain from
-  bypass_off, and a series pair (clk and track_late3) pulls track_det down at that time, because the
-  detector's own NMOS is weak.
-- **Hold delay.** track_det starts the third ramp, 0.23 mA on about 35 fF, 110 to 140 ps long. Its
-  detector, hold_enable, opens the hold NAND with clock_b. The TG's bootstrap turns off about as many
-  gate stages after track_det as the hold path holds, so the hold gap is the ramp less about half a
-  stage. Hold turns off as soon as clk rises, through clock_b. A 1 um NMOS on clk holds the hold
+- **Bypass on-delay.** clk rising starts the bypass ramp on 273 fF of MIM, and clock_late then lets
+  bypass_off fall. The detector has an 8 um PMOS against a 1 um NMOS, so it trips early on the ramp
+  and drives the NAND's 14.4 um NMOS directly. The bootstrap adds its own turn-on delay, and the
+  bypass switch is on 146 ps or more after the ADC's switch opens.
+- **Track delay.** clock_b starts the track ramp, 1 mA into 5 fF of MIM and mostly the node's own
+  device capacitance. A detector with a 24 um PMOS and a 2 um NMOS (track_det) trips early on it
+  and drives the pair: track through the transmission gate, track_b through track_on. The TG turns
+  off 55 to 60 ps after the bypass at every corner and crossing on the extracted core. The ramp
+  resets only after the bypass is back on, through a short late chain from bypass_off, and a series
+  pair (clk and track_late3) pulls track_det down at that time, because the detector's own NMOS is
+  weak.
+- **Hold delay.** track_det starts the hold ramp on 50 fF of MIM. Its detector, hold_enable, has an
+  8 um NMOS against a 16 um PMOS, so it trips near mid-supply, and it opens the hold NAND with
+  clock_b. Hold turns off as soon as clk rises, through clock_b. A 1 um NMOS on clk holds the hold
   NAND's stack node at vss in track, where hold_enable would kick it below.
 
+Because hold is started from the TG's own detector, hold always follows the TG. The hold gap is the
+hold ramp and three gate stages less the TG's path after track_det (pass gate, driver and
+bootstrap). A detector that trips early (a strong PMOS against a weak NMOS) adds almost nothing at
+ff and 1.32 V but much more at ss_hot, so the hold gap grew from ff to ss (failure note "Hold gap
+that grew at the slow corners"). Tripping at mid-supply makes the ramp's part longer at 1.32 V and the detector's part shorter at ss, and the
+hold gap is now 121 ps at ss_hot against 126 ps at ff_hot.
+
+### Wiring
+
+An edge moves by the added capacitance times the ramp's swing over its current, whatever share of
+the node is MIM. The first driver's bypass ramp ran 50 uA and its hold ramp 0.23 mA, with 1 to
+4 um detectors, and the review's run with 3 to 5 fF on each inner node and 10 fF more on each
+output took close_gap at ss_hot from 132 ps to 71 ps. In this driver the three ramps move their
+edges by 1.75, 1.12 and 1.78 ps per fF at ss_hot (bypass, track and hold), and every detector,
+gate and driver on the hold-on path carries 0.2 to 1.2 ps per fF. The sum over every node of the
+design run's loads is 40 ps on hold on at ss_hot in the clock bench, against 62 ps of close_gap
+above its limit on the extracted core.
+
 The MIM capacitors follow the cap corner (0.9 times at bcs, 1.1 times at wcs) and the ramps' swing
-follows vdd, so the bypass on-delay ramp spreads from 302 ps (ff_hot_low, bcs, 1.08 V) to 370 ps
-(ff_hot_wcs). The track and hold ramps are mostly device capacitance and move less (48 to 62 ps
-and 110 to 140 ps). These ramp times were read from scratch copies of the func deck with the ramp
-nodes saved, at tt, ss_hot, ff_cold_high, ff_hot_low, ss_hot_bcs, ff_hot_wcs, sf_low and fs_low.
+follows vdd. Among the fast corners the bypass on-delay is therefore longest at ff_hot_wcs
+(reconnect_gap 220 ps against 146 ps at ff_hot), and the hold gap is longest there too (139 ps) and
+shortest at ss_hot_bcs and sf_low (107 ps).
 
 ### Why the TG and hold edges needed a ramp too
 
 The close gap is hold on before the ADC's switch closes, and hold on is the sum of the bypass
-delay, the TG's gap after the bypass, the TG's own NMOS-to-PMOS skew and the hold gap. The first
-cut kept the first circuit's inverter chain and timed only the hold gap with a ramp. At ss_hot the
-TG's NMOS then turned off 459 ps after clk, and a 100 ps hold gap left no close gap at all
-(-32 ps). The skew (40 to 80 ps) is the TG bootstrap's turn-off, so it can't be removed in the clock.
-The chain's delay between the bypass and the TG grew 2.3 times from ff to ss, while the bypass
-bootstrap that it waits for grows only by about 27 ps. Timing that gap with a ramp and a minimum of
-gate stages, and the hold gap with a second ramp started from the same detector, brought hold on at
-ss_hot to 519 ps after clk.
+delay, the TG's gap after the bypass, the TG's own NMOS-to-PMOS skew and the hold gap. A cut of the
+first driver kept the first circuit's inverter chain and timed only the hold gap with a ramp. At
+ss_hot the TG's NMOS then turned off 459 ps after clk, and a 100 ps hold gap left no close gap at
+all (-32 ps). The chain's delay between the bypass and the TG grew 2.3 times from ff to ss, while
+the bypass bootstrap that it waits for grows only by about 27 ps. Timing that gap with a ramp and a
+minimum of gate stages, and the hold gap with a second ramp started from the same detector, is what
+keeps the window.
 
 ## Sizes
 
 | Stage | Output node | NMOS W / L (um), fingers | PMOS W / L (um), fingers |
 |---|---|---|---|
-| Ramp bias | ramp_bias | diode 0.5 / 0.3, 1 pF MIM | copy 8 / 1 (gate on vbp) |
-| Clock inverter | clock_b | 3 / 0.13 | 8.8 / 0.13, 2 |
-| Bypass on ramp | bypass_ramp | source 1 / 0.3, switch 2 / 0.13, 14 fF MIM | reset 2 / 0.13 |
-| Ramp detector | clock_late | 1 / 0.13 | 2 / 0.13 |
+| Ramp bias | ramp_bias | diode 0.5 / 0.3, 1.6 pF MIM (33 um square) | copy 8 / 1 (gate on vbp) |
+| Clock inverter | clock_b | 3 / 0.13 | 14 / 0.13, 4 |
+| Bypass on ramp | bypass_ramp | source 9 / 0.3, 3, switch 10 / 0.13, 2, 273 fF MIM | reset 2 / 0.13 |
+| Ramp detector | clock_late | 1 / 0.13 | 8 / 0.13, 2 |
 | Bypass gate (NAND) | bypass_off | 2 x 14.4 / 0.13, 3, in series, 45 fF MIM on the stack | 30 / 0.15, 6 (clk) and 4 / 0.13 |
 | Chain | bypass_on | 6 / 0.13, 2 | 15.6 / 0.13, 4 |
 | Late chain | track_late1, track_late2, track_late3 | 1, 6 (2), 2 / 0.13 | 2, 6, 4 / 0.13 |
-| Track ramp | track_ramp | source 20 / 0.3, 5, switch 16 / 0.13, 4, 2.2 fF MIM | reset 2 x 5 / 0.13, 2, in series |
-| Track detector | track_det | 2 / 0.13, helper 2 x 12 / 0.13, 3, in series | 12 / 0.13, 3 |
-| Chain | track_on | 5 / 0.13, 2 | 14 / 0.13, 4 |
+| Track ramp | track_ramp | source 20 / 0.3, 5, switch 16 / 0.13, 4, 5 fF MIM | reset 2 x 5 / 0.13, 2, in series |
+| Track detector | track_det | 2 / 0.13, helper 2 x 18 / 0.13, 3, in series, 96 fF MIM on the stack | 24 / 0.13, 6 |
+| Chain | track_on | 5 / 0.13, 2 | 16 / 0.13, 4 |
 | Transmission gate | bypass_pass | 6 / 0.13, 2 | 11 / 0.13, 3 |
 | Transmission gate | track_pass | 8 / 0.13, 2 | 12 / 0.13, 3 |
 | Driver | bypass | 11 / 0.13, 3 | 26 / 0.13, 6 |
 | Driver | bypass_b | 6.5 / 0.13, 2 | 8.3 / 0.13, 2 |
-| Driver | track | 13 / 0.13, 3 | 28 / 0.13, 7 |
-| Driver | track_b | 8.3 / 0.13, 2 | 17.8 / 0.13, 4 |
-| Hold ramp | hold_ramp | source 4 / 0.3, switch 2 / 0.13, 4.5 fF MIM | reset 2 / 0.13 |
-| Hold detector | hold_enable | 2 / 0.13 | 4 / 0.13 |
-| Hold gate (NAND) | hold_off | 2 x 8 / 0.13, 2, in series, stack clear 1 / 0.13 | 7.4 / 0.13, 2 (clock_b) and 1.3 / 0.13 |
+| Driver | track | 16 / 0.13, 4 | 32 / 0.13, 8 |
+| Driver | track_b | 12 / 0.13, 3 | 24 / 0.13, 6 |
+| Hold ramp | hold_ramp | source 10 / 0.3, 2, switch 8 / 0.13, 2, 50 fF MIM | reset 2 / 0.13 |
+| Hold detector | hold_enable | 8 / 0.13, 2 | 16 / 0.13, 4 |
+| Hold gate (NAND) | hold_off | 2 x 12 / 0.13, 3, in series, stack clear 1 / 0.13 | 10 / 0.13, 2 (clock_b) and 1.3 / 0.13 |
 | Driver | hold | 11 / 0.13, 2 | 22 / 0.13, 5 |
+
+The MIM capacitors take about 1,400 um2, 1,090 um2 of it the ramp bias's decoupling.
 
 ## Verification
 
-All figures are from the schematic (transistors with estimated wire loads). The clock driver is not
-drawn, only the core that it drives.
+The clock driver is a schematic with its five wire estimates. The clock bench holds the driver
+alone. Every whole-circuit figure below is from the drawn core's extraction with the driver and the
+bias as schematics (each run's cells.spice names the core "extracted by Magic"), with the benches
+of this commit.
 
 ### Clock bench
 
@@ -116,157 +144,258 @@ with the same bootstrap inputs, and hold with the 6 um hold switch and the XMres
 bootstraps. The loads' sources and drains sit on a rail (the TG's PMOS on 0.55 V), which slightly
 overstates the bootstrap devices whose sources move. The bench measures every edge of the fourth
 period at vdd/2 and the supply current of the clock alone over the third and fourth. Skews are
-signed, complement minus true output. The tables were printed by
+signed, complement minus true output. The tables come from
 
-    signoff sim signoff/goush.toml clock --corner tt,ss_cold,ss_hot,ff_hot -j 1
-    signoff sim runs/crossings.toml clock --corner ff_cold_high,ff_hot_low,ss_hot_bcs,ff_hot_wcs,sf_low,fs_low -j 1
+    signoff sim signoff/goush.toml clock --corner tt,ss_cold,ss_hot,ff_hot -j 2
+    signoff sim runs/crossings.toml clock --corner ff_cold_high,ff_hot_low,ss_hot_bcs,ff_hot_wcs,sf_low,fs_low -j 2
 
 | Figure (ps) | From | tt | ss_cold | ss_hot | ff_hot | ff_cold_high | ff_hot_low | ss_hot_bcs | ff_hot_wcs | sf_low | fs_low |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| bypass_fall | clk fall | 109.8 | 159.1 | 157.3 | 81.8 | 79.8 | 108.5 | 156.8 | 82.1 | 128.2 | 136.3 |
-| bypass_b_rise | clk fall | 102.3 | 143.8 | 145.3 | 78.4 | 75.1 | 101.7 | 144.0 | 79.0 | 116.8 | 127.3 |
-| track_fall | bypass fall | 118.7 | 159.1 | 161.8 | 98.8 | 96.7 | 116.7 | 161.5 | 99.1 | 128.5 | 144.3 |
-| track_b_rise | bypass fall | 117.7 | 152.3 | 159.2 | 101.8 | 97.0 | 118.6 | 158.8 | 102.0 | 128.8 | 140.2 |
-| hold_rise | clk fall | 400.3 | 519.8 | 527.6 | 341.0 | 333.9 | 399.0 | 522.8 | 344.1 | 439.3 | 473.0 |
-| hold_after_track | track_b rise | 172.8 | 208.4 | 211.1 | 157.3 | 157.1 | 171.9 | 207.2 | 160.0 | 182.3 | 196.5 |
-| hold_fall | clk rise | 147.2 | 213.2 | 214.1 | 114.3 | 108.4 | 149.7 | 213.6 | 114.5 | 180.0 | 175.5 |
-| bypass_rise | clk rise | 649.4 | 803.6 | 788.0 | 554.6 | 562.6 | 596.0 | 736.2 | 599.4 | 676.8 | 717.0 |
-| bypass_b_fall | clk rise | 640.9 | 790.9 | 775.7 | 548.2 | 555.8 | 586.0 | 723.9 | 593.0 | 665.7 | 706.1 |
-| track_rise | bypass rise | 192.2 | 293.5 | 300.2 | 141.2 | 128.8 | 198.8 | 299.6 | 141.6 | 233.8 | 248.8 |
-| track_b_fall | bypass rise | 198.8 | 302.6 | 309.8 | 146.4 | 133.2 | 204.5 | 309.2 | 146.9 | 240.3 | 257.2 |
-| bypass_skew_off |  | -7.5 | -15.3 | -12.0 | -3.4 | -4.7 | -6.7 | -12.8 | -3.1 | -11.3 | -8.9 |
-| bypass_skew_on |  | -8.5 | -12.7 | -12.3 | -6.4 | -6.9 | -10.1 | -12.3 | -6.4 | -11.2 | -10.9 |
-| track_skew_off |  | -1.0 | -6.8 | -2.6 | 2.9 | 0.3 | 1.9 | -2.7 | 2.9 | 0.3 | -4.1 |
-| track_skew_on |  | 6.7 | 9.1 | 9.6 | 5.2 | 4.4 | 5.7 | 9.6 | 5.3 | 6.6 | 8.4 |
+| bypass_fall | clk fall | 109.9 | 159.3 | 157.5 | 81.9 | 79.8 | 108.6 | 156.9 | 82.2 | 128.3 | 136.4 |
+| bypass_b_rise | clk fall | 102.4 | 144.1 | 145.5 | 78.5 | 75.1 | 101.8 | 144.2 | 79.0 | 117.0 | 127.5 |
+| track_fall | bypass fall | 101.0 | 122.6 | 125.6 | 90.2 | 89.7 | 99.9 | 124.8 | 91.0 | 105.6 | 115.8 |
+| track_b_rise | bypass fall | 107.2 | 127.7 | 134.4 | 98.4 | 95.1 | 108.8 | 133.5 | 99.2 | 114.9 | 120.7 |
+| hold_rise | clk fall | 395.4 | 488.7 | 494.8 | 352.2 | 342.8 | 388.4 | 477.9 | 367.7 | 417.5 | 453.9 |
+| hold_after_track | track_b rise | 178.3 | 201.8 | 203.0 | 172.0 | 168.0 | 171.0 | 187.5 | 186.3 | 174.4 | 196.8 |
+| hold_fall | clk rise | 149.7 | 217.9 | 218.9 | 116.9 | 110.3 | 153.1 | 218.3 | 117.1 | 185.2 | 177.2 |
+| bypass_rise | clk rise | 645.9 | 818.4 | 798.1 | 541.5 | 551.0 | 581.9 | 711.9 | 615.3 | 665.9 | 725.9 |
+| bypass_b_fall | clk rise | 638.4 | 806.8 | 787.0 | 535.7 | 544.9 | 572.6 | 700.7 | 609.4 | 655.8 | 716.0 |
+| track_rise | bypass rise | 213.3 | 321.0 | 330.5 | 158.2 | 143.3 | 220.7 | 328.7 | 159.4 | 257.5 | 274.3 |
+| track_b_fall | bypass rise | 218.5 | 327.9 | 338.0 | 161.8 | 146.4 | 224.6 | 336.3 | 163.0 | 261.6 | 281.8 |
+| bypass_skew_off |  | -7.5 | -15.2 | -12.0 | -3.4 | -4.7 | -6.7 | -12.7 | -3.1 | -11.3 | -8.9 |
+| bypass_skew_on |  | -7.5 | -11.7 | -11.1 | -5.8 | -6.1 | -9.3 | -11.2 | -5.9 | -10.1 | -10.0 |
+| track_skew_off |  | 6.1 | 5.1 | 8.8 | 8.1 | 5.4 | 8.9 | 8.7 | 8.2 | 9.3 | 4.9 |
+| track_skew_on |  | 5.2 | 6.9 | 7.5 | 3.6 | 3.1 | 3.9 | 7.6 | 3.6 | 4.2 | 7.6 |
 
 | Transition, 20 to 80 % (ps) | tt | ss_cold | ss_hot | ff_hot | ff_cold_high | ff_hot_low | ss_hot_bcs | ff_hot_wcs | sf_low | fs_low |
 |---|---|---|---|---|---|---|---|---|---|---|
-| bypass rise / fall | 32.7 / 28.1 | 40.6 / 37.8 | 45.4 / 40.8 | 29.7 / 23.7 | 25.1 / 20.4 | 36.4 / 30.1 | 44.8 / 40.3 | 30.2 / 24.0 | 36.3 / 33.5 | 40.4 / 33.4 |
-| bypass_b rise / fall | 31.8 / 18.8 | 43.8 / 25.9 | 47.5 / 27.9 | 24.3 / 16.2 | 21.6 / 13.8 | 31.0 / 20.4 | 45.8 / 27.0 | 25.0 / 16.7 | 33.2 / 23.4 | 42.3 / 21.6 |
-| track rise / fall | 33.0 / 33.3 | 42.3 / 44.7 | 48.9 / 48.8 | 27.5 / 27.5 | 23.2 / 23.6 | 36.5 / 35.0 | 48.4 / 48.3 | 27.8 / 27.7 | 36.7 / 38.4 | 43.2 / 41.1 |
-| track_b rise / fall | 25.5 / 21.4 | 34.7 / 29.5 | 37.6 / 32.2 | 20.2 / 17.9 | 17.8 / 15.2 | 26.2 / 23.3 | 37.0 / 31.5 | 20.4 / 18.2 | 28.6 / 26.5 | 32.5 / 25.3 |
-| hold rise / fall | 27.3 / 24.7 | 36.2 / 33.8 | 39.5 / 36.5 | 22.5 / 20.7 | 19.7 / 17.7 | 28.7 / 26.4 | 38.9 / 36.0 | 22.8 / 20.9 | 30.0 / 29.5 | 35.1 / 29.8 |
+| bypass rise / fall | 31.2 / 28.1 | 39.6 / 37.7 | 43.9 / 40.8 | 28.0 / 23.8 | 23.7 / 20.4 | 34.6 / 30.1 | 43.3 / 40.3 | 28.7 / 24.0 | 35.1 / 33.5 | 38.8 / 33.4 |
+| bypass_b rise / fall | 31.8 / 18.6 | 43.8 / 25.7 | 47.5 / 27.6 | 24.3 / 16.0 | 21.6 / 13.6 | 31.0 / 20.2 | 45.8 / 26.7 | 25.0 / 16.5 | 33.2 / 23.2 | 42.3 / 21.3 |
+| track rise / fall | 32.1 / 27.0 | 39.9 / 36.4 | 47.0 / 39.4 | 27.2 / 22.8 | 22.6 / 19.6 | 35.8 / 28.6 | 46.6 / 39.0 | 27.4 / 23.0 | 35.2 / 31.2 | 41.9 / 33.2 |
+| track_b rise / fall | 23.1 / 18.9 | 31.3 / 25.7 | 33.9 / 28.3 | 18.6 / 15.8 | 16.4 / 13.3 | 24.2 / 20.5 | 33.4 / 27.8 | 18.9 / 15.9 | 26.6 / 22.6 | 28.9 / 22.9 |
+| hold rise / fall | 24.6 / 22.7 | 32.8 / 30.9 | 35.7 / 33.5 | 20.2 / 19.3 | 17.6 / 16.4 | 25.5 / 24.6 | 35.1 / 33.0 | 20.5 / 19.6 | 26.5 / 27.4 | 32.0 / 27.0 |
 
-Every transition is 50 ps or faster at ss_hot. The bench's edges are the driver outputs at vdd/2.
-The timing targets are judged in the whole circuit at the switches' thresholds (below), since the
-bootstraps add about 30 to 75 ps to a turn-off and 45 to 140 ps to a turn-on. The bootstrapped gates
-themselves fall in 45 ps and rise in 133 to 150 ps (20 to 80 %) at ss_hot in func, the rise being
-the bootstrap's own, as with the first clock driver. bypass_skew_off reaches -15.3 ps at ss_cold.
+Every transition is 50 ps or faster at ss_hot (47.5 ps at most, bypass_b rising). The pair skews
+are within 9.3 ps for track and track_b and 15.2 ps for bypass and bypass_b (ss_cold). The
+timing targets are judged in the whole circuit at the switches' thresholds (below), since the
+bootstraps add about 30 to 75 ps to a turn-off and 45 to 140 ps to a turn-on.
 
 ### Stress, node range and bias
 
 The bench also walks a list of every device of the cell with its drain, gate, source and bulk (a
 MIM as plus, plus, minus, minus) and prints the largest voltage between any two terminals over the
-whole run, once with every pair (stress_v) and once without the pairs to the grounded p-substrate
-(stress_local_v), and the highest and lowest voltage of any device terminal.
+whole run, once with every pair and once without the pairs to the grounded p-substrate, the highest
+and lowest voltage of any device terminal, and the ripple of vbp, vcp and ramp_bias over two
+periods.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold_high | ff_hot_low | ss_hot_bcs | ff_hot_wcs | sf_low | fs_low |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Clock power (uW) | 234 | 185 | 187 | 301 | 289 | 199 | 185 | 305 | 189 | 192 |
-| goush_bias power (uW) | 222 | 189 | 174 | 254 | 263 | 192 | 174 | 254 | 192 | 185 |
-| vbp ripple (mV) | 0.27 | 0.23 | 0.28 | 0.33 | 0.32 | 0.33 | 0.41 | 0.23 | 0.28 | 0.26 |
-| vcp ripple (mV) | 0.07 | 0.05 | 0.04 | 0.10 | 0.10 | 0.07 | 0.06 | 0.06 | 0.07 | 0.05 |
-| Largest terminal pair (V) | 1.30 | 1.25 | 1.18 | 1.41 | 1.43 | 1.16 | 1.18 | 1.41 | 1.18 | 1.18 |
-| Same, substrate pairs left out (V) | 1.30 | 1.25 | 1.18 | 1.41 | 1.43 | 1.16 | 1.18 | 1.41 | 1.18 | 1.18 |
-| Highest node above vdd (mV) | 77 | 139 | 101 | 52 | 59 | 54 | 101 | 52 | 95 | 90 |
-| Lowest node below vss (mV) | 77 | 165 | 70 | 78 | 91 | 69 | 73 | 73 | 73 | 77 |
+| Clock power (uW) | 333 | 264 | 269 | 427 | 405 | 278 | 258 | 446 | 266 | 271 |
+| goush_bias power (uW) | 364 | 313 | 297 | 417 | 434 | 319 | 297 | 417 | 317 | 311 |
+| vbp ripple (mV) | 0.15 | 0.13 | 0.16 | 0.19 | 0.18 | 0.19 | 0.23 | 0.13 | 0.16 | 0.15 |
+| vcp ripple (mV) | 0.06 | 0.05 | 0.04 | 0.07 | 0.08 | 0.07 | 0.06 | 0.05 | 0.06 | 0.05 |
+| ramp_bias ripple (mV) | 24.7 | 21.9 | 23.5 | 29.5 | 27.1 | 27.5 | 28.6 | 24.7 | 24.0 | 24.2 |
+| Largest terminal pair (V) | 1.29 | 1.24 | 1.18 | 1.40 | 1.41 | 1.15 | 1.18 | 1.39 | 1.17 | 1.17 |
+| Same, substrate pairs left out (V) | 1.29 | 1.24 | 1.18 | 1.40 | 1.41 | 1.15 | 1.18 | 1.39 | 1.17 | 1.17 |
+| Highest node above vdd (mV) | 84 | 138 | 101 | 55 | 76 | 64 | 101 | 55 | 94 | 89 |
+| Lowest node below vss (mV) | 64 | 162 | 67 | 73 | 81 | 60 | 69 | 71 | 62 | 71 |
 
-The largest pair is 1.43 V at ff_cold_high and 1.41 V at ff_hot, a gate-drain pair of the track
+The largest pair is 1.41 V at ff_cold_high and 1.40 V at ff_hot, a gate-drain pair of the track
 ramp's reset PMOS, inside the 1.5 V drain-source maximum of the kit's model library and the 1.65 V
-VGS rating. No node leaves vss - 0.1 V to vdd + 0.1 V at ff_hot or ff_cold_high. hold_delay and its
-0.27 V overshoot are gone with the first circuit's hold chain. At the slow corners two nodes still
-leave that band: bypass_on rises 139 mV above vdd at ss_cold (the Miller kick of its inverter when
-bypass_off rises, 1.25 V across the device at most) and track_late2 dips 111 mV below vss there.
-The -165 mV of track_reset at ss_cold is the first clk edge after the DC start.
+VGS rating. The whole-circuit stress bench agrees: the clock driver's devices see 1.29 V at tt,
+1.40 V at ff_hot and 1.41 V at ff_cold_high, and 1.40 V at most on an NMOS's pairs to the substrate
+(`signoff sim runs/crossings.toml stress --corner tt,ff_hot -j 2` and `--corner ff_cold_high`,
+extracted core).
 
-vbp and vcp move by 0.4 mV and 0.1 mV at most in this bench, where only the clock switches. In the
-whole circuit the ripple of vbp over two periods is 0.77 mV at tt with this clock and 0.80 mV with
-the first clock (a func deck with v(iref) saved, tt and ff_hot), so the ramp bias adds no kick that
-the amplifier sees.
+As with the first driver, two nodes leave the vss - 0.1 V to vdd + 0.1 V band at the slow corners:
+bypass_on rises 138 mV above vdd at ss_cold (the Miller kick of its inverter when bypass_off
+rises) and track_reset dips 162 mV below vss on the first clk edge after the DC start.
+
+The clock and its ramp bias draw 333 uW at tt, 92 uW more than the first driver in the same bench
+(240 uW, the two clock bench commands above in a copy of the project at ac9ddc3 with this commit's
+benches/clock.spice). Scratch copies of the clock deck, with one part at a time returned to the
+first driver's sizes, put 43 uW of that on the bypass ramp, whose 273 fF is charged to vdd every
+period, 39 uW on the track and hold ramps and their detectors and 9 uW on the larger drivers. The
+ramp bias's ripple is 22 to 30 mV, against 34 to 49 mV with the first driver's smaller sources and
+1 pF, and vbp's is 0.23 mV at most (0.2 to 0.4 mV with the first driver).
+
+### Wiring budget
+
+`make clock-sensitivity` runs the clock bench at ss_hot and ff_hot on the tracked tree and on one
+copy for each node, with 5 fF to vss added on that node alone (runs/clock_wiring.py writes the load
+into the copy), and prints the shift of every edge in ps per fF. It also runs a copy with the loads
+of the design run below on every node at once. The edges are the driver outputs at vdd/2, from the
+clk edge that starts them. The budget for the drawing is 5 fF of wiring on every inner node and
+10 fF on each output beyond its present 10 fF estimate, the loads that the design run below holds
+at every corner and crossing.
+
+| Node | Budget (fF) | Hold on, ss_hot | Hold on, ff_hot | Bypass on, ss_hot | Bypass on, ff_hot | Other edges at ss_hot (ps per fF) |
+|---|---|---|---|---|---|---|
+| ramp_bias | 5 | 0 | 0 | -0.01 | -0.01 |  |
+| clock_b | 5 | 0.66 | 0.27 | -0.01 | -0.01 | track_b rise 0.68, track fall 0.68, hold fall 1.45 |
+| bypass_ramp | 5 | 0 | 0 | 1.75 | 1.28 | track rise 1.75 |
+| bypass_ramp_tail | 5 | 0 | 0.01 | 0.38 | 0.29 | track rise 0.38 |
+| clock_late | 5 | -0.01 | 0 | 3.50 | 1.51 | track rise 3.51 |
+| bypass_off | 5 | -0.02 | -0.01 | 0.51 | 0.21 | bypass fall 0.41, bypass_b rise 0.40, track rise 0.54 |
+| bypass_stack | 5 | 0 | 0 | 0.15 | 0.09 |  |
+| bypass_on | 5 | 0 | 0 | -0.05 | -0.03 | bypass_b rise 0.99, bypass_b fall 0.95 |
+| track_late1 | 5 | -0.04 | -0.06 | -0.03 | -0.01 | track rise 4.33 |
+| track_late2 | 5 | -0.01 | -0.02 | 0 | 0 | track rise 1.11 |
+| track_ramp | 5 | 1.12 | 0.82 | -0.01 | -0.01 | track_b rise 1.12, track fall 1.11, track rise 0.57 |
+| track_tail | 5 | 0.21 | 0.11 | -0.02 | -0.01 | track rise 0.43 |
+| track_reset | 5 | 0.52 | 0.47 | 0 | 0 | track_b rise 0.52, track fall 0.51 |
+| track_det | 5 | 0.42 | 0.15 | 0 | 0 | track_b rise 0.44, track fall 0.43, track rise 0.34 |
+| track_late3 | 5 | 0 | 0 | 0 | 0 | track rise 1.28 |
+| track_det_stack | 5 | 0 | 0 | 0 | 0 |  |
+| track_on | 5 | -0.01 | 0 | 0 | 0 | track_b rise 1.04 |
+| bypass_pass | 5 | -0.01 | 0 | 0.88 | 0.31 | bypass fall 0.96, track rise 0.34 |
+| track_pass | 5 | 0.19 | 0.08 | 0 | 0 | track fall 0.83, track rise 0.74 |
+| hold_ramp | 5 | 1.78 | 1.40 | 0 | 0 |  |
+| hold_tail | 5 | 0.46 | 0.24 | 0 | 0 |  |
+| hold_enable | 5 | 1.14 | 0.41 | 0 | 0 |  |
+| hold_off | 5 | 0.65 | 0.26 | 0 | 0 | hold fall 0.99 |
+| hold_stack | 5 | 0.24 | 0.15 | 0 | 0 |  |
+| track | 10 more | 0 | 0 | 0 | 0 | track fall 0.26, track rise 0.30 |
+| track_b | 10 more | 0 | 0 | 0 | 0 | track_b rise 0.30 |
+| bypass | 10 more | 0 | 0 | 0.31 | 0.13 | bypass fall 0.31 |
+| bypass_b | 10 more | 0 | 0 | 0 | 0 | bypass_b rise 0.71, bypass_b fall 0.42 |
+| hold | 10 more | 0.30 | 0.12 | 0 | 0 | hold fall 0.28 |
+
+The figures are in ps per fF. Hold on and bypass on are hold rising and bypass rising. The last
+column lists the other outputs that a node moves by 0.25 ps per fF or more at ss_hot, and the
+ff_hot figures of those edges are smaller. The shifts add up: at ss_hot the single-node runs,
+summed with the design run's loads, give 39.5 ps on hold on and 38.3 ps on bypass on, and the copy
+with every load at once gives 39.7 ps and 38.6 ps (22.6 and 22.8 ps on hold on at ff_hot).
+
+A node may carry more than its budget where another on the same edge carries less, as long as the
+sum of the excess times the figure above stays at zero or below. Wiring to vss only delays bypass
+on, which widens reconnect_gap, but delays the TG's turn-on as well (track_late1 and clock_late
+move it by 4.3 and 3.5 ps per fF at ss_hot). Coupling from a line that switches while a ramp runs
+moves that ramp's edge by up to its own figure per fF, in either direction, so clock_b, hold and
+the clock inputs keep to 0.5 fF into each ramp node ("The whole macro" in the architecture).
 
 ### Whole circuit
 
 The func bench reads every edge at the switches' thresholds (bootstrapped gate 0.35 V above its
-source, the TG's PMOS at the top of the span, hold at 0.35 V). hold_fall_ps is hold off after clk
-rises, taken from the same runs' edges.txt. The table was printed by
+source, the TG's PMOS at the top of the span, hold at 0.35 V), worst period over sixteen.
+hold_fall_ps is hold off after clk rises, taken from the same runs' edges.txt. `make clock-wiring`
+runs func at the four corners and six crossings on the tracked tree, then on a copy whose
+goush_clock.spice carries 5 fF more on each of its 24 inner nodes and 10 fF more on each of its
+five outputs (cparasitic to vss, written by runs/clock_wiring.py), both on the extracted core:
 
-    signoff sim signoff/goush.toml func --corner tt,ss_cold,ss_hot,ff_hot -j 2
-    signoff sim runs/crossings.toml func --corner ff_cold_high,ff_hot_low,ss_hot_bcs,ff_hot_wcs,sf_low,fs_low -j 2
-    signoff sim runs/crossings.toml func --corner sf_low,fs_low --at temp=-40 -j 2
-    signoff sim runs/crossings.toml func --corner sf_low,fs_low --at temp=85 -j 2
+    signoff sim runs/crossings.toml func --corner tt,ss_cold,ss_hot,ff_hot,ff_cold_high,ff_hot_low,ss_hot_bcs,ff_hot_wcs,sf_low,fs_low -j 4
 
-| Run | bypass_delay_ps | tg_gap_ps | tg_skew_ps | hold_gap_ps | hold_fall_ps | close_gap_ps | adc_gap_ps | reconnect_gap_ps | track_gap_ps | err_mv | kept_mv | kick_mv |
+A first recorded run of this target, with the hold MIM trimmed on the schematic core, read a hold
+gap of 97 ps at ss_hot_bcs and 98 ps at sf_low (failure note "Hold gap trimmed on the schematic
+core"). The tables below are from the run after that fix.
+
+Without the added wiring (tracked tree):
+
+| Run | hold_fall_ps | bypass_delay_ps | tg_gap_ps | tg_skew_ps | hold_gap_ps | close_gap_ps | adc_gap_ps | reconnect_gap_ps | track_gap_ps | err_mv | kept_mv | kick_mv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 151 | 70 | 54 | 118 | 155 | 258.3 | 268 | 281 | 127.2 | 0.37138 | 0.002 | 75.328 |
-| ss_cold | 214.6 | 88.6 | 74 | 133 | 222 | 143.3 | 197.7 | 503 | 163.9 | 0.25131 | 0.002 | 46.399 |
-| ss_hot | 218.5 | 89 | 78.1 | 132 | 224 | 135.8 | 195.8 | 476 | 182.7 | 0.20675 | 0.002 | 43.247 |
-| ff_hot | 117 | 60 | 45.5 | 111 | 122 | 314.1 | 304.3 | 151 | 106.3 | 0.48363 | 0.035 | 105.06 |
-| ff_cold_high | 108 | 62.8 | 39.2 | 117 | 115 | 320.8 | 311 | 163 | 89.6 | 0.52363 | 0.002 | 119.94 |
-| ff_hot_low | 150 | 70.8 | 54 | 117 | 157 | 262 | 261.8 | 231 | 130.3 | 0.41644 | 0.026 | 65.026 |
-| ss_hot_bcs | 214.7 | 92 | 76 | 130.9 | 223 | 141 | 196.5 | 426 | 179.8 | 0.22112 | 0.003 | 44.276 |
-| ff_hot_wcs | 119 | 58 | 47 | 112 | 123 | 310.6 | 304 | 196 | 107.5 | 0.40287 | 0.024 | 102.64 |
-| sf_low | 176 | 74 | 64.2 | 117.9 | 188 | 222.1 | 231 | 344 | 135.4 | 0.33137 | 0.002 | 50.97 |
-| fs_low | 183.1 | 85.6 | 60.2 | 135 | 183 | 190 | 235.8 | 375 | 160 | 0.32338 | 0.003 | 59.687 |
-| sf_low, -40 C | 175.3 | 75 | 63 | 120 | 189 | 220.8 | 230 | 364 | 125.7 | 0.36644 | 0.002 | 51.862 |
-| fs_low, -40 C | 181.5 | 85.5 | 59 | 138 | 184 | 190.4 | 235 | 394 | 151.7 | 0.35581 | 0.002 | 61.947 |
-| sf_low, 85 C | 177.1 | 72.6 | 66.8 | 115 | 189 | 222.3 | 230.4 | 327 | 143.5 | 0.29456 | 0.003 | 49.34 |
-| fs_low, 85 C | 185 | 85 | 63 | 132 | 184 | 189.8 | 234.7 | 358 | 165.9 | 0.285 | 0.012 | 57.395 |
+| tt | 160 | 157.5 | 55.7 | 54 | 122 | 258 | 262.6 | 295 | 133.7 | 0.207 | 0.006 | 45.4 |
+| ss_cold | 229 | 228.1 | 55.7 | 75.1 | 123.1 | 170 | 189 | 556.9 | 154.3 | 0.416 | 0.006 | 31.7 |
+| ss_hot | 231 | 232.1 | 56.7 | 79.3 | 121 | 162 | 186.8 | 518 | 184.7 | 0.124 | 0.005 | 27.0 |
+| ff_hot | 125 | 121 | 55 | 45 | 126 | 297.7 | 299.2 | 146 | 116 | 0.288 | 0.037 | 58.0 |
+| ff_cold_high | 118 | 112 | 59 | 39 | 128 | 307.2 | 307 | 162 | 96 | 0.319 | 0.014 | 71.5 |
+| ff_hot_low | 162 | 157 | 58 | 54 | 115 | 267.3 | 255.6 | 230 | 140.6 | 0.255 | 0.035 | 37.3 |
+| ss_hot_bcs | 231 | 229 | 58 | 78 | 107 | 179.4 | 187.4 | 432 | 182.1 | 0.151 | 0.006 | 27.2 |
+| ff_hot_wcs | 126 | 122 | 55 | 46 | 139 | 281.7 | 299 | 220 | 117.7 | 0.227 | 0.032 | 57.5 |
+| sf_low | 195 | 186 | 55 | 65 | 107 | 238.3 | 222.5 | 355 | 139.9 | 0.198 | 0.006 | 32.4 |
+| fs_low | 187 | 194 | 60 | 61 | 133 | 203.1 | 231 | 409 | 163.9 | 0.180 | 0.005 | 37.0 |
 
-Against the timing plan, at every corner and crossing run:
+With the design run's wiring (the copy):
 
-| Target | Worst | Where |
+| Run | hold_fall_ps | bypass_delay_ps | tg_gap_ps | tg_skew_ps | hold_gap_ps | close_gap_ps | adc_gap_ps | reconnect_gap_ps | track_gap_ps | err_mv | kept_mv | kick_mv |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 169 | 168.1 | 60.9 | 55.4 | 133 | 230.3 | 253 | 323 | 157.5 | 0.204 | 0.006 | 45.0 |
+| ss_cold | 245 | 246.6 | 59.5 | 78 | 135 | 133 | 173 | 594.6 | 195.6 | 0.414 | 0.006 | 31.5 |
+| ss_hot | 248 | 251 | 61 | 81.9 | 134.7 | 122.9 | 170.5 | 559 | 227.4 | 0.121 | 0.005 | 26.8 |
+| ff_hot | 132 | 128 | 61 | 45.6 | 135 | 275.4 | 293 | 167 | 130.9 | 0.286 | 0.045 | 57.5 |
+| ff_cold_high | 123 | 118 | 64.8 | 40 | 136 | 286.1 | 301.5 | 181 | 109.5 | 0.316 | 0.008 | 71.0 |
+| ff_hot_low | 170 | 166 | 63 | 54.8 | 125 | 242.3 | 247 | 254 | 161.6 | 0.249 | 0.035 | 37.1 |
+| ss_hot_bcs | 244 | 244.4 | 62 | 80 | 117 | 147.5 | 174 | 464 | 216.9 | 0.147 | 0.006 | 27.1 |
+| ff_hot_wcs | 134 | 131 | 61 | 47 | 150 | 254.3 | 291.4 | 246 | 135.8 | 0.223 | 0.033 | 57.0 |
+| sf_low | 207 | 198 | 60 | 67 | 118 | 208.3 | 210.7 | 385 | 168.2 | 0.197 | 0.006 | 32.3 |
+| fs_low | 198 | 208 | 65 | 62.5 | 145 | 171.3 | 219.9 | 441 | 195.2 | 0.177 | 0.005 | 36.7 |
+
+Against the timing plan, at every corner and crossing:
+
+| Target | Worst, without the added wiring | Where | Worst, with the design run's wiring | Where |
+|---|---|---|---|---|
+| Bypass off 100 to 250 ps after clk falls | 112 and 232.1 ps | ff_cold_high, ss_hot | 118 and 251 ps | ff_cold_high, ss_hot |
+| TG off 50 to 150 ps after the bypass | 55 and 60 ps | ff_hot, ff_hot_wcs, sf_low and fs_low | 59.5 and 65 ps | ss_cold, fs_low |
+| Hold on 100 ps or more after the TG | 107 ps | ss_hot_bcs, sf_low | 117 ps | ss_hot_bcs |
+| Hold on 100 ps or more before the ADC's switch closes (close_gap_ps) | 162 ps | ss_hot | 122.9 ps | ss_hot |
+| Hold off 100 to 250 ps after clk rises | 118 and 231 ps | ff_cold_high, ss_hot | 123 and 248 ps | ff_cold_high, ss_hot |
+| Bypass on 50 ps or more after hold off | 461 ps | ff_hot | 475 ps | ff_hot |
+| Bypass on 100 ps or more after the ADC's switch opens (reconnect_gap_ps) | 146 ps | ff_hot | 167 ps | ff_hot |
+| TG on 50 ps or more after the bypass | 96 ps | ff_cold_high | 109.5 ps | ff_cold_high |
+
+Every target is met without the added wiring. With the design run's wiring the bypass turns off 251 ps after clk
+falls at ss_hot, 1 ps past the plan's 250 ps, and every other target still holds. The gap from
+hold off to bypass on is read from the runs' edges.txt.
+
+The TG's PMOS turns off before its NMOS, by 39 to 79 ps without the added wiring and 40 to 82 ps
+with it (tg_skew_ps), against the 15 ps of the timing plan. The first driver gave 47 to 85 ps at the
+four corners. The skew is the TG bootstrap's own discharge of its gate after track_b rises, which
+the clock can only start sooner (track_b's 24 um PMOS). No row reads it, since tg_gap_ps is counted
+from the earlier PMOS edge and hold_gap_ps from the later NMOS edge.
+
+### Against the first driver
+
+The same benches on a copy of the project at ac9ddc3, which holds the first driver and the
+benches of this commit (extracted core, `signoff sim signoff/goush.toml BENCH --corner ...`, with
+`--samples 0` for pedestal):
+
+| Figure | First driver | This driver |
 |---|---|---|
-| Bypass off 100 to 250 ps after clk falls | 108 and 218.5 ps | ff_cold_high, ss_hot |
-| TG off 50 to 150 ps after the bypass | 58 and 92 ps | ff_hot_wcs, ss_hot_bcs |
-| Hold on 100 ps or more after the TG | 111 ps | ff_hot |
-| Hold on 100 ps or more before the ADC's switch closes (close_gap_ps) | 135.8 ps | ss_hot |
-| Hold off 100 to 250 ps after clk rises | 115 and 224 ps | ff_cold_high, ss_hot |
-| Bypass on 50 ps or more after hold off | 471 ps | ff_hot |
-| Bypass on 100 ps or more after the ADC's switch opens (reconnect_gap_ps) | 151 ps | ff_hot |
-| TG on 50 ps or more after the bypass | 89.6 ps | ff_cold_high |
+| func err_mv, tt / ss_cold / ss_hot / ff_hot | 0.203 / 0.410 / 0.126 / 0.287 | 0.208 / 0.416 / 0.124 / 0.288 |
+| close_gap_ps, tt / ss_cold / ss_hot / ff_hot | 256.5 / 141 / 132.5 / 312.6 | 258 / 170 / 162 / 297.7 |
+| reconnect_gap_ps, tt / ss_cold / ss_hot / ff_hot | 296 / 537.2 / 507 / 157 | 295 / 556.9 / 518 / 146 |
+| kept_mv, tt / ss_cold / ss_hot / ff_hot | 0.006 / 0.006 / 0.005 / 0.041 | 0.006 / 0.006 / 0.005 / 0.037 |
+| tg_skew_ps, tt / ss_cold / ss_hot / ff_hot | 57.6 / 81.5 / 85.4 / 47 | 54 / 75.1 / 79.3 / 45 |
+| step err_mv, tt / ss_hot | 0.216 / 0.411 | 0.216 / 0.405 |
+| pedestal change_mv, tt / ss_hot | 0.041 / 0.041 | 0.041 / 0.042 |
+| power_mw, tt / ss_hot | 2.250 / 1.937 | 2.342 / 2.013 |
+| sfdr_db, tt / ss_hot | 59.28 / 55.44 | 59.29 / 55.48 |
 
-Before this change the close gap was 34 ps at ss_hot and the reconnect gap 27 ps at ff_cold_high.
-Both halves of the TG are on 1.25 ns after clk rises at ss_hot, against 1.36 ns before, so
-acquisition has a little more time.
-
-Other rows with this clock, from the schematic (`signoff sim signoff/goush.toml BENCH --corner ...`):
-power 1.993 mW at tt (1.94 mW before), pedestal change 0.031 mV at worst (ss_hot), step_settling
-0.670 mV at ss_hot (0.665 mV at the previous commit, same bench and corner), SFDR 53.36 dB at
-ss_hot (53.37 dB at the previous commit). The clock and its ramp bias draw 234 uW at tt in the
-clock bench, goush_bias 222 uW.
+close_gap gains 29.5 ps at ss_hot, from the shorter TG gap (81 to 57 ps) and a 6 ps smaller TG
+skew, with the hold gap unchanged there (122 and 121 ps). reconnect_gap at ff_hot is 11 ps thinner (146 ps against 157 ps), but coupling into the bypass
+ramp now costs 1.3 ps per fF there instead of the 26 ps that the review found. Power at tt rises
+by 92 uW to 2.342 mW, under the 2.5 mW row. Every other figure moves by 0.01 mV or 0.04 dB or
+less.
 
 ### ADC edges moved by 50 ps
 
 The bench takes the ADC's edges from `.param adc_close=0.65n adc_open=0.45n` in the func deck's
-common part, and `--at` reaches them: with `--at adc_close=0.6n --at adc_open=0.4n` the measured
-closing and opening edges move by exactly 50 ps in every period, so the bench needed no change.
-The runs (func, schematic, outside CI):
+common part, and `--at` moves them (func, extracted core):
 
-    signoff sim signoff/goush.toml func --corner ss_hot --at adc_close=0.6n --at adc_open=0.4n -j 2
-    signoff sim signoff/goush.toml func --corner ss_hot --at adc_close=0.7n --at adc_open=0.5n -j 2
+    signoff sim signoff/goush.toml func --corner ss_hot --at adc_close=0.6n --at adc_open=0.4n -j 1
+    signoff sim signoff/goush.toml func --corner ss_hot --at adc_close=0.7n --at adc_open=0.5n -j 1
     signoff sim runs/crossings.toml func --corner ff_cold_high --at adc_close=0.6n --at adc_open=0.4n -j 1
     signoff sim runs/crossings.toml func --corner ff_cold_high --at adc_close=0.7n --at adc_open=0.5n -j 1
 
-| Run | ADC close after clk falls (ps) | ADC open after clk rises (ps) | Hold on after clk falls (ps) | Bypass on after clk rises (ps) | close_gap_ps | reconnect_gap_ps | err_mv | kept_mv |
-|---|---|---|---|---|---|---|---|---|
-| ss_hot, nominal | 654 to 671 | 419 to 436 | 517 to 519 | 912 to 926 | 135.8 | 476 | 0.207 | 0.002 |
-| ss_hot, 0.6 / 0.4 ns | 604 to 621 | 369 to 386 | 517 to 519 | 912 to 926 | 85.6 | 526 | 0.222 | 0.002 |
-| ss_hot, 0.7 / 0.5 ns | 704 to 721 | 469 to 486 | 517 to 519 | 912 to 926 | 185.9 | 426 | 0.206 | 0.002 |
-| ff_cold_high, nominal | 648 to 663 | 426 to 442 | 327 | 605 to 613 | 320.8 | 163 | 0.524 | 0.002 |
-| ff_cold_high, 0.6 / 0.4 ns | 598 to 613 | 376 to 392 | 327 | 605 to 613 | 270.8 | 213 | 0.522 | 0.003 |
-| ff_cold_high, 0.7 / 0.5 ns | 698 to 713 | 476 to 492 | 327 | 605 to 612 | 370.8 | 113 | 0.520 | 0.010 |
+| Run | close_gap_ps | reconnect_gap_ps | err_mv | kept_mv |
+|---|---|---|---|---|
+| ss_hot, nominal | 162 | 518 | 0.124 | 0.005 |
+| ss_hot, 0.6 / 0.4 ns | 111.8 | 568 | 0.125 | 0.005 |
+| ss_hot, 0.7 / 0.5 ns | 212.1 | 468 | 0.124 | 0.005 |
+| ff_cold_high, nominal | 307.2 | 162 | 0.319 | 0.014 |
+| ff_cold_high, 0.6 / 0.4 ns | 257.1 | 212 | 0.320 | 0.008 |
+| ff_cold_high, 0.7 / 0.5 ns | 357.3 | 112 | 0.308 | 0.026 |
 
-The ADC edges are read where its NMOS gate is 0.35 V above out, so they spread with the held level.
-GOUSH's own edges do not move. The edge order held in every run, and the window that GOUSH gives
-the ADC is hold on to bypass on: 519 to 926 ps after the clk edges at ss_hot and 327 to 613 ps at
-ff_cold_high. An ADC whose switch closes 50 ps early at ss_hot keeps 86 ps, and one that opens
-50 ps late at ff_cold_high keeps 113 ps.
+GOUSH's own edges do not move: hold is on 489 to 491 ps after clk falls and the bypass 953 to
+968 ps after clk rises at ss_hot, 337 to 339 ps and 602 to 610 ps at ff_cold_high, in all three
+runs of each. An ADC whose switch closes 50 ps early at ss_hot keeps 111.8 ps, and one that opens
+50 ps late at ff_cold_high keeps 112 ps.
 
 ## Open points
 
-- The margins include no mismatch and no layout parasitics. The thinnest are the close gap at
-  ss_hot (135.8 ps), the TG gap at ff_hot_wcs (58 ps), the bypass delay at ff_cold_high (108 ps) and
-  the hold gap at ff_hot (111 ps).
-- bypass_on and track_late2 leave the vdd + 0.1 V and vss - 0.1 V band at ss_cold and ss_hot.
-- The ramp sources and the ramp bias diode are single devices with no mismatch run yet. A mismatch
-  run of func at ss_hot would show the spread of the three ramps.
+- The driver is not drawn. The budget above is for its drawing, and the window has still to be
+  shown on the drawn driver's own extraction at ss_hot and ss, 1.08 V, 85 C with best-case
+  passives, and then on the macro's.
+- The margins include no mismatch. The ramp sources and the ramp bias diode are single devices, and
+  a mismatch run of func at ss_hot would show the spread of the three ramps.
+- bypass_on and track_reset leave the vdd + 0.1 V and vss - 0.1 V band at ss_cold.
+- With the design run's wiring the bypass delay reaches 251 ps at ss_hot, at the plan's 250 ps.
