@@ -6,10 +6,11 @@
 .param adc_close=0.65n adc_open=0.45n
 
 * TIME STEP
-* The benches allow 100 ps steps between edges and hold the truncation error to a seventh of the
-* default. With the default, the ADC switch's charge splits differently with the step size and
-* the ADC's sample moves by 0.05 mV.
-.options trtol=1
+* Trapezoidal integration with 100 ps steps between edges and the truncation error held to 3/7 of
+* the default. It needs a third of the Newton iterations of the configuration's gear at 5 ps, and
+* agrees with gear at 2.5 ps more closely. Gear at the default error splits the ADC switch's
+* charge differently with the step size and moves the ADC's sample by 0.05 mV.
+.options method=trap trtol=3
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}

@@ -9,8 +9,9 @@
 .param level=0.55 q_inject=0 t_inject=16.3n
 
 * TIME STEP
-* The whole-circuit benches' control: 100 ps steps between edges, a seventh of the default
-* truncation error.
+* Gear as configured, with 100 ps steps between edges and a seventh of the default truncation
+* error. The whole-circuit benches' trapezoidal integration rings in the currents that this deck
+* integrates.
 .options trtol=1
 
 * SUPPLY AND REFERENCE

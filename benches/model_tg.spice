@@ -11,8 +11,9 @@
 .param level=0.55 vm=0.46 hold_ohms=1m
 
 * TIME STEP
-* The whole-circuit benches' control: 100 ps steps between edges, a seventh of the default
-* truncation error.
+* Gear as configured, with 100 ps steps between edges and a seventh of the default truncation
+* error. The whole-circuit benches' trapezoidal integration rings in the currents that this deck
+* integrates.
 .options trtol=1
 
 * SUPPLY AND REFERENCE
