@@ -7,9 +7,9 @@
 
 * TIME STEP
 * Trapezoidal integration with 100 ps steps between edges and the truncation error held to 3/7 of
-* the default. It needs a third of the Newton iterations of the configuration's gear at 5 ps, and
-* agrees with gear at 2.5 ps more closely. Gear at the default error splits the ADC switch's
-* charge differently with the step size and moves the ADC's sample by 0.05 mV.
+* the default. It needs a third of the Newton iterations of the configuration's gear at 5 ps and
+* is as close to gear at 2.5 ps. Gear at the default error and longer steps splits the ADC
+* switch's charge differently and moves the ADC's sample by 0.06 mV.
 .options method=trap trtol=3
 
 * SUPPLY AND REFERENCE
