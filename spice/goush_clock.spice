@@ -3,7 +3,7 @@
 * RAMP BIAS
 * The ramps discharge through NMOS copies of this 25 uA. Only the PMOS copy touches vbp, and its
 * drain sits on the diode, so the ramps' kicks stay on ramp_bias and never reach the amplifier.
-* Every ramp runs 0.35 mA or more, so wiring on a ramp node moves its edge by under 2 ps per fF.
+* Every ramp runs 0.37 mA or more, so wiring on a ramp node moves its edge by under 2 ps per fF.
 xbias_copy ramp_bias vbp vdd vdd sg13_lv_pmos w=8u l=1u                                   ; half of the 16 um reference diode, 25 uA
 xbias_diode ramp_bias ramp_bias vss vss sg13_lv_nmos w=0.5u l=0.3u                        ; narrow for about 0.35 V of overdrive, so the ramp sources stay small
 xbias_cap ramp_bias vss cap_cmim w=33u l=33u                                              ; 1.6 pF, grown with the ramp sources so their switching kick stays near 25 mV
@@ -30,8 +30,8 @@ xbypass_on_n bypass_on bypass_off vss vss sg13_lv_nmos w=6u l=0.13u ng=2        
 xbypass_on_p bypass_on bypass_off vdd vdd sg13_lv_pmos w=15.6u l=0.13u ng=4               ; sized against the bypass pass gate for the turn-on skew
 
 * TRACK DELAY
-* The ramp starts with clock_b and crosses mid-supply 60 to 70 ps later at every corner. The strong
-* detector and drivers after it keep the gap between the bypass and the TG within 60 to 70 ps.
+* The ramp starts with clock_b and crosses mid-supply about 60 ps later at every corner. The strong
+* detector and drivers after it keep the gap between the bypass and the TG within 54 to 60 ps.
 * It resets only after the bypass is back on, through the late chain.
 xtrack_late1_n track_late1 bypass_off vss vss sg13_lv_nmos w=1u l=0.13u                   ; not timed
 xtrack_late1_p track_late1 bypass_off vdd vdd sg13_lv_pmos w=2u l=0.13u                   ; not timed
@@ -39,7 +39,7 @@ xtrack_late2_n track_late2 track_late1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2   
 xtrack_late2_p track_late2 track_late1 vdd vdd sg13_lv_pmos w=6u l=0.13u                  ; not timed
 xtrack_ramp_source track_ramp ramp_bias track_tail vss sg13_lv_nmos w=20u l=0.3u ng=5     ; 0.65 to 0.78 mA into mostly its own device capacitance
 xtrack_ramp_switch track_tail clock_b vss vss sg13_lv_nmos w=16u l=0.13u ng=4             ; on the source side, so the ramp sees no charge sharing
-xtrack_ramp_cap track_ramp vss cap_cmim w=1.8u l=1.8u                                     ; 5 fF sets the TG gap at 60 ps or more at ff_hot
+xtrack_ramp_cap track_ramp vss cap_cmim w=1.8u l=1.8u                                     ; 5 fF sets the TG gap at 54 ps or more on the extracted core
 xtrack_reset_p track_reset clock_b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2                 ; on the vdd side, keeps the clock_b kick off the ramp
 xtrack_reset_late_p track_ramp track_late2 track_reset vdd sg13_lv_pmos w=5u l=0.13u ng=2 ; wider loads the ramp, narrower leaves the track edge slow
 xtrack_det_n track_det track_ramp vss vss sg13_lv_nmos w=2u l=0.13u                       ; weak, so the detector trips high on the falling ramp

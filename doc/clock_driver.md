@@ -57,7 +57,7 @@ delay.
 - **Track delay.** clock_b starts the track ramp, 1 mA into 5 fF of MIM and mostly the node's own
   device capacitance. A detector with a 24 um PMOS and a 2 um NMOS (track_det) trips early on it
   and drives the pair: track through the transmission gate, track_b through track_on. The TG turns
-  off 55 to 60 ps after the bypass at every corner and crossing on the extracted core. The ramp
+  off 54 to 60 ps after the bypass at every corner and crossing on the extracted core. The ramp
   resets only after the bypass is back on, through a short late chain from bypass_off, and a series
   pair (clk and track_late3) pulls track_det down at that time, because the detector's own NMOS is
   weak.
@@ -293,47 +293,47 @@ Without the added wiring (tracked tree):
 
 | Run | hold_fall_ps | bypass_delay_ps | tg_gap_ps | tg_skew_ps | hold_gap_ps | close_gap_ps | adc_gap_ps | reconnect_gap_ps | track_gap_ps | err_mv | kept_mv | kick_mv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 160 | 157.5 | 55.7 | 54 | 122 | 258 | 262.6 | 295 | 133.7 | 0.207 | 0.006 | 45.4 |
-| ss_cold | 229 | 228.1 | 55.7 | 75.1 | 123.1 | 170 | 189 | 556.9 | 154.3 | 0.416 | 0.006 | 31.7 |
-| ss_hot | 231 | 232.1 | 56.7 | 79.3 | 121 | 162 | 186.8 | 518 | 184.7 | 0.124 | 0.005 | 27.0 |
-| ff_hot | 125 | 121 | 55 | 45 | 126 | 297.7 | 299.2 | 146 | 116 | 0.288 | 0.037 | 58.0 |
-| ff_cold_high | 118 | 112 | 59 | 39 | 128 | 307.2 | 307 | 162 | 96 | 0.319 | 0.014 | 71.5 |
-| ff_hot_low | 162 | 157 | 58 | 54 | 115 | 267.3 | 255.6 | 230 | 140.6 | 0.255 | 0.035 | 37.3 |
-| ss_hot_bcs | 231 | 229 | 58 | 78 | 107 | 179.4 | 187.4 | 432 | 182.1 | 0.151 | 0.006 | 27.2 |
-| ff_hot_wcs | 126 | 122 | 55 | 46 | 139 | 281.7 | 299 | 220 | 117.7 | 0.227 | 0.032 | 57.5 |
-| sf_low | 195 | 186 | 55 | 65 | 107 | 238.3 | 222.5 | 355 | 139.9 | 0.198 | 0.006 | 32.4 |
-| fs_low | 187 | 194 | 60 | 61 | 133 | 203.1 | 231 | 409 | 163.9 | 0.180 | 0.005 | 37.0 |
+| tt | 160 | 157.5 | 55.7 | 54 | 122 | 258.1 | 262.6 | 295 | 133.8 | 0.206 | 0.006 | 45.2 |
+| ss_cold | 229 | 228 | 55.8 | 75.1 | 123 | 170 | 189 | 556.9 | 154.2 | 0.416 | 0.006 | 31.7 |
+| ss_hot | 231 | 232.1 | 56.7 | 79.3 | 121 | 162 | 186.8 | 518 | 184.7 | 0.123 | 0.005 | 27.0 |
+| ff_hot | 126 | 121 | 55 | 45 | 126 | 297.7 | 299.1 | 146 | 116.1 | 0.286 | 0.036 | 57.5 |
+| ff_cold_high | 118 | 112 | 59 | 39 | 128 | 307.3 | 307 | 162 | 96.2 | 0.318 | 0.015 | 71.1 |
+| ff_hot_low | 162 | 157 | 57 | 54 | 115 | 267.3 | 255.5 | 230 | 140.8 | 0.255 | 0.034 | 37.3 |
+| ss_hot_bcs | 231 | 229 | 58 | 78 | 107 | 179.4 | 187.4 | 432 | 182.2 | 0.150 | 0.006 | 27.2 |
+| ff_hot_wcs | 126 | 123 | 54 | 46 | 139 | 281.8 | 298.9 | 220 | 117.7 | 0.226 | 0.033 | 57.1 |
+| sf_low | 196 | 186 | 55 | 65.1 | 107 | 238.4 | 222.3 | 355 | 139.9 | 0.201 | 0.006 | 32.3 |
+| fs_low | 187 | 194 | 60 | 61 | 133 | 203.2 | 231 | 409 | 164 | 0.178 | 0.005 | 36.9 |
 
 With the design run's wiring (the copy):
 
 | Run | hold_fall_ps | bypass_delay_ps | tg_gap_ps | tg_skew_ps | hold_gap_ps | close_gap_ps | adc_gap_ps | reconnect_gap_ps | track_gap_ps | err_mv | kept_mv | kick_mv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 169 | 168.1 | 60.9 | 55.4 | 133 | 230.3 | 253 | 323 | 157.5 | 0.204 | 0.006 | 45.0 |
-| ss_cold | 245 | 246.6 | 59.5 | 78 | 135 | 133 | 173 | 594.6 | 195.6 | 0.414 | 0.006 | 31.5 |
-| ss_hot | 248 | 251 | 61 | 81.9 | 134.7 | 122.9 | 170.5 | 559 | 227.4 | 0.121 | 0.005 | 26.8 |
-| ff_hot | 132 | 128 | 61 | 45.6 | 135 | 275.4 | 293 | 167 | 130.9 | 0.286 | 0.045 | 57.5 |
-| ff_cold_high | 123 | 118 | 64.8 | 40 | 136 | 286.1 | 301.5 | 181 | 109.5 | 0.316 | 0.008 | 71.0 |
-| ff_hot_low | 170 | 166 | 63 | 54.8 | 125 | 242.3 | 247 | 254 | 161.6 | 0.249 | 0.035 | 37.1 |
-| ss_hot_bcs | 244 | 244.4 | 62 | 80 | 117 | 147.5 | 174 | 464 | 216.9 | 0.147 | 0.006 | 27.1 |
-| ff_hot_wcs | 134 | 131 | 61 | 47 | 150 | 254.3 | 291.4 | 246 | 135.8 | 0.223 | 0.033 | 57.0 |
-| sf_low | 207 | 198 | 60 | 67 | 118 | 208.3 | 210.7 | 385 | 168.2 | 0.197 | 0.006 | 32.3 |
-| fs_low | 198 | 208 | 65 | 62.5 | 145 | 171.3 | 219.9 | 441 | 195.2 | 0.177 | 0.005 | 36.7 |
+| tt | 169 | 168.2 | 60.9 | 55.4 | 133 | 230.3 | 253 | 323 | 157.7 | 0.192 | 0.006 | 44.9 |
+| ss_cold | 245 | 246.5 | 59.4 | 78 | 135 | 133 | 173 | 594.7 | 195.4 | 0.414 | 0.006 | 31.5 |
+| ss_hot | 248 | 251 | 61 | 82 | 133 | 122.9 | 170.5 | 559 | 227.3 | 0.124 | 0.005 | 26.9 |
+| ff_hot | 132 | 128 | 61 | 45.7 | 135 | 275.4 | 293 | 167 | 130.9 | 0.284 | 0.045 | 57.4 |
+| ff_cold_high | 123 | 118 | 64.8 | 40 | 136 | 286.1 | 301.5 | 181 | 109.7 | 0.317 | 0.008 | 71.1 |
+| ff_hot_low | 170 | 166 | 63 | 54.8 | 125 | 242.3 | 247 | 254 | 161.6 | 0.254 | 0.034 | 37.0 |
+| ss_hot_bcs | 244 | 244.4 | 62 | 80 | 118 | 147.5 | 174 | 464 | 216.9 | 0.147 | 0.006 | 27.1 |
+| ff_hot_wcs | 134 | 131 | 61 | 47 | 150 | 254.3 | 291.3 | 246 | 136 | 0.223 | 0.033 | 57.0 |
+| sf_low | 207 | 198 | 60 | 67 | 118 | 208.3 | 210.7 | 385 | 168.3 | 0.190 | 0.007 | 32.1 |
+| fs_low | 198 | 208 | 65 | 62.4 | 145 | 171.3 | 219.8 | 440 | 195.3 | 0.166 | 0.005 | 36.6 |
 
 Against the timing plan, at every corner and crossing:
 
 | Target | Worst, without the added wiring | Where | Worst, with the design run's wiring | Where |
 |---|---|---|---|---|
 | Bypass off 100 to 250 ps after clk falls | 112 and 232.1 ps | ff_cold_high, ss_hot | 118 and 251 ps | ff_cold_high, ss_hot |
-| TG off 50 to 150 ps after the bypass | 55 and 60 ps | ff_hot, ff_hot_wcs, sf_low and fs_low | 59.5 and 65 ps | ss_cold, fs_low |
-| Hold on 100 ps or more after the TG | 107 ps | ss_hot_bcs, sf_low | 117 ps | ss_hot_bcs |
+| TG off 50 to 150 ps after the bypass | 54 and 60 ps | ff_hot_wcs, fs_low | 59.4 and 65 ps | ss_cold, fs_low |
+| Hold on 100 ps or more after the TG | 107 ps | ss_hot_bcs, sf_low | 118 ps | ss_hot_bcs, sf_low |
 | Hold on 100 ps or more before the ADC's switch closes (close_gap_ps) | 162 ps | ss_hot | 122.9 ps | ss_hot |
 | Hold off 100 to 250 ps after clk rises | 118 and 231 ps | ff_cold_high, ss_hot | 123 and 248 ps | ff_cold_high, ss_hot |
 | Bypass on 50 ps or more after hold off | 461 ps | ff_hot | 475 ps | ff_hot |
 | Bypass on 100 ps or more after the ADC's switch opens (reconnect_gap_ps) | 146 ps | ff_hot | 167 ps | ff_hot |
-| TG on 50 ps or more after the bypass | 96 ps | ff_cold_high | 109.5 ps | ff_cold_high |
+| TG on 50 ps or more after the bypass | 96.2 ps | ff_cold_high | 109.7 ps | ff_cold_high |
 
-Every target is met without the added wiring. With the design run's wiring the bypass turns off 251 ps after clk
-falls at ss_hot, 1 ps past the plan's 250 ps, and every other target still holds. The gap from
+Every target is met without the added wiring. With the design run's wiring the bypass turns off
+251 ps after clk falls at ss_hot, 1 ps past the plan's 250 ps, and every other target still holds. The gap from
 hold off to bypass on is read from the runs' edges.txt.
 
 The TG's PMOS turns off before its NMOS, by 39 to 79 ps without the added wiring and 40 to 82 ps
@@ -344,27 +344,27 @@ from the earlier PMOS edge and hold_gap_ps from the later NMOS edge.
 
 ### Against the first driver
 
-The same benches on a copy of the project at ac9ddc3, which holds the first driver and the
+The same benches on a copy of the project at 0d05142, which holds the first driver and the
 benches of this commit (extracted core, `signoff sim signoff/goush.toml BENCH --corner ...`, with
 `--samples 0` for pedestal):
 
 | Figure | First driver | This driver |
 |---|---|---|
-| func err_mv, tt / ss_cold / ss_hot / ff_hot | 0.203 / 0.410 / 0.126 / 0.287 | 0.208 / 0.416 / 0.124 / 0.288 |
-| close_gap_ps, tt / ss_cold / ss_hot / ff_hot | 256.5 / 141 / 132.5 / 312.6 | 258 / 170 / 162 / 297.7 |
-| reconnect_gap_ps, tt / ss_cold / ss_hot / ff_hot | 296 / 537.2 / 507 / 157 | 295 / 556.9 / 518 / 146 |
-| kept_mv, tt / ss_cold / ss_hot / ff_hot | 0.006 / 0.006 / 0.005 / 0.041 | 0.006 / 0.006 / 0.005 / 0.037 |
-| tg_skew_ps, tt / ss_cold / ss_hot / ff_hot | 57.6 / 81.5 / 85.4 / 47 | 54 / 75.1 / 79.3 / 45 |
-| step err_mv, tt / ss_hot | 0.216 / 0.411 | 0.216 / 0.405 |
-| pedestal change_mv, tt / ss_hot | 0.041 / 0.041 | 0.041 / 0.042 |
-| power_mw, tt / ss_hot | 2.250 / 1.937 | 2.342 / 2.013 |
-| sfdr_db, tt / ss_hot | 59.28 / 55.44 | 59.29 / 55.48 |
+| func err_mv, tt / ss_cold / ss_hot / ff_hot | 0.206 / 0.409 / 0.124 / 0.286 | 0.206 / 0.416 / 0.123 / 0.286 |
+| close_gap_ps, tt / ss_cold / ss_hot / ff_hot | 256.6 / 141 / 132.6 / 312.6 | 258.1 / 170 / 162 / 297.7 |
+| reconnect_gap_ps, tt / ss_cold / ss_hot / ff_hot | 296 / 537.3 / 507 / 157 | 295 / 556.9 / 518 / 146 |
+| kept_mv, tt / ss_cold / ss_hot / ff_hot | 0.006 / 0.006 / 0.005 / 0.041 | 0.006 / 0.006 / 0.005 / 0.036 |
+| tg_skew_ps, tt / ss_cold / ss_hot / ff_hot | 57.6 / 81.6 / 85.5 / 47 | 54 / 75.1 / 79.3 / 45 |
+| step err_mv, tt / ss_hot | 0.216 / 0.415 | 0.216 / 0.408 |
+| pedestal change_mv, tt / ss_hot | 0.042 / 0.041 | 0.042 / 0.042 |
+| power_mw, tt / ss_hot | 2.251 / 1.937 | 2.342 / 2.014 |
+| sfdr_db, tt / ss_hot | 59.26 / 55.40 | 59.14 / 55.43 |
 
-close_gap gains 29.5 ps at ss_hot, from the shorter TG gap (81 to 57 ps) and a 6 ps smaller TG
-skew, with the hold gap unchanged there (122 and 121 ps). reconnect_gap at ff_hot is 11 ps thinner (146 ps against 157 ps), but coupling into the bypass
-ramp now costs 1.3 ps per fF there instead of the 26 ps that the review found. Power at tt rises
-by 92 uW to 2.342 mW, under the 2.5 mW row. Every other figure moves by 0.01 mV or 0.04 dB or
-less.
+close_gap gains 29.4 ps at ss_hot, from the shorter TG gap (81 to 57 ps) and a 6 ps smaller TG
+skew, with the hold gap unchanged there (122 and 121 ps). reconnect_gap at ff_hot is 11 ps thinner
+(146 ps against 157 ps), but coupling into the bypass ramp now costs 1.3 ps per fF there instead of
+the 26 ps that the review found. Power at tt rises by 92 uW to 2.342 mW, under the 2.5 mW row. SFDR
+at tt is 0.12 dB lower, and every other figure moves by 0.007 mV or less.
 
 ### ADC edges moved by 50 ps
 
@@ -378,17 +378,17 @@ common part, and `--at` moves them (func, extracted core):
 
 | Run | close_gap_ps | reconnect_gap_ps | err_mv | kept_mv |
 |---|---|---|---|---|
-| ss_hot, nominal | 162 | 518 | 0.124 | 0.005 |
-| ss_hot, 0.6 / 0.4 ns | 111.8 | 568 | 0.125 | 0.005 |
-| ss_hot, 0.7 / 0.5 ns | 212.1 | 468 | 0.124 | 0.005 |
-| ff_cold_high, nominal | 307.2 | 162 | 0.319 | 0.014 |
-| ff_cold_high, 0.6 / 0.4 ns | 257.1 | 212 | 0.320 | 0.008 |
-| ff_cold_high, 0.7 / 0.5 ns | 357.3 | 112 | 0.308 | 0.026 |
+| ss_hot, nominal | 162 | 518 | 0.123 | 0.005 |
+| ss_hot, 0.6 / 0.4 ns | 111.8 | 568 | 0.122 | 0.005 |
+| ss_hot, 0.7 / 0.5 ns | 212.1 | 468 | 0.126 | 0.005 |
+| ff_cold_high, nominal | 307.3 | 162 | 0.318 | 0.015 |
+| ff_cold_high, 0.6 / 0.4 ns | 257.2 | 212 | 0.330 | 0.008 |
+| ff_cold_high, 0.7 / 0.5 ns | 357.3 | 111 | 0.312 | 0.026 |
 
-GOUSH's own edges do not move: hold is on 489 to 491 ps after clk falls and the bypass 953 to
-968 ps after clk rises at ss_hot, 337 to 339 ps and 602 to 610 ps at ff_cold_high, in all three
-runs of each. An ADC whose switch closes 50 ps early at ss_hot keeps 111.8 ps, and one that opens
-50 ps late at ff_cold_high keeps 112 ps.
+GOUSH's own edges move by 1 ps at most: hold is on 489 to 491 ps after clk falls and the bypass
+953 to 968 ps after clk rises at ss_hot, 337 to 339 ps and 601 to 610 ps at ff_cold_high, in all
+three runs of each. An ADC whose switch closes 50 ps early at ss_hot keeps 111.8 ps, and one that
+opens 50 ps late at ff_cold_high keeps 111 ps.
 
 ## Open points
 
