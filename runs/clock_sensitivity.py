@@ -29,6 +29,9 @@ def read_log(path):
 
 def edge_times(path):
     values = read_log(path)
+    missing = sorted({name for _, edge, reference in EDGES for name in (edge, reference)} - values.keys())
+    if missing:
+        raise SystemExit(f"error: {path} has no {', '.join(missing)}")
     return {label: (values[edge] - values[reference]) * 1e12 for label, edge, reference in EDGES}
 
 
