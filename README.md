@@ -36,7 +36,10 @@ worst over the four corners (tt 1.2 V 27 C; ss 1.08 V -40 C; ss 1.08 V 85 C; ff 
 unless the row names fewer. The benches that hold the core (func, step, pedestal, sfdr, power,
 model) simulate its extraction, with the clock driver and the bias as schematics. The loop bench holds the
 network and amplifier schematics with the extraction's wiring capacitance of y, z, out, the
-cascode node and boost.
+cascode node and boost. signoff's table labels these rows "met on the schematic" because
+signoff/goush.toml is a configuration of kind models, whatever netlist its benches hold. The netlist
+of each run is named in its cells.spice ("goush_core, extracted by Magic"), and the Source column
+is taken from there.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|

@@ -85,6 +85,11 @@ bias as schematics, loop is the network and amplifier schematics with the extrac
 capacitance typed in, and model is the real-number model with parameters from block simulations of
 the extracted core at the same corner. CI is `signoff run signoff/goush.toml`.
 
+signoff's own table calls every row of that configuration "met on the schematic", because the
+configuration is of kind models and its label names no layout. The label does not say which
+netlist was simulated. Each run's cells.spice does: in every bench that holds the core it begins
+with "goush_core, extracted by Magic", and the Source column below is taken from there.
+
 | Parameter | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|
 | Pedestal change across the span | 0.041 | 0.042 | 0.109 | mV | extracted, CI pedestal |
