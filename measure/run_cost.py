@@ -52,7 +52,9 @@ def collect(tops):
     for top in map(Path, tops):
         if not top.is_dir():
             raise MeasureError(f"{top} is not a folder")
-        logs = sorted(log for name in LOGS for log in top.rglob(name))
+        # A simulation's log lies at spec/BENCH/POINT. signoff's own logs (a planted fault's run.log)
+        # lie elsewhere and are no simulation.
+        logs = sorted(log for name in LOGS for log in top.rglob(name) if log.parent.parent.parent.name == "spec")
         if not logs:
             raise MeasureError(f"{top} holds no run")
         for log in logs:

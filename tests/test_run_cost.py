@@ -69,6 +69,12 @@ def test_summary_takes_least_and_most(tmp_path, order):
     assert "| All | 3 | longest 120 | | 266 |" in text
 
 
+def test_signoff_logs_are_no_runs(tmp_path):
+    place(tmp_path, "faults/tg_opens_first/run/spec/pedestal/tt/run.log", "pedestal.log")
+    place(tmp_path, "faults/tg_opens_first/run.log", "no_cpu.log")
+    assert collect([tmp_path]) == [("pedestal", True, 120.5, 233.0)]
+
+
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(MeasureError):
         collect([tmp_path])

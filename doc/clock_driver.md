@@ -272,7 +272,7 @@ sum of the excess times the figure above stays at zero or below. Wiring to vss o
 on, which widens reconnect_gap, but delays the TG's turn-on as well (track_late1 and clock_late
 move it by 4.3 and 3.5 ps per fF at ss_hot). Coupling from a line that switches while a ramp runs
 moves that ramp's edge by up to its own figure per fF, in either direction, so clock_b, hold and
-the clock inputs keep to 0.5 fF into each ramp node ("The whole macro" in the architecture).
+the clock inputs must couple 0.5 fF or less into each ramp node, with a vss shield.
 
 ### Whole circuit
 
