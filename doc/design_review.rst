@@ -1,9 +1,11 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work (R1 to R7, S1), and the first circuit was reviewed on
-its schematic (F1 to F6). The tables keep each finding, what was done about it, the test or run that
-covers it, and its state now. Figures are from the schematic unless marked extracted. They come
+The plan was reviewed before any design work (R1 to R7, S1), the first circuit was reviewed on its
+schematic (F1 to F6), and the drawn core and the model were reviewed as landed, with the plan of
+the whole macro (G1 to G6, M1 to M5). The tables keep each finding, what was done about it, the
+test or run that covers it, and its state now. Figures are from the schematic unless marked
+extracted. They come
 from ``signoff run`` of the commit or from the design runs recorded in the design runs note
 (doc/design_runs.md), which names the command behind each.
 
@@ -166,3 +168,131 @@ for them. Its findings and what was done:
        bench has transistor inverters, and sfdr_slow and pedestal_curve share their bodies.
      - The loop measurement's tests (a second crossing, a gain margin).
      - Met.
+
+Review of the drawn core and the model
+--------------------------------------
+
+GOUSH was reviewed as landed, with the core drawn and extracted into every bench, the model and the
+datasheet done, and both configurations at SIGNOFF PASS. The plan for the whole macro was reviewed
+with it (M1 to M5). Items that only the drawn macro can close stay open here, and their parts stand
+in signoff/pending as clock_layout, bias_layout and macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 18 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - State now
+   * - G1
+     - The ADC window rests on wiring that is not drawn. With 3 to 5 fF on each inner node of the
+       clock driver and 10 fF more on each output, close_gap fell from 132 ps to 71 ps at ss_hot
+       (func, extracted core).
+     - high
+     - Ramps of 0.45 mA, 1.0 mA and 0.5 mA by ratio (bypass, track, hold), strong detectors and
+       gates on the hold-on path, and a wiring budget for every node of the driver (clock note).
+       The driver is then drawn and the window judged on the macro (M2, M3).
+     - ``make clock-wiring`` (func at the four corners and six crossings, extracted core, with
+       and without 5 fF on every inner node and 10 fF more on each output); ``make
+       clock-sensitivity``; close_gap and reconnect_gap in CI.
+     - Met with the driver as a schematic: with the added wiring close_gap is 122.9 ps or more
+       (ss_hot) and reconnect_gap 167 ps or more (ff_hot) at every corner and crossing. Open until
+       the driver is drawn and extracted (clock_layout).
+   * - G2
+     - CI took 3,204 s of wall time and 16,190 s of user CPU on 8 cores, twice its aim.
+     - high
+     - Trapezoidal integration with 100 ps steps between edges in the whole-circuit benches, the
+       model bench's whole-circuit pedestal run only at tt, and both configurations side by side
+       (M1).
+     - The wall and CPU time of each fresh-clone run (README); the CPU table per bench and the
+       before-and-after table of the time step (design runs).
+     - Met: the last fresh-clone run took 1,339 s of wall time and 7,544 s of user CPU on 8
+       cores (README).
+   * - G3
+     - Power is 2.25 mW at tt but 2.55 mW at ff_hot, and the datasheet gave only the typical figure.
+     - medium
+     - The power bench runs at every corner through the project row power_corners, which is
+       printed and gates nothing (the specification's row binds at tt). The datasheet gives min,
+       typ and max.
+     - power at every corner in CI.
+     - Printed at every corner: 2.34 mW at tt, where the row binds and is met, and 2.01 to
+       2.69 mW over the corners. ff_hot reads 2.69 mW, above 2.5 mW where no row binds. The
+       datasheet gives min, typ and max.
+   * - G4
+     - SFDR is bounded by HD2, which the datasheet did not explain.
+     - medium
+     - None in the single-ended IP. The datasheet states the two terms of HD2 and what a higher
+       SFDR costs in current or capacitance. A differential pair of cores cancels HD2
+       (differential_iq in the open items).
+     - sfdr with hd2_db and hd3_db at every corner; ``make sfdr-slow``.
+     - Stated in the datasheet. 55.4 dB at ss_hot, HD2 dominant at every corner, so the stretch row
+       (60 dB) stays missed.
+   * - G5
+     - signoff labels every row of signoff/goush.toml "met on the schematic" though its benches
+       simulate the extracted core.
+     - low
+     - The README and the datasheet say that the label follows the configuration's kind, and name
+       the netlist of each figure from the runs' cells.spice.
+     - The cells.spice header of each run ("goush_core, extracted by Magic").
+     - Done.
+   * - G6
+     - Smaller points: the loop-gain figure started at 30 MHz and hid the DC gain; goush_bootstrap
+       lacked the title line and commented with '$'; the sfdr_slow bench sat under the planted
+       faults; the TG's PMOS turns off 47 to 86 ps before its NMOS against the plan's 15 ps.
+     - low
+     - The loop_ac design deck gives the loop gain from 100 Hz by .ac and the figure draws it
+       under the loop bench's points; the bootstrap has its title line and ';' comments;
+       sfdr_slow is among the design benches; the clock note states the TG skew.
+     - The figure's own run (``make loop-figure``); the clock note's func table.
+     - Done. DC loop gain 55.4 dB in hold and 66.6 dB in track at tt (loop_ac, schematic with
+       extracted wiring). TG skew 39 to 79 ps with the new driver, which no row reads.
+   * - M1
+     - The CPU budget could not hold: the 44 pedestal runs, the sfdr runs and the model runs alone
+       were well over 10,000 CPU-s, and the configurations ran one after the other.
+     - high
+     - 12,000 CPU-s in all and 10 CPU-minutes a run, kept from CPU seconds per simulated ns of
+       each bench; the model's whole-circuit pedestal only at tt, so its planted fault reruns
+       block decks only; the configurations side by side.
+     - The CPU table per bench (design runs, read from the CI run's folder by ``make run-cost``);
+       the before-and-after table of the time step.
+     - Met: 7,428 CPU-s of simulation in all, the longest run 221 s (sfdr), no run near
+       10 CPU-minutes (design runs, CPU table).
+   * - M2
+     - The ADC window is never judged on the macro's extraction, whose coupling between the
+       leaves the typed capacitances to vss leave out.
+     - high
+     - close_gap, reconnect_gap and adc_sample_kept become project rows of signoff/goush_macro.toml
+       too, from the same func runs.
+     - func on the macro's extraction at every corner.
+     - Open: the macro is not built (macro).
+   * - M3
+     - The ramp rule alone leaves close_gap open at ss_hot. The gate stages on the hold path
+       carried most of the 61 ps lost in G1.
+     - high
+     - Every node on the hold-on and bypass-on paths gets a wiring budget from a sensitivity run,
+       and the window holds with 5 fF on every inner node at once. The window is shown on the drawn
+       driver's own extraction before the macro's floorplan is fixed.
+     - ``make clock-sensitivity`` (clock bench, ss_hot and ff_hot); ``make clock-wiring``.
+     - Budget and design run done: no node moves hold on by more than 1.78 ps per fF (the hold
+       ramp) at ss_hot, and the single-node shifts add up to 39.5 ps against 39.7 ps with every
+       load at once. The drawn driver's extraction is open (clock_layout).
+   * - M4
+     - The bypass ramp ran 50 uA, so 1 fF moved its edge by 13 ps, and coupling from clock_b or
+       hold into it turned the bypass on 26 ps earlier per fF at ff_hot.
+     - medium
+     - Each ramp runs 0.33 mA or more, and lines that switch during a ramp couple 0.5 fF or less
+       into it, with a vss shield.
+     - ``make clock-sensitivity``; the extracted coupling into each ramp node in the layout note
+       once the driver is drawn.
+     - Ramps at 0.37 to 0.78 mA measured mid-ramp, 1.75, 1.12 and 1.78 ps per fF at ss_hot. The
+       coupling limit applies to the drawing (clock_layout).
+   * - M5
+     - The 25 fF budget of each clock line was already spent inside the core.
+     - medium
+     - The budget counts wiring outside the core, 10 fF or less a line, which is the load that the
+       window was measured with.
+     - Each line's wiring from the macro's extraction in the layout note.
+     - Open: the macro is not built (macro).

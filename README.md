@@ -44,22 +44,23 @@ is taken from there.
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
 | Pedestal change across the span | at most 0.5 mV | 0.109 mV | ss_cold | extracted core, pedestal bench |
-| Pedestal change, 40 mismatch samples | at most 0.8 mV | 0.256 mV | ss_cold, sample 27 | extracted core, pedestal bench |
-| Step settling 4 ns into hold | at most 0.68 mV | 0.460 mV | ss_cold | extracted core, step bench |
+| Pedestal change, 40 mismatch samples | at most 0.8 mV | 0.255 mV | ss_cold, sample 27 | extracted core, pedestal bench |
+| Step settling 4 ns into hold | at most 0.68 mV | 0.459 mV | ss_cold | extracted core, step bench |
 | SFDR at 48.4375 MHz | at least 50 dB | 55.4 dB | ss_hot | extracted core, sfdr bench |
 | Hold phase margin | at least 50 deg | 85.0 deg | tt | schematic with extracted wiring, loop bench |
 | Track phase margin | at least 50 deg | 82.9 deg | ff_hot | schematic with extracted wiring, loop bench |
 | Booster phase margin | at least 50 deg | 70.4 deg | tt | schematic with extracted wiring, loop bench |
-| Power at 100 MS/s | at most 2.5 mW | 2.25 mW | tt | extracted core, power bench |
-| Function, tt | at most 0.68 mV | 0.202 mV | tt | extracted core, func bench |
-| Function, every corner | at most 0.68 mV | 0.409 mV | ss_cold | extracted core, func bench |
-| ADC sample kept through track (project row) | at most 0.68 mV | 0.041 mV | ff_hot | extracted core, func bench |
-| Hold on to ADC switch closing (project row) | at least 100 ps | 132.4 ps | ss_hot | extracted core, func bench |
-| ADC switch opening to bypass on (project row) | at least 100 ps | 157 ps | ff_hot | extracted core, func bench |
+| Power at 100 MS/s | at most 2.5 mW | 2.34 mW | tt | extracted core, power bench |
+| Function, tt | at most 0.68 mV | 0.206 mV | tt | extracted core, func bench |
+| Function, every corner | at most 0.68 mV | 0.416 mV | ss_cold | extracted core, func bench |
+| ADC sample kept through track (project row) | at most 0.68 mV | 0.036 mV | ff_hot | extracted core, func bench |
+| Hold on to ADC switch closing (project row) | at least 100 ps | 162.0 ps | ss_hot | extracted core, func bench |
+| ADC switch opening to bypass on (project row) | at least 100 ps | 146 ps | ff_hot | extracted core, func bench |
 | Held-output noise at 85 C (estimate from .noise) | at most 0.2 mV | 0.132 mV | ff_hot | model, with .noise of the extracted core |
-| Model against transistors | at most 0.15 mV | 0.095 mV | tt | model against the extracted core, model bench |
+| Model against transistors | at most 0.15 mV | 0.084 mV | tt | model against the extracted core, model bench |
 | Stretch: pedestal change | at most 0.25 mV | 0.109 mV | ss_cold | extracted core, pedestal bench |
 | Stretch: SFDR | at least 60 dB | 55.4 dB | ss_hot | extracted core, sfdr bench |
+| Power at every corner (project row, printed only) | at most 2.5 mW | 2.69 mW | ff_hot | extracted core, power bench |
 
 The datasheet for the engineer who places GOUSH in front of an ADC, with the ADC's edge window, the
 electrical characteristics at every corner and the ratings, is [doc/datasheet.md](doc/datasheet.md).
@@ -68,26 +69,31 @@ The noise and agreement rows come from the real-number model (model/goush.sv, Ic
 whose parameters the model bench takes from block simulations of the extracted core at the same
 corner: capacitances and amplifier admittances, the bypass's and the TG's charges, the Miller hold
 capacitance from an injected charge, and .noise in track and in hold. The noise is an estimate from
-.noise. The bench also simulates the transistors' pedestal curve for the comparison, and reports the
-model's 4096-sample SNDR and SFDR (55.9 to 58.4 dB and 57.5 to 63.5 dB at the corners where CI runs
-it). The
-equations, each parameter's block simulation and the records too long for CI are in
-[doc/model.md](doc/model.md).
+.noise. At tt and 27 C, where the agreement row is judged, the bench also simulates the
+transistors' pedestal curve for the comparison. It reports the model's 4096-sample SNDR and SFDR
+(55.9 to 58.4 dB and 57.6 to 63.5 dB at the corners where CI runs it). The equations, each
+parameter's block simulation and the records too long for CI are in [doc/model.md](doc/model.md).
 
 The offset is not trimmed: on the extracted core the held output at out is 10.2 to 15.1 mV above the
 input over the corners (`signoff run signoff/goush.toml`, pedestal bench), and across the ADC
-capacitor the ADC's sample sits 17.3 to 25.3 mV above it with the testbench's ADC switch. The interface
-error, the change of the ADC's sample minus out across the span, is 0.56 to 0.87 mV on the extracted
+capacitor the ADC's sample sits 17.4 to 25.4 mV above it with the testbench's ADC switch. The interface
+error, the change of the ADC's sample minus out across the span, is 0.57 to 0.87 mV on the extracted
 core and is nearly all the bench's ADC switch. outb carries 2.7 fF of wiring beside the hold
 switch's drain (core layout note).
 
 The core is drawn: 128.9 um x 135.0 um (17,399 um2), DRC clean and LVS matched
 ([doc/layout.md](doc/layout.md), picture [doc/layout.png](doc/layout.png)). The crossings of
-process, supply, temperature and passives, the review's runs (F1 to F5) and the control case of the
-technique are recorded on the schematic in [doc/design_runs.md](doc/design_runs.md). With the TG
-opening before the bypass, the pedestal change at tt rises from 0.011 mV to 0.877 mV (`make
-pedestal-figure`, schematic, plotted in [doc/pedestal_control.png](doc/pedestal_control.png)). The
-findings of both design reviews, with their fixes and covering runs, are in
+process, supply, temperature and passives, the review's runs (F1 to F5), the benches' time step
+and CPU time and the control case of the technique are recorded in
+[doc/design_runs.md](doc/design_runs.md). With the TG opening before the bypass, the pedestal change
+at tt rises from 0.011 mV to 0.877 mV (`make pedestal-figure`, schematic, plotted in
+[doc/pedestal_control.png](doc/pedestal_control.png)).
+
+The clock driver keeps the ADC window with 5 fF of wiring added on every inner node and 10 fF
+more on each output: close_gap is then 122.9 ps and reconnect_gap 167 ps at worst over the corners
+and crossings (`make clock-wiring`, extracted core with the driver as a schematic). Its wiring
+budget for the drawing, node by node, is in [doc/clock_driver.md](doc/clock_driver.md). The
+findings of the design reviews, with their fixes and covering runs, are in
 [doc/design_review.rst](doc/design_review.rst).
 
 ## Commands
@@ -99,20 +105,25 @@ findings of both design reviews, with their fixes and covering runs, are in
 
 `make test` needs `signoff`, the project's sign-off command, on the PATH, with ngspice and the kit
 under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. The run of signoff/goush_core.toml
-ends SIGNOFF PASS. The run of signoff/goush.toml ends SIGNOFF PASS too, with
-nothing left in [signoff/pending](signoff/pending) and its four planted faults caught: two in the
-clocking of the TG, the TG drawn with full contacts, and C2 drawn from two units, which moves the
-model's noise estimate past its row. The stretch SFDR row (60 dB)
-is printed as missed and gates nothing. `make test` also
-builds the core's GDS from layout/ with Magic (`make layout`) and checks it with our own LU.b and
-wide-metal script (`make layout-rules`). CI installs Debian's python3-numpy, python3-scipy,
-python3-pytest and python3-matplotlib, KLayout's Python module where /usr/bin/python3 lacks it, and
-Debian's Icarus Verilog where the machine has no iverilog of its own.
-In the last fresh-clone run with an empty HOME, `signoff run signoff/goush.toml` took 2345 s for
-its rows and 833 s for its four planted faults, and `make test` took 3402 s of wall time on 8 cores
-after the package installation, nearly twice the 30 minutes that CI aims at. Most of it is the pedestal bench on the extracted core (44
-runs with the mismatch samples), the model bench (four corners, each with its own pedestal run) and
-the model's planted fault, which reruns the model bench at three corners.
+ends SIGNOFF PASS. The run of signoff/goush.toml ends SIGNOFF PASS too, with its four planted
+faults caught: two in the clocking of the TG, the TG drawn with full contacts, and C2 drawn from
+two units, which moves the model's noise estimate past its row. The stretch SFDR row (60 dB) and
+the power printed at every corner are missed at ss_hot and ff_hot and gate nothing.
+[signoff/pending](signoff/pending) holds no missed row. It lists the parts not built yet: the
+drawings of the clock driver and the bias, the macro, and the differential I/Q pair.
+
+`make test` also builds the core's GDS from layout/ with Magic (`make layout`), checks it with our
+own LU.b and wide-metal script (`make layout-rules`), runs both configurations side by side (the
+core's on one core, the whole circuit's on the others) and prints the CPU seconds of every
+simulation (`make run-cost`). CI installs Debian's python3-numpy, python3-scipy, python3-pytest,
+python3-matplotlib and time, KLayout's Python module where /usr/bin/python3 lacks it, and Debian's
+Icarus Verilog where the machine has no iverilog of its own.
+
+In the last fresh-clone run with an empty HOME, `make test` took 1,339 s of wall time and 7,544 s
+of user CPU on 8 cores after the package installation, against 30 minutes and 12,000 CPU-s. The
+simulations took 7,428 CPU-s, the longest run 221 s (sfdr), and the pedestal bench's 48 runs on
+the extracted core 4,379 CPU-s of it. signoff/goush.toml took 977 s for its rows and 352 s for its
+planted faults. The CPU table of each bench is in the design runs note.
 
 ## Files
 

@@ -64,15 +64,18 @@ at each end, measured on the extracted core at the four corners by the func benc
 
 | Edge | Limit | Worst corner |
 |---|---|---|
-| ADC switch closes | 0.62 ns or more after clk falls (hold switch on at 0.52 ns) | ss_hot |
-| ADC switch opens | 0.51 ns or less after clk rises (bypass on at 0.61 ns) | ff_hot |
+| ADC switch closes | 0.60 ns or more after clk falls (hold switch on at 0.491 ns) | ss_hot |
+| ADC switch opens | 0.48 ns or less after clk rises (bypass on at 0.586 ns) | ff_hot |
 
 The testbenches close the ADC's switch 0.65 ns after clk falls and open it 0.45 ns after clk rises,
-which leaves 132 ps (ss_hot) and 157 ps (ff_hot) at the worst corners. The ADC's switch opens while
+which leaves 162 ps (ss_hot) and 146 ps (ff_hot) at the worst corners. The clock driver holds
+both margins at 100 ps or more with 5 fF of wiring added on every node inside it and 10 fF more on
+each output (122.9 ps and 167 ps at worst over the corners and crossings, `make clock-wiring`),
+which is the wiring budget that its drawing must keep. The ADC's switch opens while
 outb floats, so its own charge reaches the sample only through the parasitic capacitance of outb,
 2.7 fF of wiring beside the hold switch's drain in the drawn core. With the testbenches' 2 um
 complementary switch this leaves an interface error (the change of sample minus out across the
-span) of 0.56 to 0.87 mV, nearly all of it the ADC switch's own charge. The ADC's designer budgets
+span) of 0.57 to 0.87 mV, nearly all of it the ADC switch's own charge. The ADC's designer budgets
 it with the ADC's switch. Both plates of the ADC's capacitor float in track, so each hold phase
 starts with the step from the previous sample.
 
@@ -92,25 +95,25 @@ with "goush_core, extracted by Magic", and the Source column below is taken from
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Pedestal change across the span | 0.041 | 0.042 | 0.109 | mV | extracted, CI pedestal |
-| Pedestal change, 40 mismatch samples at ss_cold | 0.025 | | 0.256 | mV | extracted, CI pedestal |
-| Step settling error 4 ns into hold, 0.35 V step | 0.217 | 0.217 | 0.460 | mV | extracted, CI step |
-| SFDR, 64 samples, 48.4375 MHz full scale | 55.4 | 59.2 | 61.2 | dB | extracted, CI sfdr |
-| SNDR, 64 samples, 48.4375 MHz full scale | 55.4 | 59.1 | 61.2 | dB | extracted, CI sfdr |
-| SFDR, 4096 samples, 48.413 MHz full scale | 57.5 | 61.7 | 63.5 | dB | model, CI model |
+| Pedestal change across the span | 0.042 | 0.042 | 0.109 | mV | extracted, CI pedestal |
+| Pedestal change, 40 mismatch samples at ss_cold | 0.026 | | 0.255 | mV | extracted, CI pedestal |
+| Step settling error 4 ns into hold, 0.35 V step | 0.216 | 0.216 | 0.459 | mV | extracted, CI step |
+| SFDR, 64 samples, 48.4375 MHz full scale | 55.4 | 59.1 | 61.4 | dB | extracted, CI sfdr |
+| SNDR, 64 samples, 48.4375 MHz full scale | 55.4 | 59.1 | 61.4 | dB | extracted, CI sfdr |
+| SFDR, 4096 samples, 48.413 MHz full scale | 57.6 | 61.7 | 63.5 | dB | model, CI model |
 | SNDR, 4096 samples, 48.413 MHz full scale | 55.9 | 58.4 | 58.4 | dB | model, CI model |
 | Phase margin, Miller loop in hold | 85.0 | 85.0 | 90.0 | deg | loop, CI loop |
 | Phase margin, bypass loop in track | 82.9 | 84.7 | 85.5 | deg | loop, CI loop |
 | Phase margin, cascode booster | 70.4 | 70.4 | 72.2 | deg | loop, CI loop |
 | Held-output noise at 85 C (estimate from .noise) | 112.3 | 122.8 | 132.4 | uV rms | model, CI model |
 | ADC's own kT/C on its 0.3 pF at 85 C (not GOUSH's) | 120 | 126 | 132 | uV rms | model bench, CI model |
-| Power at 100 MS/s, with clock driver and bias | | 2.25 | | mW | extracted, CI power |
+| Power at 100 MS/s, with clock driver and bias | 2.01 | 2.34 | 2.69 | mW | extracted, CI power |
 | Offset of out, untrimmed | 10.2 | 12.6 | 15.1 | mV | extracted, CI pedestal |
-| Offset of the ADC's sample, untrimmed, testbench ADC switch | 17.3 | 21.3 | 25.3 | mV | extracted, CI pedestal |
-| Interface error (sample minus out across the span) | 0.56 | 0.66 | 0.87 | mV | extracted, CI pedestal |
-| Input kickback (dip of vin at the TG's turn-off, 50 ohm source) | 26 | 44 | 57 | mV | extracted, CI func |
-| Held-sample error, full-scale staircase, offset removed | 0.127 | 0.202 | 0.409 | mV | extracted, CI func |
-| Model against transistors, pedestal curve with offset | | 0.095 | | mV | model, CI model |
+| Offset of the ADC's sample, untrimmed, testbench ADC switch | 17.4 | 21.4 | 25.4 | mV | extracted, CI pedestal |
+| Interface error (sample minus out across the span) | 0.57 | 0.67 | 0.87 | mV | extracted, CI pedestal |
+| Input kickback (dip of vin at the TG's turn-off, 50 ohm source) | 27 | 45 | 57 | mV | extracted, CI func |
+| Held-sample error, full-scale staircase, offset removed | 0.123 | 0.206 | 0.416 | mV | extracted, CI func |
+| Model against transistors, pedestal curve with offset | | 0.084 | | mV | model, CI model |
 | Core area (128.9 um x 135.0 um) | | 17,399 | | um2 | layout, `signoff run signoff/goush_core.toml` |
 
 The IP has no trim, so the offsets are given as they are. The 64-sample figures are the worst held
@@ -120,6 +123,27 @@ bench runs in CI (tt at 27 C and 85 C, ss_hot, ff_hot). Acquisition is covered b
 in every period and the held sample must be the new level, so a full-scale step is acquired within
 the 4.4 ns track phase at every corner. The track time constant (source, TG and the capacitance on
 out) is 0.19 ns at tt (model parameters).
+
+Power is 2.34 mW at tt, where the specification's 2.5 mW row binds. It rises with the supply, to
+2.69 mW at ff_hot (1.32 V), and is 2.02 mW at ss_cold and 2.01 mW at ss_hot (1.08 V). CI prints the
+power at every corner as a project row that gates nothing.
+
+### What bounds SFDR
+
+SFDR at 48 MHz is set by HD2 at every corner, with HD3 19 to 21 dB below it (CI sfdr). HD2 has two
+sources. The tracking current flows through the input TG, whose resistance changes across the span,
+and leaves a term that grows 20 dB per decade of input frequency. The same current, (C1 + C2) dv/dt,
+flows through the amplifier, which the bypass holds diode-connected in track, and its square law
+leaves (C_y/C2) i^2/(8 gm I) on the island, a term that grows 40 dB per decade. At 4.69 MHz HD2 is
+25 to 26 dB lower than at 48 MHz (`make sfdr-slow`, design runs), so at 48 MHz the two terms are of
+similar size. The worst corner is ss_hot (55.4 dB).
+
+A higher SFDR costs power or noise in the single-ended IP. If all of HD2 came from the amplifier,
+the 60 dB stretch figure at ss_hot would need about 40 % more amplifier current, near 0.6 mW more
+and past the 2.5 mW power row, or a quarter less tracking capacitance, which raises the kT/C noise
+by about 15 % and lowers the Miller factor that divides the pedestal. The TG's term needs a wider TG,
+whose larger charge and input kick work against the pedestal and the source. A differential pair of
+cores cancels HD2 to first order, which is the further work for I/Q channel pairs.
 
 The noise is an estimate. ngspice has no periodic noise analysis, so .noise of the drawn core in
 track (the noise frozen when the bypass opens) and in hold (with the ADC capacitor on out) gives the

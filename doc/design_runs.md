@@ -97,6 +97,35 @@ higher than with the finest run, because the ADC switch's charge split different
 the truncation error was tightened. The kick is the peak of a glitch on vin and is resolved to
 about 0.5 mV.
 
+## CPU time of CI (`make run-cost`)
+
+The CPU seconds of every simulation in the last fresh-clone CI run, read by `make run-cost` from
+the run folders of both configurations (build/signoff/goush and build/signoff/goush_core). A deck
+prints its analysis's CPU time (ngspice's rusage) and its simulated time after each transient; the
+model bench prints the CPU time of its ngspice and Icarus runs together, so it has no figure per
+simulated ns. The pedestal row holds the 44 runs of signoff/goush.toml (four corners and 40
+mismatch samples) and the four of signoff/goush_core.toml. Planted faults are apart.
+
+| Bench | Runs | CPU s per run | CPU s per simulated ns | CPU s in all |
+|---|---|---|---|---|
+| func | 4 | 59 to 66 | 0.34 | 254 |
+| loop | 4 | 110 to 126 | 0.19 | 457 |
+| model | 4 | 97 to 178 |  | 480 |
+| pedestal | 48 | 72 to 107 | 0.39 | 4379 |
+| power | 4 | 30 to 36 | 0.33 | 134 |
+| sfdr | 4 | 197 to 221 | 0.32 | 839 |
+| step | 4 | 18 to 21 | 0.31 | 79 |
+| func (planted faults) | 2 | 69 to 73 | 0.38 | 142 |
+| model (planted faults) | 3 | 92 to 117 |  | 319 |
+| pedestal (planted faults) | 4 | 68 to 98 | 0.37 | 345 |
+| All | 81 | longest 221 | | 7428 |
+
+Of the 7,544 CPU-s that make test used in all, 7,428 are these simulations. The rest is signoff's
+extraction, DRC and LVS of the core, the copies of the project for the planted faults, the layout
+and pytest. The whole-circuit benches run at 0.31 to 0.39 CPU-s per simulated ns with 7 runs side
+by side. With the earlier time step the fresh-clone run that the last review read took 0.7 to
+1.3 CPU-s per ns (pedestal runs of 160 to 290 s, sfdr runs of 500 to 860 s).
+
 ## Crossings (`make crossings`)
 
 func, step, pedestal and the amplifier bench at the crossings, without mismatch samples. No run

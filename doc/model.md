@@ -57,7 +57,7 @@ keeps s = held - q_hold / C_ADC, since the hold switch's charge reaches its bott
 
 ## Parameters
 
-Values at tt (1.2 V, 27 C), from `signoff sim signoff/goush.toml model --corner tt` on the
+Values at tt (1.2 V, 27 C), from the model bench of `signoff run signoff/goush.toml` in CI on the
 extracted core. The bench writes them to goush.params in its run folder.
 
 | Parameter | Meaning | Block simulation | tt |
@@ -71,9 +71,9 @@ extracted core. The bench writes them to goush.params in its run folder.
 | i_amp | amplifier supply current | model_capacitance: operating point | 1.278 mA |
 | a_hold | amplifier gain that equation (2) needs at the read point | model_bypass: out's change for 50 fC put on out 70 ps after the bypass edge | 592 |
 | q_bypass | charge that the bypass leaves on the island | model_bypass: y and out before the edge and at the read point, TG held open | -13.53 fC |
-| q_tg(v) | charge that the TG leaves on out, seven levels | model_tg: y, z and out held, current into out's source | -62.7 to -69.1 fC |
+| q_tg(v) | charge that the TG leaves on out, seven levels | model_tg: y, z and out held, current into out's source | -57.4 to -65.3 fC |
 | r_tg(v) | TG resistance, seven levels | model_tg: current with the input 1 mV above out | 20.3 to 22.4 ohm |
-| q_gap | charge that the TG carries onto out between the bypass edge and its own turn-off | model_tg: y and z free, out held, at mid-span | 27.6 fC |
+| q_gap | charge that the TG carries onto out between the bypass edge and its own turn-off | model_tg: y and z free, out held, at mid-span | 28.9 fC |
 | q_hold | hold switch's charge into the ADC capacitor's bottom plate | model_bypass: current into outb's source at the hold switch's turn-off | -4.60 fC |
 | noise_frozen | rms of out - (C_I / C2) y in track | model_noise: .noise | 75.9 uV |
 | noise_hold | rms of out in hold, ADC capacitor on | model_noise: .noise | 79.3 uV |
@@ -90,26 +90,28 @@ closed loop leaves, so the model agreed to 0.38 mV only.
 
 ## Figures
 
-The bench prints model.noise_uv (rms of the drawn noise over 4096 samples), model.agree_mv
-(worst difference from the transistors' pedestal curve, offset kept, at the seven levels of the
-pedestal bench and read at its read point, from a pedestal run of the whole circuit that the bench
-makes itself), model.sndr_db and model.sfdr_db (4096 samples, 1983 cycles, 48.413 MHz, the odd
-count nearest 48.4375 MHz). The model's pedestal curve is taken with its noise terms set to zero,
+The bench prints model.noise_uv (rms of the drawn noise over 4096 samples), model.sndr_db and
+model.sfdr_db (4096 samples, 1983 cycles, 48.413 MHz, the odd count nearest 48.4375 MHz) at every
+corner where it runs. At tt and 27 C, where the agreement row is judged, it also prints
+model.agree_mv: the worst difference from the transistors' pedestal curve, offset kept, at the
+seven levels of the pedestal bench and read at its read point, from a pedestal run of the whole
+circuit that the bench makes itself. That run is the bench's longest, so the bench makes it only
+there (`--compare-corner tt --compare-temp 27` on its command line), and the model's planted fault
+reruns block decks only. The model's pedestal curve is taken with its noise terms set to zero,
 since a transient run has no noise.
 
 | Corner | noise_uv | agree_mv | sndr_db | sfdr_db |
 |---|---|---|---|---|
-| tt, 27 C | 110.3 | 0.095 | 58.4 | 61.7 |
-| tt, 85 C | 122.8 | 0.104 | 57.7 | 61.4 |
-| ss_cold (-40 C) | 81.7 | 0.073 | 55.7 | 56.5 |
-| ss_hot (85 C) | 112.3 | 0.143 | 55.9 | 57.5 |
-| ff_hot (85 C) | 132.4 | 0.109 | 58.0 | 63.5 |
+| tt, 27 C | 110.3 | 0.084 | 58.4 | 61.7 |
+| tt, 85 C | 122.8 | | 57.7 | 61.4 |
+| ss_hot (85 C) | 112.3 | | 55.9 | 57.6 |
+| ff_hot (85 C) | 132.4 | | 58.0 | 63.5 |
 
-These come from `signoff sim signoff/goush.toml model --corner tt` and `--corner
-ss_hot,ff_hot,ss_cold`. CI runs the bench at tt, at tt taken to 85 C, at ss_hot and at ff_hot, and
-prints the same figures there (`signoff run signoff/goush.toml`). The rows judge the noise at tt, ss_hot and ff_hot at 85 C (at most 200 uV)
-and the agreement at tt (at most 0.15 mV). The agreement at the other corners is printed and judged
-by no row.
+These come from `signoff run signoff/goush.toml` in CI. The rows judge the noise at tt, ss_hot and
+ff_hot at 85 C (at most 200 uV) and the agreement at tt (at most 0.15 mV). Before the bench
+compared at tt alone, the agreement read 0.104 mV at tt and 85 C, 0.143 mV at ss_hot and 0.109 mV
+at ff_hot (`signoff sim signoff/goush.toml model`, with the first clock driver and the benches'
+earlier time step).
 
 The noise is an estimate from .noise of the core in each state; ngspice has no periodic noise
 analysis. The ADC's own kT/C on its 0.3 pF is the ADC's and is printed apart (model.adc_ktc_uv,
