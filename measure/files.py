@@ -119,14 +119,19 @@ def grid_error(times, step):
     return np.max(np.abs(times - times[0] - step * np.arange(len(times))))
 
 
+def read_rows(path, fields, minimum):
+    """Array of at least minimum rows of fields numbers each."""
+    path = Path(path)
+    rows = [[parse_number(word, place) for word in words] for place, words in read_records(path, fields)]
+    if len(rows) < minimum:
+        raise MeasureError(f"{path.name}: {len(rows)} records, expected at least {minimum}")
+    return np.array(rows)
+
+
 def read_loop_record(path):
     """Array of TIME VA VB IX IINJ rows on a uniform time grid."""
     path = Path(path)
-    rows = [[parse_number(word, place) for word in words] for place, words in read_records(path, LOOP_FIELDS)]
-    if len(rows) < LOOP_MIN_SAMPLES:
-        raise MeasureError(f"{path.name}: {len(rows)} records, expected at least {LOOP_MIN_SAMPLES}")
-
-    record = np.array(rows)
+    record = read_rows(path, LOOP_FIELDS, LOOP_MIN_SAMPLES)
     times = record[:, 0]
     step = (times[-1] - times[0]) / (len(times) - 1)
     if not step > 0 or grid_error(times, step) > GRID_TOLERANCE * step:
@@ -152,11 +157,7 @@ def read_loop(folder, state):
 def read_loop_ac_record(path):
     """Frequencies in Hz, rising, and a complex array of VA VB IX IINJ columns."""
     path = Path(path)
-    rows = [[parse_number(word, place) for word in words] for place, words in read_records(path, LOOP_AC_FIELDS)]
-    if len(rows) < LOOP_AC_MIN_POINTS:
-        raise MeasureError(f"{path.name}: {len(rows)} records, expected at least {LOOP_AC_MIN_POINTS}")
-
-    record = np.array(rows)
+    record = read_rows(path, LOOP_AC_FIELDS, LOOP_AC_MIN_POINTS)
     frequencies = record[:, 0]
     if not frequencies[0] > 0 or not np.all(np.diff(frequencies) > 0):
         raise MeasureError(f"{path.name}: frequencies do not rise from above 0 Hz")

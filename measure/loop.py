@@ -134,6 +134,16 @@ def margin_figures(frequencies, gain):
     }
 
 
+def gain_margin_figures(state, margins, band_end, figures, notes):
+    """gm_STATE_db and gm_STATE_mhz into figures, or a note where the phase never reaches -180 degrees."""
+    if margins["gain_margin"] is None:
+        notes.append(f"# {state}: no gain margin, the phase stays above -180 degrees up to "
+                     f"{margins['band_top'] / 1e6:.4g} MHz, {band_end}")
+    else:
+        figures[f"gm_{state}_db"] = margins["gain_margin"]
+        figures[f"gm_{state}_mhz"] = margins["phase_crossover"] / 1e6
+
+
 def loop_figures(states, worst=None):
     """Figures of each loop state and notes, from {state: {run: record}}.
 
@@ -151,12 +161,7 @@ def loop_figures(states, worst=None):
             raise MeasureError(f"{state} loop: {error}") from None
         figures[f"pm_{state}_deg"] = margins["phase_margin"]
         figures[f"ugb_{state}_mhz"] = margins["unity"] / 1e6
-        if margins["gain_margin"] is None:
-            notes.append(f"# {state}: no gain margin, the phase stays above -180 degrees up to "
-                         f"{margins['band_top'] / 1e6:.4g} MHz, the top of the resolved band")
-        else:
-            figures[f"gm_{state}_db"] = margins["gain_margin"]
-            figures[f"gm_{state}_mhz"] = margins["phase_crossover"] / 1e6
+        gain_margin_figures(state, margins, "the top of the resolved band", figures, notes)
         figures[f"gain_{state}_lowest_bin_db"] = margins["lowest_bin_gain"]
         figures[f"lowest_bin_{state}_mhz"] = margins["lowest_bin"] / 1e6
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from measure import MeasureError
-from measure.loop import double_injection, margin_figures
+from measure.loop import double_injection, gain_margin_figures, margin_figures
 
 VA, VB, IX, IINJ = range(4)
 
@@ -81,10 +81,5 @@ def loop_ac_figures(states):
         figures[f"plateau_{state}_khz"] = margins["plateau"] / 1e3
         figures[f"ugb_{state}_mhz"] = margins["unity"] / 1e6
         figures[f"pm_{state}_deg"] = margins["phase_margin"]
-        if margins["gain_margin"] is None:
-            notes.append(f"# {state}: no gain margin, the phase stays above -180 degrees up to "
-                         f"{margins['band_top'] / 1e6:.4g} MHz, the end of the sweep")
-        else:
-            figures[f"gm_{state}_db"] = margins["gain_margin"]
-            figures[f"gm_{state}_mhz"] = margins["phase_crossover"] / 1e6
+        gain_margin_figures(state, margins, "the end of the sweep", figures, notes)
     return figures, notes
