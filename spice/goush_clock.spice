@@ -1,3 +1,5 @@
+* goush_clock
+
 .subckt goush_clock clk track track_b bypass bypass_b hold vbp vdd vss
 
 * RAMP BIAS
