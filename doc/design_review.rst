@@ -209,7 +209,7 @@ in signoff/pending as clock_layout, bias_layout and macro.
        (M1).
      - The wall and CPU time of each fresh-clone run (README); the CPU table per bench and the
        before-and-after table of the time step (design runs).
-     - Met: the last fresh-clone run took 1,339 s of wall time and 7,544 s of user CPU on 8
+     - Met: the last fresh-clone run took 1,162 s of wall time and 6,562 s of user CPU on 8
        cores (README).
    * - G3
      - Power is 2.25 mW at tt but 2.55 mW at ff_hot, and the datasheet gave only the typical figure.
@@ -258,7 +258,7 @@ in signoff/pending as clock_layout, bias_layout and macro.
        block decks only; the configurations side by side.
      - The CPU table per bench (design runs, read from the CI run's folder by ``make run-cost``);
        the before-and-after table of the time step.
-     - Met: 7,428 CPU-s of simulation in all, the longest run 221 s (sfdr), no run near
+     - Met: 6,453 CPU-s of simulation in all, the longest run 213 s (sfdr), no run near
        10 CPU-minutes (design runs, CPU table).
    * - M2
      - The ADC window is never judged on the macro's extraction, whose coupling between the

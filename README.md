@@ -119,10 +119,10 @@ simulation (`make run-cost`). CI installs Debian's python3-numpy, python3-scipy,
 python3-matplotlib and time, KLayout's Python module where /usr/bin/python3 lacks it, and Debian's
 Icarus Verilog where the machine has no iverilog of its own.
 
-In the last fresh-clone run with an empty HOME, `make test` took 1,339 s of wall time and 7,544 s
+In the last fresh-clone run with an empty HOME, `make test` took 1,162 s of wall time and 6,562 s
 of user CPU on 8 cores after the package installation, against 30 minutes and 12,000 CPU-s. The
-simulations took 7,428 CPU-s, the longest run 221 s (sfdr), and the pedestal bench's 48 runs on
-the extracted core 4,379 CPU-s of it. signoff/goush.toml took 977 s for its rows and 352 s for its
+simulations took 6,453 CPU-s, the longest run 213 s (sfdr), and the pedestal bench's 48 runs on
+the extracted core 3,624 CPU-s of it. signoff/goush.toml took 858 s for its rows and 293 s for its
 planted faults. The CPU table of each bench is in the design runs note.
 
 ## Files

@@ -108,21 +108,21 @@ mismatch samples) and the four of signoff/goush_core.toml. Planted faults are ap
 
 | Bench | Runs | CPU s per run | CPU s per simulated ns | CPU s in all |
 |---|---|---|---|---|
-| func | 4 | 59 to 66 | 0.34 | 254 |
-| loop | 4 | 110 to 126 | 0.19 | 457 |
-| model | 4 | 97 to 178 |  | 480 |
-| pedestal | 48 | 72 to 107 | 0.39 | 4379 |
-| power | 4 | 30 to 36 | 0.33 | 134 |
-| sfdr | 4 | 197 to 221 | 0.32 | 839 |
-| step | 4 | 18 to 21 | 0.31 | 79 |
-| func (planted faults) | 2 | 69 to 73 | 0.38 | 142 |
-| model (planted faults) | 3 | 92 to 117 |  | 319 |
-| pedestal (planted faults) | 4 | 68 to 98 | 0.37 | 345 |
-| All | 81 | longest 221 | | 7428 |
+| func | 4 | 53 to 67 | 0.32 | 238 |
+| loop | 4 | 110 to 115 | 0.19 | 445 |
+| model | 4 | 90 to 167 |  | 443 |
+| pedestal | 48 | 66 to 88 | 0.32 | 3624 |
+| power | 4 | 26 to 34 | 0.30 | 122 |
+| sfdr | 4 | 197 to 213 | 0.31 | 820 |
+| step | 4 | 20 to 23 | 0.33 | 85 |
+| func (planted faults) | 2 | 59 to 62 | 0.33 | 122 |
+| model (planted faults) | 3 | 81 to 95 |  | 268 |
+| pedestal (planted faults) | 4 | 66 to 76 | 0.31 | 286 |
+| All | 81 | longest 213 | | 6453 |
 
-Of the 7,544 CPU-s that make test used in all, 7,428 are these simulations. The rest is signoff's
+Of the 6,562 CPU-s that make test used in all, 6,453 are these simulations. The rest is signoff's
 extraction, DRC and LVS of the core, the copies of the project for the planted faults, the layout
-and pytest. The whole-circuit benches run at 0.31 to 0.39 CPU-s per simulated ns with 7 runs side
+and pytest. The whole-circuit benches run at 0.30 to 0.33 CPU-s per simulated ns with 7 runs side
 by side. With the earlier time step the fresh-clone run that the last review read took 0.7 to
 1.3 CPU-s per ns (pedestal runs of 160 to 290 s, sfdr runs of 500 to 860 s).
 
