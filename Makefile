@@ -13,15 +13,19 @@ sim:
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/goush_core.gds
+# Each drawn leaf has its own top script, layout/CELL.tcl, beside the shared block scripts.
+LEAVES := $(basename $(notdir $(wildcard layout/goush_*.tcl)))
+LEAF_GDS := $(LEAVES:%=build/layout/%.gds)
 
-build/layout/goush_core.gds: $(wildcard layout/*.tcl)
+layout: $(LEAF_GDS)
+
+build/layout/%.gds: layout/%.tcl $(filter-out $(LEAVES:%=layout/%.tcl),$(wildcard layout/*.tcl))
 	mkdir -p build/layout
-	GDS_OUT=$@.tmp magic -dnull -noconsole -rcfile $(MAGICRC) layout/goush_core.tcl > build/layout/magic.log 2>&1 < /dev/null
+	GDS_OUT=$@.tmp magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	mv $@.tmp $@
 
 layout-rules: layout
-	$(PYTHON) scripts/layout_rules.py build/layout/goush_core.gds
+	for gds in $(LEAF_GDS); do $(PYTHON) scripts/layout_rules.py $$gds || exit 1; done
 
 # Picture and wiring figures of the core for doc/layout.md (klayout and the extraction)
 layout-doc: layout
