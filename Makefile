@@ -39,26 +39,22 @@ test: pytest layout-rules signoff pending run-cost
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The core's configuration runs on one core beside the whole circuit's, which takes the others.
-# Its output is printed once it ends.
+# The drawn leaves' configurations run one after another on one core beside the whole circuit's,
+# which takes the others. Their output is printed once they end.
 CORES := $(shell nproc)
 MAIN_CORES := $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )))
-CORE_CONFIG := signoff/goush_core.toml
 MAIN_CONFIG := signoff/goush.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 signoff:
-	@test "$(sort $(CONFIGS))" = "$(sort $(CORE_CONFIG) $(MAIN_CONFIG))" || { echo "configurations are $(CONFIGS), the signoff target knows $(CORE_CONFIG) $(MAIN_CONFIG)"; exit 1; }
+	@test -f $(MAIN_CONFIG) || { echo "no $(MAIN_CONFIG)"; exit 1; }
 	@mkdir -p build
-	@echo "== $(SIGNOFF) run $(CORE_CONFIG) -j 1, beside $(MAIN_CONFIG) -j $(MAIN_CORES)"
-	@$(SIGNOFF) run $(CORE_CONFIG) -j 1 > build/goush_core.signoff.log 2>&1 & core=$$!; \
-	$(SIGNOFF) run $(MAIN_CONFIG) -j $(MAIN_CORES); main=$$?; \
-	wait $$core; core_status=$$?; \
-	echo "== $(SIGNOFF) run $(CORE_CONFIG)"; cat build/goush_core.signoff.log; \
-	test $$main -eq 0 && test $$core_status -eq 0
+	@echo "== $(SIGNOFF) run $(SIDE_CONFIGS) -j 1 in turn, beside $(MAIN_CONFIG) -j $(MAIN_CORES)"
+	@( status=0; for config in $(SIDE_CONFIGS); do 		$(SIGNOFF) run $$config -j 1 > build/$$(basename $$config .toml).signoff.log 2>&1 || status=1; 	done; exit $$status ) & side=$$!; 	$(SIGNOFF) run $(MAIN_CONFIG) -j $(MAIN_CORES); main=$$?; 	wait $$side; side_status=$$?; 	for config in $(SIDE_CONFIGS); do echo "== $(SIGNOFF) run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; 	test $$main -eq 0 && test $$side_status -eq 0
 
-# CPU seconds of every simulation of both configurations' runs, for the CI budget
+# CPU seconds of every simulation of every configuration's run, for the CI budget
 run-cost:
 	@echo "== CPU time of the simulations"
-	$(PYTHON) -m measure.run_cost build/signoff/goush build/signoff/goush_core
+	$(PYTHON) -m measure.run_cost $(CONFIGS:signoff/%.toml=build/signoff/%)
 
 # An empty list is printed as none; a missing list fails.
 pending:

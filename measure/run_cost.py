@@ -47,7 +47,8 @@ def bench_of(log, top):
 
 
 def collect(tops):
-    """[(bench, fault, cpu, ns)] of every run under the signoff folders."""
+    """[(configuration, bench, fault, cpu, ns)] of every run under the signoff folders, each folder
+    named after its configuration (build/signoff/goush_core holds goush_core's runs)."""
     runs = []
     for top in map(Path, tops):
         if not top.is_dir():
@@ -59,17 +60,18 @@ def collect(tops):
             raise MeasureError(f"{top} holds no run")
         for log in logs:
             bench, fault = bench_of(log, top)
-            runs.append((bench, fault, *read_run(log)))
+            runs.append((top.name, bench, fault, *read_run(log)))
     return runs
 
 
 def summary(runs):
-    """{(bench, fault): {runs, least, most, total, per_ns}}, per_ns None where a bench has no transient figure."""
+    """{(configuration, bench, fault): {runs, least, most, total, per_ns}}, per_ns None where a bench
+    has no transient figure."""
     groups = {}
-    for bench, fault, cpu, simulated in runs:
-        groups.setdefault((bench, fault), []).append((cpu, simulated))
+    for configuration, bench, fault, cpu, simulated in runs:
+        groups.setdefault((configuration, bench, fault), []).append((cpu, simulated))
     table = {}
-    for key, values in sorted(groups.items(), key=lambda item: (item[0][1], item[0][0])):
+    for key, values in sorted(groups.items(), key=lambda item: (item[0][0], item[0][2], item[0][1])):
         cpus = [cpu for cpu, _ in values]
         nanoseconds = [simulated for _, simulated in values]
         per_ns = None if None in nanoseconds else sum(cpus) / sum(nanoseconds)
@@ -78,14 +80,16 @@ def summary(runs):
 
 
 def markdown(table):
-    lines = ["| Bench | Runs | CPU s per run | CPU s per simulated ns | CPU s in all |", "|---|---|---|---|---|"]
-    for (bench, fault), row in table.items():
+    lines = ["| Configuration | Bench | Runs | CPU s per run | CPU s per simulated ns | CPU s in all |",
+             "|---|---|---|---|---|---|"]
+    for (configuration, bench, fault), row in table.items():
         name = f"{bench} (planted faults)" if fault else bench
         per_ns = "" if row["per_ns"] is None else f"{row['per_ns']:.2f}"
-        lines.append(f"| {name} | {row['runs']} | {row['least']:.0f} to {row['most']:.0f} | {per_ns} | {row['total']:.0f} |")
+        lines.append(f"| {configuration} | {name} | {row['runs']} | {row['least']:.0f} to {row['most']:.0f} | {per_ns} "
+                     f"| {row['total']:.0f} |")
     total = sum(row["total"] for row in table.values())
     longest = max(row["most"] for row in table.values())
-    lines.append(f"| All | {sum(row['runs'] for row in table.values())} | longest {longest:.0f} | | {total:.0f} |")
+    lines.append(f"| All | | {sum(row['runs'] for row in table.values())} | longest {longest:.0f} | | {total:.0f} |")
     return "\n".join(lines)
 
 

@@ -60,19 +60,28 @@ def test_summary_takes_least_and_most(tmp_path, order):
     place(tmp_path, "spec/pedestal/ss_cold/run.log", order[1])
     place(tmp_path, "spec/model/tt/command.log", "command.log")
     table = summary(collect([tmp_path]))
-    row = table[("pedestal", False)]
+    row = table[(tmp_path.name, "pedestal", False)]
     assert (row["runs"], row["least"], row["most"], row["total"]) == (2, 50, 120.5, 170.5)
     assert row["per_ns"] == pytest.approx(170.5 / 353)
-    assert table[("model", False)]["per_ns"] is None
+    assert table[(tmp_path.name, "model", False)]["per_ns"] is None
     text = markdown(table)
-    assert "| pedestal | 2 | 50 to 120 | 0.48 | 170 |" in text
-    assert "| All | 3 | longest 120 | | 266 |" in text
+    assert f"| {tmp_path.name} | pedestal | 2 | 50 to 120 | 0.48 | 170 |" in text
+    assert "| All | | 3 | longest 120 | | 266 |" in text
+
+
+def test_configurations_stay_apart(tmp_path):
+    place(tmp_path, "goush/spec/pedestal/tt/run.log", "pedestal.log")
+    place(tmp_path, "goush_core/spec/pedestal/tt/run.log", "loop.log")
+    table = summary(collect([tmp_path / "goush", tmp_path / "goush_core"]))
+    assert table[("goush", "pedestal", False)]["total"] == pytest.approx(120.5)
+    assert table[("goush_core", "pedestal", False)]["total"] == pytest.approx(50)
+    assert list(table) == [("goush", "pedestal", False), ("goush_core", "pedestal", False)]
 
 
 def test_signoff_logs_are_no_runs(tmp_path):
     place(tmp_path, "faults/tg_opens_first/run/spec/pedestal/tt/run.log", "pedestal.log")
     place(tmp_path, "faults/tg_opens_first/run.log", "no_cpu.log")
-    assert collect([tmp_path]) == [("pedestal", True, 120.5, 233.0)]
+    assert collect([tmp_path]) == [(tmp_path.name, "pedestal", True, 120.5, 233.0)]
 
 
 def test_empty_folder_fails(tmp_path):
