@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from measure import MeasureError, files
+from measure import MeasureError, bias, files
 from measure.edges import edge_gaps
 from measure.figures import func_figures, pedestal_figures, spectrum_figures, step_figures
 from measure.loop import loop_figures
@@ -29,12 +29,13 @@ BENCHES = {
         {state: read_noise(folder / f"noise_{state}.txt") for state in NOISE_STATES}),
     "stress": lambda folder: stress_figures(
         read_devices(folder / "listing.txt"), read_voltages(folder / "stress.raw")),
+    "bias": bias.measure_folder,
 }
 
-# The loop benches break the feedback path, the noise bench is a small-signal run and the stress
-# bench reads every node instead, so none of them writes an edges.txt. The pedestal curve is drawn
-# for copies with their edges out of order too.
-WITHOUT_EDGES = {"loop", "loop_ac", "noise", "pedestal_curve", "stress"}
+# The loop benches break the feedback path, the noise bench is a small-signal run, the stress
+# bench reads every node instead and the bias bench has no clock, so none of them writes an
+# edges.txt. The pedestal curve is drawn for copies with their edges out of order too.
+WITHOUT_EDGES = {"loop", "loop_ac", "noise", "pedestal_curve", "stress", "bias"}
 
 # These benches give (figures, comment lines). The comments name what the figures measure, or say
 # why a figure is missing.
