@@ -27,11 +27,14 @@ build/layout/%.gds: layout/%.tcl $(filter-out $(LEAVES:%=layout/%.tcl),$(wildcar
 layout-rules: layout
 	for gds in $(LEAF_GDS); do $(PYTHON) scripts/layout_rules.py $$gds || exit 1; done
 
-# Picture and wiring figures of the core for doc/layout.md (klayout and the extraction)
+# Pictures and wiring figures of the core and the bias for doc/layout.md (klayout and the extraction)
 layout-doc: layout
 	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/goush_core.gds -rd png=doc/layout.png
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/goush_bias.gds -rd png=doc/layout_bias.png
 	$(SIGNOFF) extract signoff/goush_core.toml goush_core
 	$(PYTHON) scripts/extraction_report.py build/extracted/goush_core.spice
+	$(SIGNOFF) extract signoff/goush_bias.toml goush_bias
+	$(PYTHON) scripts/extraction_report.py --bias build/extracted/goush_bias.spice
 
 # CI
 test: pytest layout-rules signoff pending run-cost
@@ -115,7 +118,7 @@ JOBS ?= 2
 clock-wiring: layout
 	rm -rf $(CLOCK_WIRING) build/runs/clock_wiring && mkdir -p $(CLOCK_WIRING)/build/layout
 	git ls-files | tar -cf - -T - | tar -xf - -C $(CLOCK_WIRING)
-	cp build/layout/goush_core.gds $(CLOCK_WIRING)/build/layout/
+	cp $(LEAF_GDS) $(CLOCK_WIRING)/build/layout/
 	$(PYTHON) runs/clock_wiring.py $(CLOCK_WIRING)/spice/goush_clock.spice
 	$(SIGNOFF) sim runs/crossings.toml func --corner $(WIRING_CORNERS) -j $(JOBS) --out build/runs/clock_wiring/clean
 	cd $(CLOCK_WIRING) && $(SIGNOFF) sim runs/crossings.toml func --corner $(WIRING_CORNERS) -j $(JOBS) --out $(CURDIR)/build/runs/clock_wiring/wired

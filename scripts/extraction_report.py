@@ -1,5 +1,5 @@
 #!/usr/bin/python3
-"""Wiring capacitance of the island y, z, out, outb and the amplifier's inner nodes in the extracted core, against the layout's budgets."""
+"""Wiring capacitance of the island y, z, out, outb and the amplifier's inner nodes in the extracted core, against the layout's budgets, or of iref and vcp in the extracted bias."""
 
 import argparse
 import re
@@ -20,6 +20,8 @@ AMPLIFIER_NETS = {
     "boost": "xamplifier_boost",
     "source": "xamplifier_xstage_source",
 }
+# Bias lines, which the amplifier's current source and cascode sit on
+BIAS_NETS = ["iref", "vcp"]
 MIM_FF_PER_UM2 = 1.5
 
 # Budgets in fF, or as a fraction of C2 for the island
@@ -43,7 +45,7 @@ def value(text):
     return float(match.group(1)) * SCALE[unit]
 
 
-def read_netlist(path):
+def read_netlist(path, cell="goush_core"):
     """Pairs of nets with their parasitic capacitance (F), and the MIM area on each net (um2)."""
     with open(path) as handle:
         lines = handle.read().splitlines()
@@ -62,7 +64,7 @@ def read_netlist(path):
         if not words:
             continue
         keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == "goush_core":
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
             inside = True
             continue
         if keyword == ".ends":
@@ -82,7 +84,7 @@ def read_netlist(path):
             mim_area[words[1]] += area
             mim_area[words[2]] += area
     if not pairs:
-        raise ValueError(f"no goush_core subcircuit with parasitic capacitors in {path}")
+        raise ValueError(f"no {cell} subcircuit with parasitic capacitors in {path}")
     return pairs, mim_area
 
 
@@ -121,17 +123,43 @@ def report(pairs, mim_area):
     return c2_ff, rows
 
 
+def bias_report(pairs):
+    """Each bias line's wiring in all and to every other net (fF)."""
+    rows = []
+    for net in BIAS_NETS:
+        if not any(net in pair for pair in pairs):
+            raise ValueError(f"net {net} is missing from the extraction")
+        rows.append((f"{net}_wiring_ff", total(pairs, net) * 1e15, None))
+        others = sorted({other for pair in pairs if net in pair for other in pair if other != net})
+        # The coupling between two bias lines is listed once, under the first.
+        for other in others:
+            if other in BIAS_NETS and BIAS_NETS.index(other) < BIAS_NETS.index(net):
+                continue
+            rows.append((f"{net}_{other}_ff", coupling(pairs, net, [other]) * 1e15, None))
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", nargs="?", default="build/extracted/goush_core.spice")
+    parser.add_argument("--bias", action="store_true", help="the netlist is the extracted goush_bias")
     parser.add_argument("--largest", type=int, default=0, help="also list the largest couplings of y, z and out")
     args = parser.parse_args(argv)
     try:
-        pairs, mim_area = read_netlist(args.netlist)
-        c2_ff, rows = report(pairs, mim_area)
+        if args.bias:
+            pairs, _ = read_netlist(args.netlist, "goush_bias")
+            rows = bias_report(pairs)
+        else:
+            pairs, mim_area = read_netlist(args.netlist)
+            c2_ff, rows = report(pairs, mim_area)
     except (OSError, ValueError, KeyError) as error:
         print(f"extraction_report: {error}", file=sys.stderr)
         return 1
+
+    if args.bias:
+        for name, figure, _ in rows:
+            print(f"{name} = {figure:.4g}")
+        return 0
 
     print(f"c2_ff = {c2_ff:.1f}")
     for name, figure, limit in rows:

@@ -51,3 +51,27 @@ def test_clock_over_budget_is_flagged(capsys):
 @pytest.mark.parametrize("case", ["garbled.spice", "no_island.spice", "no_amplifier.spice", "none.spice"])
 def test_bad_input_fails(case, capsys):
     assert extraction_report.main([str(CASES / case)]) == 1
+
+
+def test_bias_lines(capsys):
+    code = extraction_report.main(["--bias", str(CASES / "bias.spice")])
+    output = capsys.readouterr().out
+    assert code == 0
+    values = {name: float(rest) for name, _, rest in (line.partition(" = ") for line in output.splitlines())}
+    # iref to vcp is listed in both orders, adds up and is printed once
+    assert values == pytest.approx({
+        "iref_wiring_ff": 11.0, "iref_vcp_ff": 4.0, "iref_vdd_ff": 7.0,
+        "vcp_wiring_ff": 9.0, "vcp_vss_ff": 5.0})
+
+
+def test_bias_in_a_core_netlist(capsys):
+    assert extraction_report.main(["--bias", str(CASES / "core.spice")]) == 1
+    assert "no goush_bias subcircuit" in capsys.readouterr().err
+
+
+def test_bias_line_missing(tmp_path, capsys):
+    netlist = tmp_path / "bias.spice"
+    netlist.write_text((CASES / "bias.spice").read_text().replace("Cw3 vcp vss 5f\n", "").replace(
+        "Cw0 iref vcp 3e-15\nCw1 vcp iref 1e-15\n", ""))
+    assert extraction_report.main(["--bias", str(netlist)]) == 1
+    assert "net vcp is missing" in capsys.readouterr().err
