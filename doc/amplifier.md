@@ -47,8 +47,8 @@ note on the booster's slow tail). The booster runs at 100 uA, so its loop crosse
 The cascode gate section of `goush_bias` runs its diode (xmcp, 10.5 / 0.5 um) at 176 to 214 uA
 (xmn2, 32 / 1 um), since a step of z kicks vcp through xm3's gate-drain capacitance and vcp must
 recover within the hold phase. How the bias shares the headroom between xm4 and xm3, and the row
-that holds it, are in the bias note ([doc/bias.md](bias.md)). The input device's gate, with its overlaps, puts 358 fF on the island at tt,
-65 fF more than the first circuit's (an AC run of the amplifier alone, not a row).
+that holds it, are in the bias note. The input device's gate, with its overlaps, puts 358 fF on the
+island at tt, 65 fF more than the first circuit's (an AC run of the amplifier alone, not a row).
 
 The amplifier is drawn as part of the core (layout/amplifier.tcl), so its schematic carries no
 wire estimates. The extraction puts 48 fF of wiring on the cascode node, 40 fF on boost and 86 fF
