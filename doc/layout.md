@@ -168,3 +168,48 @@ signoff/goush_core.toml. With full contacts the row read 0.374 mV at ff_hot on t
 A 6 um TopMetal2 line bringing vin in along C2's first row raised y to vin from 0 to 6.8 fF and the
 row to 0.290 mV at ff_hot there. The row fails by charge only if gate_tg or the TG bootstrap's
 plates come within a few um of y, and this floorplan keeps them 9 um or more away.
+
+## Bias
+
+The bias, goush_bias, is drawn by layout/goush_bias.tcl with the same helpers, and `make layout`
+writes build/layout/goush_bias.gds. It is 44.6 um x 62.3 um (2,775 um2, goush_bias.area_um2 of
+`signoff run signoff/goush_bias.toml`), so it fits beside the amplifier's 64 um.
+
+![Bias layout](layout_bias.png)
+
+- The devices sit in one substrate-tie ring at the lower left, the NMOS row (xmn2, xmn1, xmn2)
+  under the PMOS row (xmr, xmc, xmr, xmcp). Every device of a row has the same orientation, with its
+  gate leaving on the right. The channel between the rows carries sink, iref and vcp, vss runs
+  below the NMOS row and vdd above the PMOS row. The PMOS well has three n-well ties.
+- Both mirrors are common-centroid rows of equal unit fingers, because a gradient across a pair
+  moves its ratio. The PMOS pair is xmr, xmc, xmr in 8 um units (2:1) and sets the 25 uA copy. The
+  NMOS pair is four units of xmn2, xmn1, then four more (4 um units, 8:1) and sets the current of
+  the vcp diode, which moves vcp and the headroom share of the bias note. xmr matches the
+  amplifier's m4 only by its finger width, since m4 is in the core.
+- iref's capacitor (20 um x 20 um) sits right of the ring and vcp's (36 um x 36 um) above both,
+  with their TopMetal1 top plates on iref and vcp. The bottom plates are vdd and are joined on
+  Metal5. iref reaches its plate through a via stack at the end of its bus, and vcp rises on
+  Metal4 at the left edge to its plate.
+- iref and vcp leave on Metal3 at the left edge, at y = 8.89 um and 9.49 um, with vcp above iref as
+  the core's vbp and vcp are. vss (2.2 um) and vdd (23.58 um) leave there too. The bias holds no
+  clock line, and the left edge faces the core's amplifier, away from the clock risers.
+
+| Check | Result | Run |
+|---|---|---|
+| DRC, the PDK's KLayout deck | 0 errors | `signoff run signoff/goush_bias.toml -j 2` |
+| LVS against spice/goush_bias.spice | match | same |
+| load_saturation row on the extracted bias, four corners | 16.8 mV at least (ss_hot), limit 0 mV | same (bias note) |
+| LU.b and wide-metal spacing | 0 violations | `python3 scripts/layout_rules.py build/layout/goush_bias.gds` |
+
+The extraction (`signoff extract signoff/goush_bias.toml goush_bias`, C only, read by
+`scripts/extraction_report.py --bias` in `make layout-doc`) gives the wiring of the two bias lines
+below. They include the devices' own finger metal. The schematic carried 20 fF to vss on each
+before the drawing.
+
+| Net | Wiring in all | to vdd | to vss | to sink | iref to vcp |
+|---|---|---|---|---|---|
+| iref (vbp) | 17.2 fF | 7.5 fF | 3.1 fF | 2.7 fF | 3.8 fF |
+| vcp | 18.9 fF | 6.0 fF | 7.3 fF | 1.8 fF | 3.8 fF |
+
+Both lines are held by their capacitors to vdd (0.6 pF and 1.9 pF), so their couplings to each
+other and to sink are harmless. The wiring between the bias and the core is left to the macro.
