@@ -26,7 +26,7 @@ We therefore use a short input device (0.13 um), whose higher threshold raises V
 ff_hot while it stays at 0.545 V at ss_cold (0.6 V at most, for the bootstrapped bypass). The booster
 holds the input drain at 0.15 V (ff_hot, slightly below the input device's saturation voltage) to
 0.33 V (ss_cold), and the cascode is wide enough to stay near saturation with 0.1 V across it. The PMOS cascode is wide and
-its gate bias (vcp) is set so that the source keeps 0.24 to 0.34 V.
+its gate bias (vcp) is set so that the source keeps 0.25 to 0.34 V.
 
 The booster's loop must be faster than the Miller loop. With a slow booster the boosted output
 resistance builds up after the main loop has settled, and the held sample creeps (see the failure
@@ -44,9 +44,9 @@ note on the booster's slow tail). The booster runs at 100 uA, so its loop crosse
 | xbooster.xmb | sg13_lv_nmos | 192 / 0.5, 24 | Booster input, weak inversion |
 | xbooster.xmbl | sg13_lv_pmos | 32 / 1, 4 | 100 uA booster load |
 
-The cascode gate section of `goush_bias` runs its diode (xmcp, 10.5 / 0.5 um) at 176 to 214 uA
-(xmn2, 32 / 1 um), since a step of z kicks vcp through xm3's gate-drain capacitance and vcp must
-recover within the hold phase. How the bias shares the headroom between xm4 and xm3, and the row
+The cascode gate section of `goush_bias` runs its diode (xmcp, 12 / 0.5 um) at 200 uA (xmn2,
+32 / 1 um), since a step of z kicks vcp through xm3's gate-drain capacitance and vcp must recover
+within the hold phase. How the bias shares the headroom between xm4 and xm3, and the row
 that holds it, are in the bias note. The input device's gate, with its overlaps, puts 358 fF on the
 island at tt, 65 fF more than the first circuit's (an AC run of the amplifier alone, not a row).
 

@@ -13,8 +13,8 @@ tail from the cascode bias).
 | xmr | sg13_lv_pmos | 16 / 1, 2 | Reference diode, iref (vbp) |
 | xmc | sg13_lv_pmos | 8 / 1, 1 | 25 uA copy |
 | xmn1 | sg13_lv_nmos | 4 / 1, 1 | Diode of the copy |
-| xmn2 | sg13_lv_nmos | 32 / 1, 8 | Eight units of xmn1, 176 to 214 uA |
-| xmcp | sg13_lv_pmos | 10.5 / 0.5, 1 | Cascode gate diode, vcp |
+| xmn2 | sg13_lv_nmos | 32 / 1, 4 | 200 uA (ss_hot) to 239 uA (ff_hot) |
+| xmcp | sg13_lv_pmos | 12 / 0.5, 1 | Cascode gate diode, vcp |
 | xcd | cap_cmim | 20 x 20 | iref to vdd |
 | xcdc | cap_cmim | 36 x 36 | vcp to vdd |
 
@@ -24,7 +24,9 @@ vbp sets the amplifier's current and vcp sets how the headroom above z is shared
 xm3, because the PMOS source sits one VSG of xm3 above vcp. At ss_hot, with z at VM + 0.08 V, the
 two devices have 0.52 V between them and need 0.28 V (xm4) and 0.20 V (xm3) to stay in saturation
 (the model's vdss), so only about 40 mV is left to share. A vcp 20 mV off takes one of them out.
-xmcp is sized so that the two margins are nearly equal at ss_hot.
+The mirror ratio and xmcp are sized so that the two margins are nearly equal at ss_hot (16.0 mV and
+23.9 mV). xmn2 runs with vcp only 0.19 V above vss at ss_hot, so its current depends on its finger
+width as much as on its total width (failure note on the redrawn vcp mirror).
 
 ## Row on the bias alone
 
@@ -44,10 +46,10 @@ run, since ngspice falls back to one silently when .op fails.
 
 | Corner | xm4 margin (mV) | xm3 margin (mV) | margin_mv | xm4 VDS at VM (V) |
 |---|---|---|---|---|
-| tt | 45.8 | 188.9 | 45.8 | 0.298 |
-| ss_cold | 25.6 | 64.2 | 25.6 | 0.244 |
-| ss_hot | 16.8 | 23.0 | 16.8 | 0.301 |
-| ff_hot | 63.6 | 328.9 | 63.6 | 0.340 |
+| tt | 48.3 | 186.2 | 48.3 | 0.300 |
+| ss_cold | 35.2 | 53.9 | 35.2 | 0.254 |
+| ss_hot | 16.0 | 23.9 | 16.0 | 0.300 |
+| ff_hot | 59.2 | 333.5 | 59.2 | 0.336 |
 
 These are from `signoff run signoff/goush_bias.toml -j 2` on the extracted bias. Every margin is
 worst at z = VM + 0.08 V. The schematic gives the same figures within 0.01 mV.
@@ -55,7 +57,7 @@ worst at z = VM + 0.08 V. The schematic gives the same figures within 0.01 mV.
 ## Broken bias
 
 A broken mirror fails the row. The planted fault of the configuration
-(tests/faults/layout_bias_half_mirror.patch) draws only one half of xmn2 and reads -88.5 mV at
+(tests/faults/layout_bias_half_mirror.patch) draws only one half of xmn2 and reads -88.3 mV at
 ss_hot on its extraction. The other cases below are copies of the schematic with one change, run
 with `signoff sim signoff/goush_bias.toml bias --schematic` at the four corners. A device left out
 of the drawing is caught by LVS as well.
@@ -64,13 +66,13 @@ of the drawing is caught by LVS as well.
 |---|---|---|
 | xmr missing | far below 0 (xm4 in triode) | xm4 and xm3 |
 | xmc missing | -281.1 | xm4 |
-| xmn1 missing | -99.7 | xm3 |
+| xmn1 missing | -96.4 | xm3 |
 | xmn2 missing | -281.4 | xm4 |
 | xmcp missing | -131.7 | xm3 |
-| xmn2 half (four units) | -88.5 | xm4 |
-| xmn2 doubled | -59.5 | xm3 |
-| xmc doubled | -44.3 | xm3 |
-| xmr halved | -72.8 | xm4 and xm3 |
+| xmn2 halved | -88.3 | xm4 |
+| xmn2 doubled | -57.3 | xm3 |
+| xmc doubled | -39.5 | xm3 |
+| xmr halved | -76.4 | xm4 and xm3 |
 
 ## Commands
 

@@ -172,8 +172,8 @@ plates come within a few um of y, and this floorplan keeps them 9 um or more awa
 ## Bias
 
 The bias, goush_bias, is drawn by layout/goush_bias.tcl with the same helpers, and `make layout`
-writes build/layout/goush_bias.gds. It is 44.6 um x 62.3 um (2,775 um2, goush_bias.area_um2 of
-`signoff run signoff/goush_bias.toml`), so it fits beside the amplifier's 64 um.
+writes build/layout/goush_bias.gds. It is 44.6 um x 66.3 um (2,953 um2, goush_bias.area_um2 of
+`signoff run signoff/goush_bias.toml`), about the height of the amplifier that it will sit beside.
 
 ![Bias layout](layout_bias.png)
 
@@ -181,35 +181,39 @@ writes build/layout/goush_bias.gds. It is 44.6 um x 62.3 um (2,775 um2, goush_bi
   under the PMOS row (xmr, xmc, xmr, xmcp). Every device of a row has the same orientation, with its
   gate leaving on the right. The channel between the rows carries sink, iref and vcp, vss runs
   below the NMOS row and vdd above the PMOS row. The PMOS well has three n-well ties.
-- Both mirrors are common-centroid rows of equal unit fingers, because a gradient across a pair
-  moves its ratio. The PMOS pair is xmr, xmc, xmr in 8 um units (2:1) and sets the 25 uA copy. The
-  NMOS pair is four units of xmn2, xmn1, then four more (4 um units, 8:1) and sets the current of
-  the vcp diode, which moves vcp and the headroom share of the bias note. xmr matches the
-  amplifier's m4 only by its finger width, since m4 is in the core.
+- Both mirrors are common-centroid rows, because a gradient across a pair moves its ratio. The
+  PMOS pair is xmr, xmc, xmr in equal 8 um units (2:1) and sets the 25 uA copy. The NMOS pair is xmn2
+  in two halves of two 8 um fingers with xmn1's single 4 um finger between them, and sets the
+  current of the vcp diode. Equal 4 um units would give xmn2 10 % less current, because its drain
+  sits only 0.2 V above vss, and would take the PMOS source out of saturation at ss_hot (failure
+  note on the redrawn vcp mirror). xmr matches the amplifier's m4 only by its finger width, since
+  m4 is in the core.
 - iref's capacitor (20 um x 20 um) sits right of the ring and vcp's (36 um x 36 um) above both,
   with their TopMetal1 top plates on iref and vcp. The bottom plates are vdd and are joined on
   Metal5. iref reaches its plate through a via stack at the end of its bus, and vcp rises on
   Metal4 at the left edge to its plate.
-- iref and vcp leave on Metal3 at the left edge, at y = 8.89 um and 9.49 um, with vcp above iref as
-  the core's vbp and vcp are. vss (2.2 um) and vdd (23.58 um) leave there too. The bias holds no
-  clock line, and the left edge faces the core's amplifier, away from the clock risers.
+- iref and vcp leave on Metal3 at the left edge, at y = 12.89 um and 13.49 um. These are the
+  heights of the core's vbp and vcp ports, so with both cells on one base line the two lines run
+  straight across. vss (2.2 um) and vdd (27.58 um) leave at the left edge too. The bias holds no
+  clock line, and its left edge faces the core's amplifier, away from the clock risers.
 
 | Check | Result | Run |
 |---|---|---|
 | DRC, the PDK's KLayout deck | 0 errors | `signoff run signoff/goush_bias.toml -j 2` |
 | LVS against spice/goush_bias.spice | match | same |
-| load_saturation row on the extracted bias, four corners | 16.8 mV at least (ss_hot), limit 0 mV | same (bias note) |
+| load_saturation row on the extracted bias, four corners | 16.0 mV at least (ss_hot), limit 0 mV | same (bias note) |
+| Planted half mirror (tests/faults/layout_bias_half_mirror.patch) | caught, -88.3 mV at ss_hot | same |
 | LU.b and wide-metal spacing | 0 violations | `python3 scripts/layout_rules.py build/layout/goush_bias.gds` |
 
 The extraction (`signoff extract signoff/goush_bias.toml goush_bias`, C only, read by
 `scripts/extraction_report.py --bias` in `make layout-doc`) gives the wiring of the two bias lines
-below. They include the devices' own finger metal. The schematic carried 20 fF to vss on each
+below. It includes the devices' own finger metal. The schematic carried 20 fF to vss on each line
 before the drawing.
 
 | Net | Wiring in all | to vdd | to vss | to sink | iref to vcp |
 |---|---|---|---|---|---|
-| iref (vbp) | 17.2 fF | 7.5 fF | 3.1 fF | 2.7 fF | 3.8 fF |
-| vcp | 18.9 fF | 6.0 fF | 7.3 fF | 1.8 fF | 3.8 fF |
+| iref (vbp) | 16.6 fF | 7.6 fF | 3.8 fF | 2.2 fF | 3.1 fF |
+| vcp | 18.4 fF | 6.3 fF | 7.6 fF | 1.4 fF | 3.1 fF |
 
-Both lines are held by their capacitors to vdd (0.6 pF and 1.9 pF), so their couplings to each
-other and to sink are harmless. The wiring between the bias and the core is left to the macro.
+Both lines are held to vdd by their capacitors (0.6 pF and 1.9 pF), so their coupling to each
+other and to sink does little. The wiring between the bias and the core belongs to the macro.
