@@ -110,7 +110,7 @@ faults caught: two in the clocking of the TG, the TG drawn with full contacts, a
 two units, which moves the model's noise estimate past its row. The stretch SFDR row (60 dB) and
 the power printed at every corner are missed at ss_hot and ff_hot and gate nothing.
 [signoff/pending](signoff/pending) holds no missed row. It lists the parts not built yet: the
-drawings of the clock driver and the bias, the macro, and the differential I/Q pair.
+drawing of the clock driver, the macro, and the differential I/Q pair.
 
 `make test` also builds the core's GDS from layout/ with Magic (`make layout`), checks it with our
 own LU.b and wide-metal script (`make layout-rules`), runs both configurations side by side (the
@@ -130,12 +130,12 @@ planted faults. The CPU table of each bench is in the design runs note.
 | Folder | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit a file: goush, goush_core, goush_network, goush_bootstrap, goush_amplifier, goush_bias, goush_clock |
-| layout/ | Magic Tcl scripts that draw goush_core from the kit's device generators |
+| layout/ | Magic Tcl scripts that draw goush_core and goush_bias from the kit's device generators |
 | benches/ | ngspice testbenches; the `*_input.spice` files are written by benches/stimuli.py |
 | model/ | The real-number model of the track-and-hold and its testbench (SystemVerilog, Icarus) |
 | measure/ | Measurement code (edges, held samples, spectrum, loop gain, noise shares) and the model bench's command |
 | tests/ | Tests of the measurement code (inputs in tests/cases/) and the planted faults (tests/faults/) |
 | scripts/ | The layout rule script, the extraction's wiring report and the plots of the docs |
-| signoff/ | The sign-off configurations (goush, goush_core), the locked limits and the open items |
+| signoff/ | The sign-off configurations (goush, goush_core, goush_bias), the locked limits and the open items |
 | runs/ | The crossing corners and the design-run patch for the hold switch's share |
 | doc/ | Design review table, block notes, design runs and design failures |
