@@ -344,3 +344,29 @@ Nearly all of the interface error is the bench's ADC switch. Its level-dependent
 the sample through outb, whose wiring on the extracted core is 2.7 fF beside the hold switch's
 drain. The hold switch's own charge works against it and takes 0.02 to 0.32 mV off, and it adds
 about 12 mV to the sample's offset.
+
+## Drawn bias
+
+The pedestal bench at tt (plain run) and the step bench at ss_cold, on the tree before the bias was
+drawn (473afbc, bias schematic with its 20 fF wire estimates) and with the drawn bias's extraction
+in every bench of signoff/goush.toml. Both hold the extracted core and the clock driver's
+schematic.
+
+    signoff sim signoff/goush.toml pedestal --corner tt --samples 0 -j 1 --out build/runs/base_pedestal
+    signoff sim signoff/goush.toml step --corner ss_cold -j 1 --out build/runs/base_step
+
+and the same with `--out build/runs/bias_pedestal` and `build/runs/bias_step` on the drawn bias.
+
+| Figure | Bias schematic | Drawn bias, extracted |
+|---|---|---|
+| Pedestal change, tt (mV) | 0.042 | 0.042 |
+| Offset of out, tt (mV) | 12.613 | 12.613 |
+| Interface error, tt (mV) | 0.673 | 0.673 |
+| Step settling err_mv, ss_cold (mV) | 0.459 | 0.461 |
+| Step settling err_out_mv, ss_cold (mV) | 0.460 | 0.462 |
+| close_gap, ss_cold step bench (ps) | 170.9 | 170.8 |
+| reconnect_gap, ss_cold step bench (ps) | 556.3 | 556.2 |
+
+The limits are 0.5 mV (pedestal change) and 0.68 mV (step settling). A first drawing with xmn2 in
+eight 4 um units and xmcp narrowed to 10.5 um read 0.507 mV in the same step run (failure note on
+the redrawn vcp mirror). The CPU times are not compared, because other runs shared the machine.
