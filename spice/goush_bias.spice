@@ -17,8 +17,4 @@ xmcp vcp vcp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=1 ; about nine times the casco
 * still 5 mV 4 ns into hold, which leaves about 0.13 mV on the held sample.
 xcdc vcp vdd cap_cmim w=36u l=36u
 
-* WIRING ESTIMATES
-xcw1 iref vss cparasitic c=20f
-xcw2 vcp vss cparasitic c=20f
-
 .ends goush_bias
