@@ -41,8 +41,10 @@ def source(points, comment):
 
 
 # PEDESTAL
-# Seven levels across the span, three periods each, after two settling periods.
-PEDESTAL_LEVELS = [level(0.5)] * 2 + [level(step / 6) for step in range(7) for _ in range(3)]
+# Seven levels across the span, one period each, after ten settling periods two steps below the
+# span and one period a step below it, so that every level is reached by the same 58 mV step with
+# the same step one period before it.
+PEDESTAL_LEVELS = [level(-2 / 6)] * 10 + [level(step / 6) for step in range(-1, 7)]
 
 # STEP
 # Periods 2 to 5: reference at the low level, step up, reference at the high level, step down.

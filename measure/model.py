@@ -37,8 +37,9 @@ SPECTRUM_WARMUP = 16
 SEED = 1
 
 # The pedestal bench: two periods at mid-span, then three periods at each level, the last one read.
-PEDESTAL_SETTLE = 2
-PEDESTAL_REPEAT = 3
+PEDESTAL_SETTLE = 11
+PEDESTAL_SETTLE_LEVELS = [0.258333] * 10 + [0.316667]
+PEDESTAL_REPEAT = 1
 
 CAPACITANCE_NAMES = ("vm", "i_amp", "c_island", "c2", "gm", "c_zz", "c1", "g_out", "c_oo", "c_adc")
 TG_FIELDS = 4       # level q_tg r_tg t_tg_off
@@ -160,9 +161,9 @@ def write_parameters(path, parameters):
 
 # STIMULI
 
-def pedestal_stimulus():
-    """(vin, slope) at each bypass edge of the pedestal bench's staircase."""
-    levels = [MID_LEVEL] * PEDESTAL_SETTLE + [level for level in LEVELS for _ in range(PEDESTAL_REPEAT)]
+def pedestal_stimulus(repeat=PEDESTAL_REPEAT):
+    """(vin, slope) at each bypass edge of the pedestal bench's staircase, each level repeat periods long."""
+    levels = PEDESTAL_SETTLE_LEVELS + [level for level in LEVELS for _ in range(repeat)]
     return np.array([[level, 0.0] for level in levels])
 
 
@@ -205,10 +206,10 @@ def run_model(program, parameters_path, stimulus_path, record_path, seed=SEED):
 
 # FIGURES
 
-def pedestal_curve(record):
+def pedestal_curve(record, repeat=PEDESTAL_REPEAT):
     """Held minus input at each level, read in the last period of the level as the bench reads it."""
     held = record[:, 0]
-    places = [PEDESTAL_SETTLE + PEDESTAL_REPEAT * (index + 1) - 1 for index in range(len(LEVELS))]
+    places = [PEDESTAL_SETTLE + repeat * (index + 1) - 1 for index in range(len(LEVELS))]
     return held[places] - np.array(LEVELS)
 
 

@@ -57,6 +57,15 @@ def test_ideal_model_has_no_pedestal(program, tmp_path):
     assert np.max(np.abs(model.pedestal_curve(record))) < 1e-9
 
 
+def test_equal_steps_leave_equal_offsets(program, tmp_path):
+    # With a finite gain the ADC capacitor's 58 mV step from the level below stays on out, the same
+    # at every level of the one-period staircase, so it moves the offset and not the change.
+    record = run(program, tmp_path, parameters(a_hold=500.0), model.pedestal_stimulus())
+    curve = model.pedestal_curve(record)
+    assert abs(curve.mean()) > 1e-6
+    assert np.ptp(curve) < 1e-3 * abs(curve.mean())
+
+
 def test_bypass_charge_gives_equation_one(program, tmp_path):
     # 10 fC of electrons on the island, restored by the loop, leave out 10 mV higher
     record = run(program, tmp_path, parameters(q_bypass=-10e-15), model.pedestal_stimulus())
@@ -64,10 +73,12 @@ def test_bypass_charge_gives_equation_one(program, tmp_path):
 
 
 def test_tg_charge_gives_equation_two(program, tmp_path):
+    # Three periods a level, so that the ADC capacitor's step from the level below, which a finite
+    # gain leaves on out, has gone by the third.
     values = parameters(a_hold=500.0, **{f"q_tg_{index}": -60e-15 - 1e-15 * index for index in range(1, 8)})
-    record = run(program, tmp_path, values, model.pedestal_stimulus())
+    record = run(program, tmp_path, values, model.pedestal_stimulus(repeat=3))
     expected = [miller_step(-60e-15 - 1e-15 * index, values) for index in range(1, 8)]
-    assert model.pedestal_curve(record) == pytest.approx(expected, rel=2e-3)
+    assert model.pedestal_curve(record, repeat=3) == pytest.approx(expected, rel=2e-3)
     assert expected[0] < 0 and abs(expected[0]) < 0.2e-3
 
 
