@@ -99,10 +99,11 @@ hold-share:
 	$(SIGNOFF) sim signoff/goush.toml pedestal --schematic --samples 0 --corner $(HOLD_CORNERS) --out build/runs/hold_share/goush
 	cd $(HOLD_SHARE) && $(SIGNOFF) sim signoff/goush.toml pedestal --schematic --samples 0 --corner $(HOLD_CORNERS) --out build/runs/hold_share/ideal
 
-# Shortest benches of each block at the crossings of the specification's ranges.
+# Shortest benches of each block at the crossings of the specification's ranges, on the drawn
+# leaves' extractions; the amplifier bench holds the amplifier's schematic alone.
 CROSSINGS := ss_cold,ff_cold_high,ff_hot_low,ss_hot_bcs,ff_hot_wcs,sf_low,fs_low
-crossings:
-	$(SIGNOFF) sim runs/crossings.toml func step pedestal --schematic --samples 0 --corner $(CROSSINGS) --out build/runs/crossings
+crossings: layout
+	$(SIGNOFF) sim runs/crossings.toml func step pedestal --samples 0 --corner $(CROSSINGS) -j $(JOBS) --out build/runs/crossings
 	$(SIGNOFF) sim runs/crossings.toml amplifier --schematic --corner $(CROSSINGS) --out build/runs/crossings_amplifier
 
 # func at the corners and crossings on the tracked tree and on a copy whose clock driver carries 5 fF

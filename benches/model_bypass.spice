@@ -4,7 +4,8 @@
 * microseconds, so the hold loop is closed from the bypass edge on. The first run gives the charge
 * that the bypass leaves on the island. The second adds a known charge on out, and the change of
 * out at the read point gives the hold capacitance of equation (2). The pulse is centred 70 ps
-* after the bypass edge, about where the TG's charge lands.
+* after the bypass edge, about where the TG's charge lands. The read point is 100 ps before clk
+* rises, where the pedestal bench reads out.
 
 .param level=0.55 q_inject=0 t_inject=16.3n
 
@@ -36,7 +37,7 @@ voutb outb 0 0
 iinject 0 out pulse(0 {q_inject/90p} {t_inject} 10p 10p 80p 1)
 
 .control
-save v(xcore.y) v(xcore.z) v(xcore.gate_bypass) v(out) v(hold) i(voutb)
+save v(xcore.y) v(xcore.z) v(xcore.gate_bypass) v(out) v(hold) v(clk) v(vdd) i(voutb)
 echo "# run t_read t_bypass_on t_bypass_off y_ref out_ref y_read out_read z_read q_hold" > bypass.txt
 foreach run 0 1
   if $run eq 1
@@ -49,7 +50,9 @@ foreach run 0 1
   meas tran bypass_on when drive_bypass=0.35 rise=1 td=11n
   meas tran bypass_off when drive_bypass=0.35 fall=1 td=16n
   meas tran hold_off when v(hold)=0.35 fall=1 td=21n
-  let t_read = hold_off - 100p
+  let clk_level = v(vdd)[length(v(vdd)) - 1] / 2
+  meas tran clk_rise when v(clk)=$&clk_level rise=1 td=20n
+  let t_read = clk_rise - 100p
   let t_hold_end = hold_off + 300p
   meas tran y_ref find v(xcore.y) at=16n
   meas tran out_ref find v(out) at=16n

@@ -36,7 +36,7 @@ SPECTRUM_CYCLES = odd_cycles(48.4375e6, SPECTRUM_POINTS)
 SPECTRUM_WARMUP = 16
 SEED = 1
 
-# The pedestal bench: two periods at mid-span, then three periods at each level, the last one read.
+# The pedestal bench: ten periods two steps below the span, one a step below it, then one period at each level.
 PEDESTAL_SETTLE = 11
 PEDESTAL_SETTLE_LEVELS = [0.258333] * 10 + [0.316667]
 PEDESTAL_REPEAT = 1

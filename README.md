@@ -86,7 +86,7 @@ The core is drawn: 128.9 um x 135.0 um (17,399 um2), DRC clean and LVS matched
 process, supply, temperature and passives, the review's runs (F1 to F5), the benches' time step
 and CPU time and the control case of the technique are recorded in
 [doc/design_runs.md](doc/design_runs.md). With the TG opening before the bypass, the pedestal change
-at tt rises from 0.011 mV to 0.877 mV (`make pedestal-figure`, schematic, plotted in
+at tt rises from 0.016 mV to 0.788 mV (`make pedestal-figure`, schematic, plotted in
 [doc/pedestal_control.png](doc/pedestal_control.png)).
 
 The clock driver keeps the ADC window with 5 fF of wiring added on every inner node and 10 fF

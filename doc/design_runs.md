@@ -97,6 +97,44 @@ higher than with the finest run, because the ADC switch's charge split different
 the truncation error was tightened. The kick is the peak of a glitch on vin and is resolved to
 about 0.5 mV.
 
+## Pedestal bench: settled levels in fewer periods
+
+The pedestal bench read seven levels of three periods after two settling periods (233 ns) and now
+reads seven levels of one period after eleven settling periods (183 ns), with out read 100 ps
+before clk rises instead of 100 ps before the hold switch opens (failure note on the bias's
+start-up). The reference is a scratch copy that settles for fourteen periods at the first level
+and holds each level for four periods, read at the fourth with the new read point (423 ns). All
+three run the same netlists, the extracted core of main at 9449b66 with the schematic clock
+driver and bias. The old bench's figures are CI's run at 9449b66 on this machine, the others
+`signoff sim signoff/goush.toml pedestal` in copies.
+
+| Figure | tt, old | tt, new | tt, reference | ss_cold, old | ss_cold, new | ss_cold, reference |
+|---|---|---|---|---|---|---|
+| change_mv (rows) | 0.042 | 0.015 | 0.013 | 0.109 | 0.019 | 0.020 |
+| offset_mv | 12.613 | 12.546 | 12.586 | 10.568 | 10.514 | 10.567 |
+| sample_change_mv | 0.631 | 0.627 | 0.630 | 0.655 | 0.536 | 0.531 |
+| sample_offset_mv | 21.400 | 21.360 | 21.400 | 18.109 | 18.079 | 18.131 |
+| interface_mv | 0.673 | 0.642 | 0.643 | 0.566 | 0.555 | 0.551 |
+| hold_gap_ps | 122.7 | 122 | 122 | 122.4 | 124 | 124 |
+| close_gap_ps | 258.1 | 260 | 260 | 170.8 | 170 | 170 |
+| reconnect_gap_ps | 299.9 | 300 | 299 | 557.4 | 565 | 564 |
+
+Over the 40 mismatch samples at ss_cold (`--samples 40`) the old bench read 0.026 to 0.255 mV,
+worst at sample 27, and the new one 0.014 to 0.024 mV, worst at sample 13 (0.042 mV on the old
+bench). Sample 27 reads 0.015 mV on the new bench. The reference at samples 1 to 3 (`--samples 4`,
+ss_cold) reads 0.020, 0.019 and 0.020 mV where the new bench reads 0.019, 0.019 and 0.020 mV,
+and the old one 0.134, 0.078 and 0.099 mV.
+
+The row figures move by more than the 0.01 mV that a change of periods or read point may move
+them, because the old bench's figure was mostly the bias's start-up and the next level's step
+rather than the static pedestal. Against the reference the new bench is within 0.002 mV at tt and
+ss_cold and at the three samples. The offset is 0.04 to 0.05 mV lower than the reference's, the
+part of the 58 mV step to each level that is still settling at the read, and the same at every
+level. The edge figures move by up to 8 ps (reconnect_gap at ss_cold), because the old bench's worst
+period lay in the bias's start-up, and the new bench's are within 1 ps of the reference's.
+The ADC's sample is still read after its switch opens, when the next level's step has begun, so
+sample_change_mv keeps the last level's step as the old bench did and the reference agrees.
+
 ## CPU time of CI (`make run-cost`)
 
 The CPU seconds of every simulation in the last fresh-clone CI run, read by `make run-cost` from
@@ -228,10 +266,12 @@ the TG before the bypass and so samples on the TG, from one run of the target.
 
 | Circuit | Pedestal change (mV) |
 |---|---|
-| GOUSH | 0.011 |
-| TG opening first | 0.877 |
+| GOUSH | 0.016 |
+| TG opening first | 0.788 |
 
-The Miller hold divides the input-dependent part of the pedestal by 80. The control case was
+The Miller hold divides the input-dependent part of the pedestal by 49 (the pedestal bench's
+settled levels; with the bench's earlier reading of the last period of three, 0.011 mV against
+0.877 mV). The control case was
 0.313 mV in the first cut. It grew because the TG's bootstrap now follows out: when the TG samples,
 the charge that the bootstrap's falling top plate draws comes from the sampled node and depends on
 the level.
