@@ -14,6 +14,7 @@
 
 .param state=0 vpulse=0 ipulse=0 vboost=0 iboost=0
 .param t_last=11n t_inject=30n
+.param input_step=0
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -32,7 +33,9 @@ rbypass_b bypass_b_source bypass_b 50
 rtrack track_source track 50
 rtrack_b track_b_source track_b 50
 rhold hold_source hold 50
-vsig vin_source 0 0.55
+* The first hold samples the input before its step, and the step comes early in the last track
+* phase. A full-scale input_step (0.35 V either way) holds z at an end of its range.
+vsig vin_source 0 pwl(0 {0.55-input_step/2} 7n {0.55-input_step/2} 7.1n {0.55+input_step/2})
 rvin vin_source vin 50
 
 * CIRCUIT
@@ -64,9 +67,12 @@ ibinject 0 binject pwl(0 0 {t_inject} 0 {t_inject+20p} {iboost} {t_inject+40p} 0
 vbinject binject boostb 0
 
 * ADC INPUT
+* The capacitor must hold a previous sample when its switch closes in the last hold, as in
+* operation, so the switch also closes in the first hold and opens between hold off and bypass on.
+* Left at the operating point's 0.07 V, the capacitor's charge drove z past the top of its hold range.
 * Closed from 0.65 ns into the last hold in state 0, open in state 1.
-vadcn adc_n_source 0 pwl(0 -0.5 {t_last+650p} -0.5 {t_last+750p} {(vdd+1)*(1-state)-0.5})
-vadcp adc_p_source 0 pwl(0 {vdd+0.5} {t_last+650p} {vdd+0.5} {t_last+750p} {vdd+0.5-(vdd+1)*(1-state)})
+vadcn adc_n_source 0 pwl(0 -0.5 1.65n -0.5 1.75n {vdd+0.5} 6.35n {vdd+0.5} 6.45n -0.5 {t_last+650p} -0.5 {t_last+750p} {(vdd+1)*(1-state)-0.5})
+vadcp adc_p_source 0 pwl(0 {vdd+0.5} 1.65n {vdd+0.5} 1.75n -0.5 6.35n -0.5 6.45n {vdd+0.5} {t_last+650p} {vdd+0.5} {t_last+750p} {vdd+0.5-(vdd+1)*(1-state)})
 radcn adc_n_source adc_n 50
 radcp adc_p_source adc_p 50
 xadc_n out adc_n adc_top 0 sg13_lv_nmos w=2u l=0.13u ng=1

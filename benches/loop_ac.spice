@@ -10,7 +10,8 @@
 * - In hold, y and out float. 1e9 H inductors tie y to z and out to vin. They are open from
 *   100 Hz up, where the sweep starts (1e12 H gives the same curve there). z then rests at VM.
 *   hold_shift moves it by a source in series with that inductor, to reach the hold point of
-*   another bench (the loop bench ends its hold 0.14 to 0.16 V above VM).
+*   another bench. The loop bench holds z 0.04 to 0.07 V above VM, and the func and step benches
+*   end their holds with z from VM - 0.039 V to VM + 0.135 V.
 * - In track, the bootstrapped gates have no DC point of their own and settle near vdd. A
 *   transient in the clock driver's order measures the voltage that each boost capacitor holds in
 *   track, and a source behind a 1e9 H inductor keeps it across the capacitor for the AC runs.

@@ -11,6 +11,7 @@ BAND_FLOOR = 1e-3  # injected spectrum, relative to its largest bin
 MISSING_DRIVE = 1e-6  # injection against the response it causes
 TAIL = 1 / 16  # end of the record that must have settled
 SETTLED = 0.02  # largest value in the tail, relative to the peak
+SETTLED_LEVEL = 1e-3  # V, largest swing of z over the tail of a base run
 
 
 def double_injection(voltage_ratio, current_ratio):
@@ -144,6 +145,22 @@ def gain_margin_figures(state, margins, band_end, figures, notes):
         figures[f"gm_{state}_mhz"] = margins["phase_crossover"] / 1e6
 
 
+def hold_point(hold_base, track_base):
+    """z at the end of the hold base run minus z at the end of the track base run, in mV.
+
+    In track the bypass ties z to y, so the track run's z is the amplifier's threshold point VM.
+    Each level is the mean of the record's settled tail.
+    """
+    tail = max(1, round(len(hold_base) * TAIL))
+    levels = []
+    for record, state in ((hold_base, "hold"), (track_base, "track")):
+        end = record[-tail:, VB]
+        if np.ptp(end) > SETTLED_LEVEL:
+            raise MeasureError(f"{state} base run: z moves {np.ptp(end) * 1e3:.3g} mV over the end of the record")
+        levels.append(np.mean(end))
+    return (levels[0] - levels[1]) * 1e3
+
+
 def loop_figures(states, worst=None):
     """Figures of each loop state and notes, from {state: {run: record}}.
 
@@ -151,7 +168,8 @@ def loop_figures(states, worst=None):
     loop gain at the lowest bin of the record (gain_<state>_lowest_bin_db at lowest_bin_<state>_mhz),
     which lies well above the loop's dominant pole, so it is not the DC gain. A state whose phase
     never reaches -180 degrees gets a note instead of a gain margin. worst maps a figure name to
-    the states whose smallest phase margin it gives.
+    the states whose smallest phase margin it gives. With both hold and track, hold_z_mv gives how
+    far above VM the hold state holds z.
     """
     figures, notes = {}, []
     for state, runs in states.items():
@@ -164,6 +182,9 @@ def loop_figures(states, worst=None):
         gain_margin_figures(state, margins, "the top of the resolved band", figures, notes)
         figures[f"gain_{state}_lowest_bin_db"] = margins["lowest_bin_gain"]
         figures[f"lowest_bin_{state}_mhz"] = margins["lowest_bin"] / 1e6
+
+    if "hold" in states and "track" in states:
+        figures["hold_z_mv"] = hold_point(states["hold"]["base"], states["track"]["base"])
 
     for name, members in (worst or {}).items():
         figures[name] = min(figures[f"pm_{state}_deg"] for state in members)

@@ -9,7 +9,7 @@ from scipy.optimize import brentq
 
 from measure import MeasureError
 from measure.files import read_loop, read_loop_record
-from measure.loop import double_injection, loop_figures, loop_gain, margin_figures
+from measure.loop import double_injection, hold_point, loop_figures, loop_gain, margin_figures
 from measure.post import measure_bench
 
 ROOT = Path(__file__).parent.parent
@@ -83,9 +83,14 @@ def write_state(folder, state, runs):
         np.savetxt(folder / f"loop_{state}_{name}.txt", record, fmt="%.9e")
 
 
-def write_states(folder, cbs):
+def write_states(folder, cbs, hold_shift=0.0, track_shift=0.0):
+    """Records of the four loop states, with z and za moved by the shifts in the hold and track runs."""
+    shifts = {"hold": hold_shift, "track": track_shift}
     for state, cb in zip(("hold", "track", "booster_hold", "booster_track"), cbs):
-        write_state(folder, state, records(cb))
+        runs = records(cb)
+        for record in runs:
+            record[:, [1, 2]] += shifts.get(state, 0.0)
+        write_state(folder, state, runs)
 
 
 def measure(runs):
@@ -270,6 +275,27 @@ def test_booster_worst_state(tmp_path, hold_cb, track_cb):
     assert figures["pm_booster_deg"] == pytest.approx(heavy, abs=1)
 
 
+# HOLD POINT
+
+
+@pytest.mark.parametrize("hold_shift, track_shift, expected", [(0.05, 0.0, 50.0), (0.0, 0.03, -30.0)])
+def test_hold_point(tmp_path, hold_shift, track_shift, expected):
+    write_states(tmp_path, (LIGHT_CB, HEAVY_CB, LIGHT_CB, LIGHT_CB), hold_shift, track_shift)
+    figures = measure_bench("loop", tmp_path)
+    assert figures["hold_z_mv"] == pytest.approx(expected, abs=1e-3)
+    assert figures["pm_hold_deg"] == pytest.approx(true_figures(LIGHT_CB)[0], abs=1)
+
+
+def test_hold_point_not_settled():
+    hold, track = records(LIGHT_CB)[0], records(HEAVY_CB)[0]
+    hold[-20:, 2] += 2e-3
+    with pytest.raises(MeasureError, match="hold base run: z moves 2 mV"):
+        hold_point(hold, track)
+    track[-3:, 2] -= 5e-3
+    with pytest.raises(MeasureError, match="track base run: z moves 5 mV"):
+        hold_point(records(LIGHT_CB)[0], track)
+
+
 def test_missing_gain_margin_is_a_note(tmp_path):
     states = {"hold": records(LIGHT_CB)}
     frequencies, gain = loop_gain(*states["hold"])
@@ -299,7 +325,8 @@ def test_post_loop(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     names = ["pm_{}_deg", "ugb_{}_mhz", "gm_{}_db", "gm_{}_mhz", "gain_{}_lowest_bin_db", "lowest_bin_{}_mhz"]
     states = ["hold", "track", "booster_hold", "booster_track"]
-    assert list(figures) == [name.format(state) for state in states for name in names] + ["pm_booster_deg"]
+    assert list(figures) == [name.format(state) for state in states for name in names] + ["hold_z_mv", "pm_booster_deg"]
+    assert float(figures["hold_z_mv"]) == 0
 
     hold, track = true_figures(LIGHT_CB), true_figures(HEAVY_CB)
     assert float(figures["pm_hold_deg"]) == pytest.approx(hold[0], abs=1)
