@@ -344,3 +344,29 @@ Nearly all of the interface error is the bench's ADC switch. Its level-dependent
 the sample through outb, whose wiring on the extracted core is 2.7 fF beside the hold switch's
 drain. The hold switch's own charge works against it and takes 0.02 to 0.32 mV off, and it adds
 about 12 mV to the sample's offset.
+
+## Loop bench hold point and cost
+
+The loop bench's hold state used to end with z 0.14 to 0.16 V above VM, past the top of z's hold
+range, because the ADC's capacitor had no previous sample when its switch closed (failure note
+"Loop bench held z above its hold range"). The bench now closes that switch in its first hold as
+well, so the capacitor holds the sample of the same input, and it prints z's offset from VM as
+hold_z_mv. Before is a scratch copy of the bench at 473afbc (`signoff sim` at the four corners,
+-j 2), and after is `signoff sim signoff/goush.toml loop --corner tt,ss_cold,ss_hot,ff_hot --at
+input_step=-0.35,0,0.35 -j 2` at 8f06663 (input_step=0 here). Both hold the network and amplifier schematics with the extraction's
+wiring capacitance, and the old bench's figures were read by the new post script, which adds
+hold_z_mv.
+
+| Corner | hold_z_mv before | hold_z_mv after | pm_hold_deg before / after | pm_track_deg before / after | pm_booster_deg before / after |
+|---|---|---|---|---|---|
+| tt | 157.0 | 54.4 | 85.04 / 85.26 | 84.70 / 84.68 | 70.41 / 70.40 |
+| ss_cold | 155.1 | 40.8 | 88.33 / 84.86 | 85.23 / 85.21 | 71.68 / 71.68 |
+| ss_hot | 141.9 | 41.7 | 89.97 / 87.40 | 85.53 / 85.51 | 72.20 / 72.19 |
+| ff_hot | 140.3 | 72.3 | 85.55 / 85.99 | 82.88 / 82.87 | 71.85 / 71.85 |
+
+The hold margin falls by 3.5 degrees at ss_cold and 2.6 degrees at ss_hot, where the old point
+had the least gain, and the least hold margin over the corners is now 84.86 degrees at ss_cold
+instead of 85.04 degrees at tt. pm_track and pm_booster move by 0.03 degrees or less. pm_booster
+is the booster's margin in track at every corner, and its margin in hold rises by 0.6 to 1.2
+degrees. The DC loop gain and the hold margin at both ends of z's hold range are in the amplifier note
+(Loop gain over the hold range).
