@@ -277,9 +277,9 @@ and so on), the two agree:
 | ff_hot | 0.140 | 52.6 | 640 / 638 | 85.5 / 85.5 |
 
 The loop bench's hold margin is therefore taken where the hold loop's DC gain at ss_hot is 44.0 dB
-instead of the 52.2 dB at VM. We have not traced where the bench's offset comes from, and the bench
-is unchanged. The figure in the datasheet is drawn by `make loop-figure` from the loop_ac deck at
-tt with z at VM.
+instead of the 52.2 dB at VM. The offset is traced, and the bench's hold point moved, in Loop
+bench hold point and cost below. The figure in the datasheet is drawn by `make loop-figure` from
+the loop_ac deck at tt with z at VM.
 
 ## Terminal voltages (stress bench)
 
@@ -370,3 +370,47 @@ instead of 85.04 degrees at tt. pm_track and pm_booster move by 0.03 degrees or 
 is the booster's margin in track at every corner, and its margin in hold rises by 0.6 to 1.2
 degrees. The DC loop gain and the hold margin at both ends of z's hold range are in the amplifier note
 (Loop gain over the hold range).
+
+The loop bench's CPU time was measured on one machine, an AMD EPYC (lscpu's model name, family 25,
+model 1) with 8 cores under KVM, with two simulations at a time and other simulations on the
+remaining cores. Each run's ten transients print
+ngspice's analysis time, and the table gives their sum. The runs are scratch copies of the bench
+at 8f06663 with only the named setting changed (`signoff sim` at tt and ss_cold, -j 2). The bench
+as committed runs gear with a 2 ps step ceiling and the default truncation error, and records
+each run from 25 to 60 ns with the pulses at 30 ns. The finer-step references are a 1 ps ceiling,
+trtol 1, both together, and reltol 1e-5. The last column counts the bench's 23 printed figures
+other than pm_hold_deg, pm_track_deg and pm_booster_deg that fall outside the spread of the bench
+as committed and the four references.
+
+| Setting | CPU s, tt | CPU s, ss_cold | Largest move of pm_hold, pm_track, pm_booster (deg) | Other figures outside the spread, tt / ss_cold |
+|---|---|---|---|---|
+| As committed (2 ps) | 136 | 133 | | |
+| Reference: 1 ps | 262 | 262 | 0.021 | 0 / 0 |
+| Reference: trtol 1 | 125 | 126 | 0.003 | 0 / 0 |
+| Reference: 1 ps and trtol 1 | 272 | 268 | 0.022 | 0 / 0 |
+| Reference: reltol 1e-5 | 136 | 132 | 0.004 | 0 / 0 |
+| Pulses at 20 ns, record 15 to 50 ns | 106 | 114 | 0.001 | 2 / 5 |
+| 3 ps | 82 | 83 | 0.003 | 6 / 12 |
+| 5 ps | 54 | 58 | 0.020 | 12 / 17 |
+| 5 ps and trtol 1 | 56 | 63 | 0.025 | 10 / 17 |
+| 5 ps, pulses at 20 ns | 56 | 46 | 0.023 | 10 / 18 |
+| 10 ps | 31 | 35 | 0.160 | 19 / 18 |
+| 10 ps, pulses at 20 ns | 25 | 27 | 0.159 | 19 / 18 |
+| 20 ps | 15 | 17 | 1.073 | 19 / 19 |
+| Trapezoidal, trtol 3, 2 ps | 129 | 121 | 0.003 | 1 / 8 |
+| Trapezoidal, trtol 3, 5 ps | 47 | 50 | 0.016 | 11 / 16 |
+| Trapezoidal, trtol 3, 10 ps | 28 | 28 | 0.008 | 11 / 15 |
+
+No setting is kept, and the bench is unchanged. Every setting up to 5 ps moves the three row
+figures by 0.025 degrees or less, far inside 0.5 degrees, but each one puts some other figure
+outside the references' spread. The closest is the earlier record, which saves 14 to 22 %. It puts
+ugb_track_mhz 0.03 MHz (tt) and 0.07 MHz (ss_cold) above the spread, which is 0.04 to 0.06 MHz
+wide, the booster's unity gain in track 0.07 MHz above it at ss_cold, and hold_z_mv 0.013 to
+0.016 mV below it. It reads the loops 10 ns sooner after the last switch edge, so it moves the read
+point and not the resolution. At 3 ps the gain margins' frequencies and hold_z_mv leave the spread
+first, and a 5 ps ceiling raises every unity-gain frequency by 0.15 to 0.36 MHz. At 10 ps one or
+both main loops lose their gain margin from the resolved band, and at 20 ps pm_booster moves by 0.9
+to 1.1 degrees. The cost follows the step ceiling alone: trtol 1 and reltol 1e-5 cost no more than
+the bench as committed, so its truncation error never sets the step. The main loops' gain margins
+lie at 45 to 46 GHz near the top of the resolved band, and they spread by up to 1.5 dB over the
+references themselves.
