@@ -15,9 +15,10 @@ booster's drain and the cascode gate without repeating the devices.
 ## Headroom
 
 The gain must stay at 55 dB or more while z moves from VM - 0.12 V to VM + 0.08 V in hold, which is
-the range that the plan gives for the ADC's charge and the TG's charge. On the extracted core z ends
-its holds from VM - 0.039 V to VM + 0.135 V instead (Loop gain over the hold range, below). At
-1.08 V the stack does not leave much room, and the two ends bind at different corners:
+the range that GOUSH architecture (Budgets) gives for the ADC's charge and the TG's charge. On the
+extracted core z ends its holds from VM - 0.039 V to VM + 0.135 V instead (Loop gain over the hold
+range, below). At 1.08 V the stack does not leave much room, and the two ends bind at different
+corners:
 - The low end binds at ff_hot, where VM is lowest. z then sits 0.26 V above ground, and the input
   drain and the cascode must share that.
 - The high end binds at ss_hot. z reaches 0.56 V and leaves 0.52 V for the PMOS source and its
@@ -129,12 +130,12 @@ the booster's and the cascode gate's extra current.
 ## Loop gain over the hold range
 
 On the extracted core z ends every hold between VM - 0.039 V and VM + 0.135 V. The range is 0.15 V
-wide against the plan's 0.2 V, and its ends lie 0.03 to 0.10 V above the plan's. With a repeated
-input z holds 0.035 to 0.062 V above VM, and a full-scale step into the ADC's capacitor moves it
-0.073 V either way from there. The ends come from scratch copies of the func and
-step decks that print z at the end of each hold (16 and 4 holds, `signoff sim` at the four
-corners, extracted core), with VM read as z at the end of track in the same runs. The two benches
-give the same ends within 0.2 mV.
+wide against the 0.2 V of the architecture's budget, and its ends lie 0.03 to 0.10 V above those.
+With a repeated input z holds 0.035 to 0.062 V above VM, and a full-scale step into the ADC's
+capacitor moves it 0.073 V either way from there. The ends come from scratch copies of the func and
+step decks that print z at the end of each hold (16 and 4 holds, `signoff sim` at the four corners,
+extracted core), with VM read as z at the end of track in the same runs. The two benches give the
+same ends within 0.2 mV.
 
 | Corner | VM (V) | z at the end of hold, from VM (V) | Repeated input, from VM (V) |
 |---|---|---|---|
@@ -145,14 +146,13 @@ give the same ends within 0.2 mV.
 
 The loop bench holds z inside that range, because the ADC's capacitor keeps the sample of its first
 hold, and it prints the offset as hold_z_mv. Its input_step parameter steps the input between the
-bench's two holds, and a full-scale step (-0.35 or +0.35 V) holds z near an end, within 16 mV of
-the func and step benches' ends since its switch edges come from bench sources. The loop_ac deck
-reaches the ends exactly with hold_shift. Both decks hold the network and amplifier schematics with
-the extraction's wiring capacitance. The runs are
-`signoff sim signoff/goush.toml loop_ac --corner C --at hold_shift=LOW,0,MID,HIGH` at each corner C, with
-the ends of the table above and MID the loop bench's hold_z_mv, and
-`signoff sim signoff/goush.toml loop --corner tt,ss_cold,ss_hot,ff_hot --at input_step=-0.35,0,0.35 -j 2`,
-both at commit 8f06663.
+bench's two holds, and a full-scale step (-0.35 or +0.35 V) holds z near an end, within 16 mV of the
+func and step benches' ends since its switch edges come from bench sources. The loop_ac deck reaches
+the ends exactly with hold_shift. Both decks hold the network and amplifier schematics with the
+extraction's wiring capacitance. The runs are `signoff sim signoff/goush.toml loop_ac --corner C
+--at hold_shift=LOW,0,MID,HIGH` at each corner C, with the ends of the table above and MID the loop
+bench's hold_z_mv, and `signoff sim signoff/goush.toml loop --corner tt,ss_cold,ss_hot,ff_hot --at
+input_step=-0.35,0,0.35 -j 2`, both at commit 8f06663.
 
 | Corner | Point | z from VM (V) | DC loop gain, loop_ac (dB) | pm_hold, loop_ac (deg) | pm_hold, loop bench (deg) | z from VM, loop bench (V) |
 |---|---|---|---|---|---|---|
@@ -169,16 +169,16 @@ both at commit 8f06663.
 | ff_hot | bench point | +0.072 | 52.1 | 86.0 | 86.0 | +0.072 |
 | ff_hot | high end | +0.135 | 52.5 | 85.6 | 85.7 | +0.149 |
 
-The plan asks for 55 dB over the hold range. The DC loop gain meets it only at tt (55.3 dB at both
-ends). It misses at both ends at ss_cold (53.1 and 49.9 dB), ss_hot (52.4 and 47.3 dB) and ff_hot
-(51.1 and 52.5 dB), by 7.7 dB at worst at the high end at ss_hot, and at VM it is already 53.1,
-52.2 and 51.4 dB at those corners (hold_shift=0). The loop gain is the amplifier's gain times the
-feedback factor from z back to the island, so it lies below the amplifier's own gain. A scratch
-copy of the amplifier bench with its offsets set to the ends above (`signoff sim` at the four
-corners, amplifier schematic alone) gives the amplifier's gain at the low and high ends as 66.7 and
-65.4 dB (tt), 64.1 and 58.0 dB (ss_cold), 62.1 and 54.4 dB (ss_hot) and 62.8 and 63.8 dB (ff_hot).
-That gain misses 55 dB only at the high end at ss_hot, by 0.6 dB. The hold margin stays at 84.7
-degrees or more over the range, and it is highest where the gain is lowest.
+GOUSH architecture (Budgets) asks for 55 dB over the hold range. The DC loop gain meets it only at
+tt (55.3 dB at both ends). It misses at both ends at ss_cold (53.1 and 49.9 dB), ss_hot (52.4 and
+47.3 dB) and ff_hot (51.1 and 52.5 dB), by 7.7 dB at worst at the high end at ss_hot, and at VM it
+is already 53.1, 52.2 and 51.4 dB at those corners (hold_shift=0). The loop gain is the amplifier's
+gain times the feedback factor from z back to the island, so it lies below the amplifier's own gain.
+A scratch copy of the amplifier bench with its offsets set to the ends above (`signoff sim` at the
+four corners, amplifier schematic alone) gives the amplifier's gain at the low and high ends as 66.7
+and 65.4 dB (tt), 64.1 and 58.0 dB (ss_cold), 62.1 and 54.4 dB (ss_hot) and 62.8 and 63.8 dB
+(ff_hot). That gain misses 55 dB only at the high end at ss_hot, by 0.6 dB. The hold margin stays at
+84.7 degrees or more over the range, and it is highest where the gain is lowest.
 
 ## Commands
 

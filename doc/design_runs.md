@@ -348,14 +348,14 @@ about 12 mV to the sample's offset.
 ## Loop bench hold point and cost
 
 The loop bench's hold state used to end with z 0.14 to 0.16 V above VM, past the top of z's hold
-range, because the ADC's capacitor had no previous sample when its switch closed (failure note
-"Loop bench held z above its hold range"). The bench now closes that switch in its first hold as
-well, so the capacitor holds the sample of the same input, and it prints z's offset from VM as
-hold_z_mv. Before is a scratch copy of the bench at 473afbc (`signoff sim` at the four corners,
--j 2), and after is `signoff sim signoff/goush.toml loop --corner tt,ss_cold,ss_hot,ff_hot --at
-input_step=-0.35,0,0.35 -j 2` at 8f06663 (input_step=0 here). Both hold the network and amplifier schematics with the extraction's
-wiring capacitance, and the old bench's figures were read by the new post script, which adds
-hold_z_mv.
+range, because the ADC's capacitor had no previous sample when its switch closed (failure note "Loop
+bench held z above its hold range"). The bench now closes that switch in its first hold as well, so
+the capacitor holds the sample of the same input, and it prints z's offset from VM as hold_z_mv.
+Before is a scratch copy of the bench at 473afbc (`signoff sim` at the four corners, -j 2), and
+after is `signoff sim signoff/goush.toml loop --corner tt,ss_cold,ss_hot,ff_hot --at
+input_step=-0.35,0,0.35 -j 2` at 8f06663 (input_step=0 here). Both hold the network and amplifier
+schematics with the extraction's wiring capacitance, and the old bench's figures were read by the
+new post script, which adds hold_z_mv.
 
 | Corner | hold_z_mv before | hold_z_mv after | pm_hold_deg before / after | pm_track_deg before / after | pm_booster_deg before / after |
 |---|---|---|---|---|---|
@@ -364,12 +364,12 @@ hold_z_mv.
 | ss_hot | 141.9 | 41.7 | 89.97 / 87.40 | 85.53 / 85.51 | 72.20 / 72.19 |
 | ff_hot | 140.3 | 72.3 | 85.55 / 85.99 | 82.88 / 82.87 | 71.85 / 71.85 |
 
-The hold margin falls by 3.5 degrees at ss_cold and 2.6 degrees at ss_hot, where the old point
-had the least gain, and the least hold margin over the corners is now 84.86 degrees at ss_cold
-instead of 85.04 degrees at tt. pm_track and pm_booster move by 0.03 degrees or less. pm_booster
-is the booster's margin in track at every corner, and its margin in hold rises by 0.6 to 1.2
-degrees. The DC loop gain and the hold margin at both ends of z's hold range are in the amplifier note
-(Loop gain over the hold range).
+The hold margin falls by 3.5 degrees at ss_cold and 2.6 degrees at ss_hot, where the old point had
+the least gain, and the least hold margin over the corners is now 84.86 degrees at ss_cold instead
+of 85.04 degrees at tt. pm_track and pm_booster move by 0.03 degrees or less. pm_booster is the
+booster's margin in track at every corner, and its margin in hold rises by 0.6 to 1.2 degrees. The
+DC loop gain and the hold margin at both ends of z's hold range are in the amplifier note (Loop gain
+over the hold range).
 
 The loop bench's CPU time was measured on one machine, an AMD EPYC (lscpu's model name, family 25,
 model 1) with 8 cores under KVM, with two simulations at a time and other simulations on the
@@ -393,8 +393,10 @@ as committed and the four references.
 | 3 ps | 82 | 83 | 0.003 | 6 / 12 |
 | 5 ps | 54 | 58 | 0.020 | 12 / 17 |
 | 5 ps and trtol 1 | 56 | 63 | 0.025 | 10 / 17 |
+| 5 ps and trtol 0.2 | 51 | 51 | 0.022 | 14 / 17 |
 | 5 ps, pulses at 20 ns | 56 | 46 | 0.023 | 10 / 18 |
 | 10 ps | 31 | 35 | 0.160 | 19 / 18 |
+| 10 ps and trtol 0.1 | 33 | 34 | 0.219 | 18 / 18 |
 | 10 ps, pulses at 20 ns | 25 | 27 | 0.159 | 19 / 18 |
 | 20 ps | 15 | 17 | 1.073 | 19 / 19 |
 | Trapezoidal, trtol 3, 2 ps | 129 | 121 | 0.003 | 1 / 8 |
@@ -411,6 +413,8 @@ point and not the resolution. At 3 ps the gain margins' frequencies and hold_z_m
 first, and a 5 ps ceiling raises every unity-gain frequency by 0.15 to 0.36 MHz. At 10 ps one or
 both main loops lose their gain margin from the resolved band, and at 20 ps pm_booster moves by 0.9
 to 1.1 degrees. The cost follows the step ceiling alone: trtol 1 and reltol 1e-5 cost no more than
-the bench as committed, so its truncation error never sets the step. The main loops' gain margins
+the bench as committed, so its truncation error never sets the step, and a tighter truncation
+error under a longer ceiling (trtol 0.2 at 5 ps, 0.1 at 10 ps) moves the figures as far as the
+longer ceiling alone. The main loops' gain margins
 lie at 45 to 46 GHz near the top of the resolved band, and they spread by up to 1.5 dB over the
 references themselves.
