@@ -134,10 +134,10 @@ wide against the 0.2 V of the architecture's budget, and its ends lie 0.03 to 0.
 With a repeated input z holds 0.035 to 0.062 V above VM, and a full-scale step into the ADC's
 capacitor moves it 0.073 V either way from there. The ends come from scratch copies of the func and
 step decks that print z at the end of each hold (16 and 4 holds, `signoff sim` at the four corners,
-extracted core), with VM read as z at the end of track in the same runs. The two benches give the
-same ends within 0.2 mV.
+extracted core), with VM read as z at the end of track in the step runs. The two benches give the
+same ends within 0.2 mV, and the loop bench's track state gives the same VM within 0.6 mV.
 
-| Corner | VM (V) | z at the end of hold, from VM (V) | Repeated input, from VM (V) |
+| Corner | VM (V) | z at the end of hold, from VM (V) | Repeated input (step bench's 0.375 and 0.725 V), from VM (V) |
 |---|---|---|---|
 | tt | 0.459 | -0.030 to +0.123 | +0.044 to +0.050 |
 | ss_cold | 0.545 | -0.039 to +0.113 | +0.035 to +0.040 |
