@@ -77,7 +77,7 @@ extracted core. The bench writes them to goush.params in its run folder.
 | q_hold | hold switch's charge into the ADC capacitor's bottom plate | model_bypass: current into outb's source at the hold switch's turn-off | -4.60 fC |
 | noise_frozen | rms of out - (C_I / C2) y in track | model_noise: .noise | 75.9 uV |
 | noise_hold | rms of out in hold, ADC capacitor on | model_noise: .noise | 79.3 uV |
-| r_source, t_track, t_settle | 50 ohm source, bypass on to off, ADC switch closing to the read point | the benches' timing, model_bypass | 50 ohm, 4.40 ns, 4.41 ns |
+| r_source, t_track, t_settle | 50 ohm source, bypass on to off, ADC switch closing to the read point (100 ps before clk rises, as in the pedestal bench) | the benches' timing, model_bypass | 50 ohm, 4.40 ns, 4.41 ns |
 
 The DC gain of the amplifier (gm over the output conductance, both at 100 kHz) is 2147 at tt. The
 gain at the read point is lower because the cascode's booster and the bias recover slowly from
