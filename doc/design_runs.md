@@ -123,12 +123,14 @@ Over the 40 mismatch samples at ss_cold (`--samples 40`) the old bench read 0.02
 worst at sample 27, and the new one 0.014 to 0.024 mV, worst at sample 13 (0.042 mV on the old
 bench). Sample 27 reads 0.015 mV on the new bench. The reference at samples 1 to 3 (`--samples 4`,
 ss_cold) reads 0.020, 0.019 and 0.020 mV where the new bench reads 0.019, 0.019 and 0.020 mV,
-and the old one 0.134, 0.078 and 0.099 mV.
+and the old one 0.134, 0.078 and 0.099 mV. At ss_hot and ff_hot the new bench reads 0.027 and
+0.023 mV, the reference 0.024 and 0.021 mV, and the old bench 0.042 and 0.071 mV (the new bench's
+runs there hold the drawn bias's extraction, the reference's the schematic bias).
 
 The row figures move by more than the 0.01 mV that a change of periods or read point may move
 them, because the old bench's figure was mostly the bias's start-up and the next level's step
 rather than the static pedestal. Against the reference the new bench is within 0.002 mV at tt and
-ss_cold and at the three samples. The offset is 0.04 to 0.05 mV lower than the reference's, the
+ss_cold and at the three samples, and within 0.003 mV at ss_hot and ff_hot. The offset is 0.04 to 0.05 mV lower than the reference's, the
 part of the 58 mV step to each level that is still settling at the read, and the same at every
 level. The edge figures move by up to 8 ps (reconnect_gap at ss_cold), because the old bench's worst
 period lay in the bias's start-up, and the new bench's are within 1 ps of the reference's.
