@@ -296,3 +296,52 @@ in signoff/pending as clock_layout, bias_layout and macro.
        window was measured with.
      - Each line's wiring from the macro's extraction in the layout note.
      - Open: the macro is not built (macro).
+
+Review of the CI and clock work
+-------------------------------
+
+GOUSH was reviewed after the clock driver was made robust to its wiring and CI was sped up, with a
+fresh-clone run of main at 9449b66 on a slower machine beside the landed run (H1 to H3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 18 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - State now
+   * - H1
+     - CI's budget in CPU seconds depends on the machine: the same commit took 6,562 and 13,408
+       CPU-s on two machines with the same figures, and a 2-core machine of the slower kind would
+       need about 115 minutes, before the drawn leaves add their extraction.
+     - high
+     - The budget is a ratio on one machine, at most 80 % of main at 9449b66. The pedestal bench
+       reads settled levels in 183 ns instead of 233 ns (failure note on the bias's start-up), and
+       tg_opens_first is aimed at function_tt, one run at tt instead of four pedestal runs.
+     - Both fresh-clone CPU tables from this machine and the pedestal bench's before-and-after
+       table with its settled reference (design runs, "CI's cost").
+     - H1_STATE
+   * - H2
+     - In the loop bench's hold state z ended 0.14 to 0.16 V above VM, outside the range that the
+       circuit reaches, so pm_hold was read at a point of lower gain.
+     - medium
+     - The bench's ADC capacitor holds a previous sample, so hold ends where the circuit holds
+       (failure note on the loop bench's hold point). The amplifier note gives the DC loop gain
+       and pm_hold at both ends of z's real hold range.
+     - pm_hold at every corner in CI; loop_ac and the loop bench at both ends of the range
+       (amplifier note).
+     - Met for pm_hold: 84.7 deg or more over the range. z holds between VM - 0.039 V and
+       VM + 0.135 V on the extracted core, and the DC loop gain there is 55.3 dB at tt but 47.3 to
+       53.1 dB at the other corners, below the plan's 55 dB, which is written down in the
+       amplifier note and moves no row.
+   * - H3
+     - With the design run's wiring the bypass turned off 251 ps after clk fell at ss_hot, past the
+       plan's 250 ps, and the CPU table merged the two configurations' pedestal runs.
+     - low
+     - The drawn driver keeps the bypass-off edge inside the plan; the CPU table keeps each
+       configuration apart.
+     - func on the drawn driver's extraction (clock note); ``make run-cost``.
+     - H3_STATE
