@@ -2,6 +2,7 @@ GOUSH clock driver testbench
 
 .include ../spice/goush_clock.spice
 .include ../spice/goush_bias.spice
+.include ../spice/goush_bootstrap.spice
 
 * SUPPLY, REFERENCE AND CLOCK
 * The 50 ohm resistor is the outside source's impedance. The clock's supply has its own sense
@@ -18,9 +19,11 @@ xbias iref vcp vdd vss goush_bias
 xclock clk track track_b bypass bypass_b hold iref vdd_clock vss goush_clock
 
 * SWITCH NETWORK GATES
-* The gates that each output drives in goush_network and goush_bootstrap, with the same sizes.
-* Sources and drains sit on a rail (the TG PMOS on mid-span), which slightly overstates the
-* bootstrap devices whose sources move.
+* The gates that each output drives in goush_network and the TG's goush_bootstrap, with the same
+* sizes. Sources and drains sit on a rail (the TG PMOS on mid-span), which slightly overstates the
+* bootstrap devices whose sources move. The bypass outputs drive the bypass bootstrap itself, with
+* the bypass switch's gate on it and z held near VM, so the window reads the bypass as the func
+* bench does.
 vlevel level 0 0.55
 xtrack_release vdd_clock track vdd_clock vdd_clock sg13_lv_pmos w=3.2u l=0.13u          ; XMrelease, TG bootstrap
 xtrack_start vss track vss vss sg13_lv_nmos w=2.8u l=0.13u                             ; XMstart, TG bootstrap
@@ -28,14 +31,22 @@ xtrack_precharge vss track vss vss sg13_lv_nmos w=40u l=0.13u ng=5              
 xtrack_b_tg level track_b level vdd_clock sg13_lv_pmos w=12u l=0.13u ng=2               ; TG PMOS
 xtrack_b_keeper vdd_clock track_b vdd_clock vdd_clock sg13_lv_pmos w=2.8u l=0.13u      ; XMkeeper, TG bootstrap
 xtrack_b_discharge vss track_b vss vss sg13_lv_nmos w=20u l=0.13u ng=3                 ; XMdischarge, TG bootstrap
-xbypass_release vdd_clock bypass vdd_clock vdd_clock sg13_lv_pmos w=3.2u l=0.13u        ; XMrelease, bypass bootstrap
-xbypass_start vss bypass vss vss sg13_lv_nmos w=2.8u l=0.13u                           ; XMstart, bypass bootstrap
-xbypass_precharge vss bypass vss vss sg13_lv_nmos w=40u l=0.13u ng=5                   ; XMprecharge, bypass bootstrap
-xbypass_b_keeper vdd_clock bypass_b vdd_clock vdd_clock sg13_lv_pmos w=2.8u l=0.13u    ; XMkeeper, bypass bootstrap
-xbypass_b_discharge vss bypass_b vss vss sg13_lv_nmos w=20u l=0.13u ng=3               ; XMdischarge, bypass bootstrap
 xhold_switch vss hold vss vss sg13_lv_nmos w=6u l=0.13u                                ; hold switch
 xhold_reset_tg vss hold vss vss sg13_lv_nmos w=16u l=0.13u ng=2                        ; XMreset, TG bootstrap
-xhold_reset_bypass vss hold vss vss sg13_lv_nmos w=16u l=0.13u ng=2                    ; XMreset, bypass bootstrap
+vz z 0 0.5
+xboot_bypass z gate_bypass bypass bypass_b hold vdd vss goush_bootstrap                      ; on vdd, so power_uw stays the driver's
+xbypass_switch z gate_bypass z vss sg13_lv_nmos w=14u l=0.13u ng=2                      ; bypass switch, drain and source on z
+
+* ADC SWITCH GATE
+* Timed from the clock source as in the whole-circuit bench: it closes adc_close after clk begins
+* to fall and opens adc_open after it begins to rise, 0.5 V beyond the rails. Its gate is read
+* against the bottom of the input span, where the func bench's ADC edges are earliest to close and
+* latest to open.
+.param adc_close=0.65n adc_open=0.45n
+vadcn adc_n_source 0 pulse({-0.5} {vdd+0.5} {6n+adc_close} 100p 100p {5n-adc_close+adc_open-100p} 10n)
+radcn adc_n_source adc_n 50
+vspan_low span_low 0 0.375
+xadc_n span_low adc_n span_low vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 .control
 tran 2p 42n
@@ -143,6 +154,58 @@ echo "bias_power_uw = $&bias_power_uw"
 echo "vbp_ripple_mv = $&vbp_ripple_mv"
 echo "vcp_ripple_mv = $&vcp_ripple_mv"
 echo "ramp_bias_ripple_mv = $&ramp_bias_ripple_mv"
+
+* SWITCH EDGES OF THE SECOND AND THIRD PERIODS
+* Read at the func bench's thresholds: the bypass switch's and the ADC's gates and hold 0.35 V
+* above their sources, the TG's PMOS at the top of the span. The TG's NMOS has no bootstrap here,
+* so track is read at 0.35 V, where its bootstrap's input devices stop or start.
+let drive_bypass = v(gate_bypass) - v(z)
+let drive_tg_p = 0.725 - v(track_b)
+let drive_adc = v(adc_n) - v(span_low)
+echo "# period name time" > clock_edges.txt
+let period = 1
+while period < 3
+  let fall_count = period + 1
+  * A failed measure keeps the name's old value, so each edge starts at -1 s and a missing one
+  * breaks the order.
+  let clk_fall = -1
+  let bypass_off = -1
+  let track_off = -1
+  let tg_off_p = -1
+  let hold_on = -1
+  let adc_close = -1
+  let clk_rise = -1
+  let hold_off = -1
+  let adc_open = -1
+  let bypass_on = -1
+  let track_on = -1
+  let tg_on_p = -1
+  meas tran clk_fall when v(clk)=$&half fall=$&fall_count
+  meas tran bypass_off when drive_bypass=0.35 fall=1 td=$&clk_fall
+  meas tran track_off when v(track)=0.35 fall=1 td=$&clk_fall
+  meas tran tg_off_p when drive_tg_p=0.35 fall=1 td=$&clk_fall
+  meas tran hold_on when v(hold)=0.35 rise=1 td=$&clk_fall
+  meas tran adc_close when drive_adc=0.35 rise=1 td=$&clk_fall
+  meas tran clk_rise when v(clk)=$&half rise=1 td=$&clk_fall
+  meas tran hold_off when v(hold)=0.35 fall=1 td=$&clk_rise
+  meas tran adc_open when drive_adc=0.35 fall=1 td=$&clk_rise
+  meas tran bypass_on when drive_bypass=0.35 rise=1 td=$&clk_rise
+  meas tran track_on when v(track)=0.35 rise=1 td=$&clk_rise
+  meas tran tg_on_p when drive_tg_p=0.35 rise=1 td=$&clk_rise
+  echo "$&period clk_fall $&clk_fall" >> clock_edges.txt
+  echo "$&period bypass_off $&bypass_off" >> clock_edges.txt
+  echo "$&period track_off $&track_off" >> clock_edges.txt
+  echo "$&period tg_off_p $&tg_off_p" >> clock_edges.txt
+  echo "$&period hold_on $&hold_on" >> clock_edges.txt
+  echo "$&period adc_close $&adc_close" >> clock_edges.txt
+  echo "$&period clk_rise $&clk_rise" >> clock_edges.txt
+  echo "$&period hold_off $&hold_off" >> clock_edges.txt
+  echo "$&period adc_open $&adc_open" >> clock_edges.txt
+  echo "$&period bypass_on $&bypass_on" >> clock_edges.txt
+  echo "$&period track_on $&track_on" >> clock_edges.txt
+  echo "$&period tg_on_p $&tg_on_p" >> clock_edges.txt
+  let period = period + 1
+end
 
 * TERMINAL STRESS AND NODE RANGE OVER THE WHOLE RUN
 * Each device is name, drain, gate, source, bulk. A capacitor is listed as plus, plus, minus,

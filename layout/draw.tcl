@@ -57,16 +57,29 @@ proc via {bottom top x y {cuts 1}} {
 }
 
 # CHANNELS AND BUSES
-# A channel is a stack of horizontal metal3 buses, one net each, 0.6 um apart from the base up.
+# A channel is a stack of horizontal metal3 buses, 0.6 um apart from the base up. A track may hold
+# several nets whose buses do not overlap, given as one list. A net listed in draw::metal1 as
+# channel,net has its bus on metal1 instead, reached from metal2 by via1.
+namespace eval draw {variable metal1 {}}
+
 proc channel {name base nets} {
     set draw::channel_base($name) $base
     set draw::channel_nets($name) $nets
 }
 
 proc bus_y {chan net} {
-    set index [lsearch -exact $draw::channel_nets($chan) $net]
-    if {$index < 0} {error "net $net has no bus in channel $chan"}
-    return [expr {$draw::channel_base($chan) + 0.6 * $index}]
+    set index 0
+    foreach track $draw::channel_nets($chan) {
+        if {[lsearch -exact $track $net] >= 0} {
+            return [expr {$draw::channel_base($chan) + 0.6 * $index}]
+        }
+        incr index
+    }
+    error "net $net has no bus in channel $chan"
+}
+
+proc bus_layer {chan net} {
+    return [expr {[lsearch -exact $draw::metal1 $chan,$net] >= 0 ? "metal1" : "metal3"}]
 }
 
 proc bus_reach {chan net x} {
@@ -78,7 +91,7 @@ proc buses_paint {} {
         lassign [split $key ,] chan net
         set xs [lsort -real $draw::bus_span($key)]
         set y [bus_y $chan $net]
-        rect metal3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] \
+        rect [bus_layer $chan $net] [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.15}] \
             [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.15}]
     }
     array unset draw::bus_span
@@ -90,7 +103,11 @@ proc drop {x y net chan} {
     set low [expr {min($y, $bus) - 0.145}]
     set high [expr {max($y, $bus) + 0.145}]
     rect metal2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
-    via 2 3 $x $bus
+    if {[bus_layer $chan $net] eq "metal1"} {
+        via 1 2 $x $bus
+    } else {
+        via 2 3 $x $bus
+    }
     bus_reach $chan $net $x
 }
 

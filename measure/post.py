@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError, files
+from measure.clock import read_clock_edges, window_figures
 from measure.edges import edge_gaps
 from measure.figures import func_figures, pedestal_figures, spectrum_figures, step_figures
 from measure.loop import loop_figures
@@ -27,14 +28,16 @@ BENCHES = {
     "loop_ac": lambda folder: loop_ac_figures({state: files.read_loop_ac(folder, state) for state in LOOP_AC_STATES}),
     "noise": lambda folder: noise_figures(
         {state: read_noise(folder / f"noise_{state}.txt") for state in NOISE_STATES}),
+    "clock": lambda folder: window_figures(read_clock_edges(folder / "clock_edges.txt")),
     "stress": lambda folder: stress_figures(
         read_devices(folder / "listing.txt"), read_voltages(folder / "stress.raw")),
 }
 
 # The loop benches break the feedback path, the noise bench is a small-signal run and the stress
-# bench reads every node instead, so none of them writes an edges.txt. The pedestal curve is drawn
+# bench reads every node instead, so none of them writes an edges.txt. The clock bench holds no
+# core and writes its own edges. The pedestal curve is drawn
 # for copies with their edges out of order too.
-WITHOUT_EDGES = {"loop", "loop_ac", "noise", "pedestal_curve", "stress"}
+WITHOUT_EDGES = {"loop", "loop_ac", "noise", "pedestal_curve", "stress", "clock"}
 
 # These benches give (figures, comment lines). The comments name what the figures measure, or say
 # why a figure is missing.

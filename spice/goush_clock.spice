@@ -94,11 +94,4 @@ xhold_stack_clear hold_stack clk vss vss sg13_lv_nmos w=1u l=0.13u              
 xhold_n hold hold_off vss vss sg13_lv_nmos w=11u l=0.13u ng=2                             ; hold switch and both bootstrap resets off within 250 ps at ss_hot
 xhold_p hold hold_off vdd vdd sg13_lv_pmos w=22u l=0.13u ng=5                             ; hold switch and both bootstrap resets in under 50 ps at ss_hot
 
-* WIRE LOADS
-xtrack_wire track vss cparasitic c=10f                                                    ; estimated route to the switches
-xtrack_b_wire track_b vss cparasitic c=10f                                                ; estimated route to the switches
-xbypass_wire bypass vss cparasitic c=10f                                                  ; estimated route to the switches
-xbypass_b_wire bypass_b vss cparasitic c=10f                                              ; estimated route to the switches
-xhold_wire hold vss cparasitic c=10f                                                      ; estimated route to the switches
-
 .ends goush_clock
