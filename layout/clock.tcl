@@ -55,6 +55,7 @@ proc tie_strip {chan name x1 x2} {
 
 # Metal4 through the buses of one net in several channels
 proc riser {x net chans} {
+    lappend ::riser_xs $x
     set ys {}
     foreach chan $chans {
         lappend ys [bus_y $chan $net]
@@ -90,6 +91,7 @@ proc mim {cell size stack_x stack_y bottom axis offset ground_x ring_y} {
 
 proc clock_driver {} {
     begin_cell goush_clock
+    set ::riser_xs {}
     set left 0.5
     set x0 2.5
 
@@ -98,11 +100,11 @@ proc clock_driver {} {
     set half 3.0
     set gap 1.3
     set rows {
-        hold {hold_enable clk clock_b vss_a hold_stack vss_b} {vss_c hold_off vdd hold vss_d}
-        ramp {clk clock_b track_det track_late2 vbp vss_a ramp_bias vss_b {bypass_ramp_tail track_tail hold_tail} vss_c}
+        hold {clk vss_c clock_b hold_enable vss_a hold_stack vss_b} {vss_c hold_off vdd hold vss_d}
+        ramp {clk vss_d clock_b track_det vbp track_late2 vss_a ramp_bias vss_b {bypass_ramp_tail track_tail hold_tail} vss_c}
              {vdd vss_a {bypass_ramp track_ramp hold_ramp} vss_b clock_late track_det hold_enable track_reset}
         bypass {clk clock_late vss_a bypass_stack vss_b} {vdd bypass_off bypass_on bypass_pass vss_a bypass bypass_b clock_b vss_b}
-        track {clk bypass_off vss_a track_det_stack vss_b} {vdd track_late1 track_late2 track_late3 track_det track_pass track_on vss_a track track_b vss_b}
+        track {clk bypass_off vss_a track_det_stack vss_b} {vdd track_late1 track_late2 track_late3 track_det vss_c track_pass track_on vss_a track track_b vss_b}
     }
     set base 2.0
     foreach {row lo_nets hi_nets} $rows {
@@ -241,7 +243,7 @@ proc clock_driver {} {
     riser [expr {$late_x + 0.9}] clock_late {r_hi b_lo}
     riser [expr {$enable_x + 0.9}] hold_enable {r_hi h_lo}
     riser [expr {$ramp_x(hold) - 0.3}] track_det {r_lo r_hi t_hi}
-    riser [expr {$ramp_x(hold) - 0.9}] track_late2 {r_lo t_hi}
+    riser [expr {$ramp_x(track) + 12.0}] track_late2 {r_lo t_hi}
     riser [expr {$ramp_x(track) + 0.3}] clock_b {h_lo r_lo b_hi}
     riser [expr {$x0 + 0.3}] bypass_off {b_hi t_lo}
 
@@ -270,7 +272,8 @@ proc clock_driver {} {
         mim $cell $size $stack_x $stack_y $layer $axis $offset $ground_x $ring_y
     }
     # The bias capacitor lies left of the ring, so its tab turns along the ring's corner.
-    rect metal5 -2.0 3.6 0.85 4.4
+    set plate_edge [expr {[bus_y r_lo ramp_bias] - 33 / 2.0 - 0.3}]
+    rect metal5 -2.0 [expr {$plate_edge - 0.35}] 0.85 [expr {$plate_edge + 0.8}]
 
     # SUBSTRATE TIES AND RING
     foreach chan {h_lo h_hi r_lo r_hi b_lo b_hi t_lo t_hi} {
@@ -320,7 +323,7 @@ proc channel_span {chan} {
 
 # First x at or right of x that no drop or riser of the channel comes within 0.8 um of
 proc free_x {chan x} {
-    set used {}
+    set used $::riser_xs
     foreach key [array names draw::bus_span $chan,*] {
         set used [concat $used $draw::bus_span($key)]
     }
