@@ -103,8 +103,8 @@ proc clock_driver {} {
         hold {clk vss_c clock_b hold_enable vss_a hold_stack vss_b} {vss_c hold_off vdd hold vss_d}
         ramp {clk vss_d clock_b track_det vbp track_late2 vss_a ramp_bias vss_b {bypass_ramp_tail track_tail hold_tail} vss_c}
              {vdd vss_a {bypass_ramp track_ramp hold_ramp} vss_b clock_late track_det hold_enable track_reset}
-        bypass {clk clock_late vss_a bypass_stack vss_b} {vdd bypass_off bypass_on bypass_pass vss_a bypass bypass_b clock_b vss_b}
-        track {clk bypass_off vss_a track_det_stack vss_b} {vdd track_late1 track_late2 track_late3 track_det vss_c track_pass track_on vss_a track track_b vss_b}
+        bypass {clk clock_late vss_a bypass_stack vss_b vdd} {vdd gap_a bypass_off gap_b bypass_pass gap_c bypass_on vss_a bypass gap_d bypass_b clock_b vss_b}
+        track {clk gap_a bypass_off vss_a track_det_stack vss_b} {vdd track_late1 track_late2 track_late3 track_det vss_c track_pass track_on vss_a track track_b vss_b}
     }
     set base 2.0
     foreach {row lo_nets hi_nets} $rows {
@@ -196,7 +196,9 @@ proc clock_driver {} {
     device cursor bypass_pass_n sg13_lv_nmos 3 0.13 2 $y {bypass_pass b_hi} {bypass_off b_hi} {vdd b_hi right}
     device cursor bypass_off_clk_n sg13_lv_nmos 4.8 0.13 3 $y {bypass_stack b_lo} {bypass_off b_hi} {clk b_lo right}
     well_open cursor $y $half b_hi
-    device cursor bypass_off_clk_p sg13_lv_pmos 5 0.15 6 $y {vdd b_hi} {bypass_off b_hi} {clk b_lo right}
+    set draw::staggered bypass_off_clk_p
+    device cursor bypass_off_clk_p sg13_lv_pmos 5 0.15 6 $y {vdd b_lo} {bypass_off b_hi} {clk b_lo right}
+    set draw::staggered {}
     device cursor bypass_off_late_p sg13_lv_pmos 4 0.13 1 $y {vdd b_hi} {bypass_off b_hi} {clock_late b_lo right}
     device cursor bypass_pass_p sg13_lv_pmos 3.67 0.13 3 $y {bypass_pass b_hi} {bypass_off b_hi} {vss_b b_lo right}
     device cursor bypass_on_p sg13_lv_pmos 3.9 0.13 4 $y {vdd b_hi} {bypass_on b_hi} {bypass_off b_hi right}
@@ -238,7 +240,7 @@ proc clock_driver {} {
     set ::clock_size [list $right $top]
 
     # RISERS BETWEEN ROWS
-    riser 1.4 vdd {h_hi r_hi b_hi t_hi}
+    riser 1.4 vdd {h_hi r_hi b_lo b_hi t_hi}
     riser 2.0 clk {h_lo r_lo b_lo t_lo}
     riser [expr {$late_x + 0.9}] clock_late {r_hi b_lo}
     riser [expr {$enable_x + 0.9}] hold_enable {r_hi h_lo}
