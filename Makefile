@@ -27,11 +27,15 @@ build/layout/%.gds: layout/%.tcl $(filter-out $(LEAVES:%=layout/%.tcl),$(wildcar
 layout-rules: layout
 	for gds in $(LEAF_GDS); do $(PYTHON) scripts/layout_rules.py $$gds || exit 1; done
 
-# Picture and wiring figures of the core for doc/layout.md (klayout and the extraction)
+# Pictures and wiring figures of the core and the clock driver for doc/layout.md (klayout and the
+# extractions)
 layout-doc: layout
 	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/goush_core.gds -rd png=doc/layout.png
 	$(SIGNOFF) extract signoff/goush_core.toml goush_core
 	$(PYTHON) scripts/extraction_report.py build/extracted/goush_core.spice
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/goush_clock.gds -rd png=doc/layout_clock.png
+	$(SIGNOFF) extract signoff/goush_clock.toml goush_clock
+	$(PYTHON) scripts/clock_wiring_report.py build/extracted/goush_clock.spice
 
 # CI
 test: pytest layout-rules signoff pending run-cost
@@ -123,6 +127,7 @@ clock-wiring: layout
 # Clock bench at ss_hot and ff_hot on the tracked tree, on one copy a node, each copy with 5 fF more
 # on that node of the clock driver (runs/clock_wiring.py --node), and on a copy with the loads of
 # make clock-wiring, then the edge shifts per fF and the check of their sum against the loaded copy.
+# The runs take the driver's schematic, since the loads are written into it.
 CLOCK_SENSITIVITY := build/clock_sensitivity
 SENSITIVITY_RUNS := build/runs/clock_sensitivity
 SENSITIVITY_CORNERS := ss_hot,ff_hot
@@ -130,19 +135,19 @@ SENSITIVITY_LOAD := 5
 SENSITIVITY_NODES = $(shell $(PYTHON) runs/clock_wiring.py --list spice/goush_clock.spice) track track_b bypass bypass_b hold
 clock-sensitivity:
 	rm -rf $(CLOCK_SENSITIVITY) $(SENSITIVITY_RUNS) && mkdir -p $(CLOCK_SENSITIVITY)
-	$(SIGNOFF) sim signoff/goush.toml clock --corner $(SENSITIVITY_CORNERS) -j $(JOBS) --out $(SENSITIVITY_RUNS)/none
+	$(SIGNOFF) sim signoff/goush.toml clock --schematic --corner $(SENSITIVITY_CORNERS) -j $(JOBS) --out $(SENSITIVITY_RUNS)/none
 	echo $(SENSITIVITY_NODES) > $(SENSITIVITY_RUNS)/order.txt
 	for node in $(SENSITIVITY_NODES); do \
 		mkdir -p $(CLOCK_SENSITIVITY)/$$node && \
 		git ls-files | tar -cf - -T - | tar -xf - -C $(CLOCK_SENSITIVITY)/$$node && \
 		$(PYTHON) runs/clock_wiring.py $(CLOCK_SENSITIVITY)/$$node/spice/goush_clock.spice --node $$node --load $(SENSITIVITY_LOAD) && \
-		(cd $(CLOCK_SENSITIVITY)/$$node && $(SIGNOFF) sim signoff/goush.toml clock --corner $(SENSITIVITY_CORNERS) -j $(JOBS) \
+		(cd $(CLOCK_SENSITIVITY)/$$node && $(SIGNOFF) sim signoff/goush.toml clock --schematic --corner $(SENSITIVITY_CORNERS) -j $(JOBS) \
 			--out $(CURDIR)/$(SENSITIVITY_RUNS)/$$node) || exit 1; \
 	done
 	mkdir -p $(CLOCK_SENSITIVITY)/all
 	git ls-files | tar -cf - -T - | tar -xf - -C $(CLOCK_SENSITIVITY)/all
 	$(PYTHON) runs/clock_wiring.py $(CLOCK_SENSITIVITY)/all/spice/goush_clock.spice
-	cd $(CLOCK_SENSITIVITY)/all && $(SIGNOFF) sim signoff/goush.toml clock --corner $(SENSITIVITY_CORNERS) -j $(JOBS) \
+	cd $(CLOCK_SENSITIVITY)/all && $(SIGNOFF) sim signoff/goush.toml clock --schematic --corner $(SENSITIVITY_CORNERS) -j $(JOBS) \
 		--out $(CURDIR)/$(SENSITIVITY_RUNS)/all
 	$(PYTHON) runs/clock_sensitivity.py $(SENSITIVITY_RUNS) --load $(SENSITIVITY_LOAD) --corners $(SENSITIVITY_CORNERS)
 

@@ -1,4 +1,4 @@
-# Picture of the core layout, run as: klayout -zz -r scripts/layout_png.py -rd gds=GDS -rd png=PNG
+# Picture of a drawn layout, run as: klayout -zz -r scripts/layout_png.py -rd gds=GDS -rd png=PNG
 import os
 
 import pya
