@@ -7,7 +7,8 @@ falls and opens a fixed 0.45 ns after it rises, at every corner, so the edges th
 inverter chains do. Those edges, and the gap between the bypass and the TG, are timed by three
 capacitor ramps discharged by currents mirrored from the reference. The reference current is the
 bench's 50 uA and does not change with corner, so each ramp's delay is close to C dV / I. The cell
-holds 55 sg13_lv transistors, six cap_cmim capacitors and five 10 fF wire estimates.
+holds 55 sg13_lv transistors and six cap_cmim capacitors. It is drawn, and every bench simulates
+its extraction (Layout, below).
 
 The driver is sized to keep that window once it is drawn. Every ramp source is 18 or more copies of
 the 25 uA bias (0.45 mA or more by ratio), so 1 fF of wiring on a ramp node moves its edge by
@@ -129,8 +130,8 @@ The MIM capacitors take about 1,400 um2, 1,090 um2 of it the ramp bias's decoupl
 
 ## Verification
 
-The clock driver is a schematic with its five wire estimates. The clock bench holds the driver
-alone. Every whole-circuit figure below is from the drawn core's extraction with the driver and the
+The figures of this section were taken before the driver was drawn, on its schematic with five
+10 fF wire estimates on the outputs. The clock bench holds the driver alone. Every whole-circuit figure below is from the drawn core's extraction with the driver and the
 bias as schematics (each run's cells.spice names the core "extracted by Magic"), with the benches
 of this commit.
 
@@ -141,7 +142,8 @@ takes vbp from goush_bias with the bench's 50 uA reference, and loads each outpu
 gates that it drives in goush_network and goush_bootstrap, at their sizes: track with XMrelease,
 XMstart and XMprecharge, track_b with the TG's PMOS, XMkeeper and XMdischarge, bypass and bypass_b
 with the same bootstrap inputs, and hold with the 6 um hold switch and the XMreset of both
-bootstraps. The loads' sources and drains sit on a rail (the TG's PMOS on 0.55 V), which slightly
+bootstraps. For the window row (Layout, below) the bypass outputs now drive the bypass bootstrap
+itself instead of its inputs' copies. The loads' sources and drains sit on a rail (the TG's PMOS on 0.55 V), which slightly
 overstates the bootstrap devices whose sources move. The bench measures every edge of the fourth
 period at vdd/2 and the supply current of the clock alone over the third and fourth. Skews are
 signed, complement minus true output. The tables come from
@@ -390,12 +392,51 @@ GOUSH's own edges move by 1 ps at most: hold is on 489 to 491 ps after clk falls
 three runs of each. An ADC whose switch closes 50 ps early at ss_hot keeps 111.8 ps, and one that
 opens 50 ps late at ff_cold_high keeps 111 ps.
 
+## Layout
+
+The driver is drawn by layout/goush_clock.tcl (core layout note, "Clock driver"), DRC clean and
+LVS matched, and its schematic carries no wire estimates. signoff/goush.toml takes its extraction
+into every bench that holds it, as it does the core's.
+
+Its own configuration, signoff/goush_clock.toml (kind analog, the locked corners), adds one
+project row on the driver alone: window_ps, the smaller of close_gap_ps and reconnect_gap_ps on
+the clock bench, 100 ps or more at every corner. The bench times the ADC's gate from the clock
+source as the whole-circuit bench does (0.65 ns after clk falls, 0.45 ns after it rises) and reads
+it 0.35 V above the bottom of the span, where the func bench's ADC edges close earliest and open
+latest. It reads hold at 0.35 V, the TG's PMOS at the top of the span and the bypass switch's gate
+0.35 V above z, from a copy of the bypass bootstrap with z held at 0.5 V, so the bootstrap's own
+delay is in the window as in the func bench. The TG's NMOS has no bootstrap in the bench, and
+track is read at 0.35 V. Two periods are read, and a missing or reordered edge fails the run.
+
+| Figure (ps) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| close_gap, schematic with the wire estimates | 261.6 | 173.1 | 167.8 | 300.9 |
+| close_gap, extracted driver | 235.4 | 130.8 | 123.6 | 285.3 |
+| reconnect_gap, schematic with the wire estimates | 296.7 | 556.5 | 518.2 | 152.5 |
+| reconnect_gap, extracted driver | 317.5 | 587.4 | 552.3 | 165.3 |
+| Bypass off after clk falls, extracted driver | 150.1 | 217.4 | 220.6 | 114.4 |
+
+The extracted rows come from `signoff run signoff/goush_clock.toml -j 2` and the schematic rows
+from `signoff sim signoff/goush_clock.toml clock --schematic` on the same bench before the
+estimates were taken out. The window row is met with 23.6 ps in hand at ss_hot. On the whole
+circuit, func on the extracted core and driver holds close_gap at 117.5 ps or more and
+reconnect_gap at 159 ps or more at the four corners and the crossings, and the bypass turns off
+239.2 ps after clk falls at ss_hot (design runs note, "Window on the drawn clock driver").
+
+The drawing misses the wiring budget of this note on most nodes (core layout note, "Clock
+driver"): ramp nodes carry 11 to 14 fF and the detectors, gates and outputs up to 36 fF, mostly to
+the vss shields, the neighbouring buses and the devices' own stripes. Summed with the shifts per
+fF above, the excess would cost 72 ps of hold on at ss_hot, but the window loses 44 ps against the
+schematic with its estimates, since much of the wiring couples nodes that switch together.
+
 ## Open points
 
-- The driver is not drawn. The budget above is for its drawing, and the window has still to be
-  shown on the drawn driver's own extraction at ss_hot and ss, 1.08 V, 85 C with best-case
-  passives, and then on the macro's.
+- The window is shown on the drawn driver's own extraction. It has still to be shown on the
+  macro's, with the wiring between the leaves.
+- The wiring exceeds the per-node budget (Layout), so the budget's weighted rule does not hold on
+  paper, and only the simulated window stands for it.
 - The margins include no mismatch. The ramp sources and the ramp bias diode are single devices, and
   a mismatch run of func at ss_hot would show the spread of the three ramps.
 - bypass_on and track_reset leave the vdd + 0.1 V and vss - 0.1 V band at ss_cold.
-- With the design run's wiring the bypass delay reaches 251 ps at ss_hot, at the plan's 250 ps.
+- With the design run's wiring the bypass delay reached 251 ps at ss_hot, at the plan's 250 ps. The
+  drawn driver gives 239.2 ps there.
