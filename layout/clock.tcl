@@ -100,10 +100,10 @@ proc clock_driver {} {
     set half 3.0
     set gap 1.3
     set rows {
-        hold {clk vss_c clock_b hold_enable vss_a hold_stack vss_b} {vss_c hold_off vdd hold vss_d}
+        hold {clk vss_c clock_b gap_a hold_enable vss_a hold_stack vss_b} {vss_c hold_off gap_a vdd gap_b hold vss_d clock_b}
         ramp {clk vss_d clock_b track_det vbp track_late2 vss_a ramp_bias vss_b {bypass_ramp_tail track_tail hold_tail} vss_c}
              {vdd vss_a {bypass_ramp track_ramp hold_ramp} vss_b clock_late track_det hold_enable track_reset}
-        bypass {clk clock_late vss_a bypass_stack vss_b vdd} {vdd gap_a bypass_off gap_b bypass_pass gap_c bypass_on vss_a bypass gap_d bypass_b clock_b vss_b}
+        bypass {clk clock_late vss_a bypass_stack vss_b vdd} {vdd gap_a bypass_off gap_b bypass_pass gap_c bypass_on vss_a bypass gap_d bypass_b vss_b}
         track {clk gap_a bypass_off vss_a track_det_stack vss_b} {vdd track_late1 track_late2 track_late3 track_det vss_c track_pass track_on vss_a track track_b vss_b}
     }
     set base 2.0
@@ -170,9 +170,15 @@ proc clock_driver {} {
     set ramp_end $cursor
 
     # HOLD GATE ROW
-    # Under the hold ramp, so hold_enable drops straight down to it
-    set cursor [expr {$ramp_x(hold) - 2.0}]
+    # Under the hold ramp, so hold_enable drops straight down to it. The clock inverter sits just
+    # left of it, between the hold gate and the track ramp switch, which take clock_b.
+    set cursor [expr {$ramp_x(hold) - 12.5}]
     set y $row_y(hold)
+    device cursor clock_b_n sg13_lv_nmos 3 0.13 1 $y {vss_b h_lo} {clock_b h_hi} {clk h_lo left}
+    well_open cursor $y $half h_hi
+    device cursor clock_b_p sg13_lv_pmos 3.5 0.13 4 $y {vdd h_hi} {clock_b h_hi} {clk h_lo right}
+    well_close cursor $y $half h_hi
+    set clock_b_x [expr {$cursor - 0.4}]
     device cursor hold_off_enable_n sg13_lv_nmos 4 0.13 3 $y {vss_b h_lo} {hold_stack h_lo} {hold_enable h_lo left}
     device cursor hold_stack_clear sg13_lv_nmos 1 0.13 1 $y {vss_b h_lo} {hold_stack h_lo} {clk h_lo right}
     device cursor hold_off_clock_n sg13_lv_nmos 4 0.13 3 $y {hold_stack h_lo} {hold_off h_hi} {clock_b h_lo right}
@@ -187,10 +193,6 @@ proc clock_driver {} {
     # BYPASS ROW
     set cursor $x0
     set y $row_y(bypass)
-    device cursor clock_b_n sg13_lv_nmos 3 0.13 1 $y {vss_b b_lo} {clock_b b_hi} {clk b_lo left}
-    well_open cursor $y $half b_hi
-    device cursor clock_b_p sg13_lv_pmos 3.5 0.13 4 $y {vdd b_hi} {clock_b b_hi} {clk b_lo right}
-    well_close cursor $y $half b_hi
     device cursor bypass_off_late_n sg13_lv_nmos 4.8 0.13 3 $y {vss_b b_lo} {bypass_stack b_lo} {clock_late b_lo left}
     device cursor bypass_on_n sg13_lv_nmos 3 0.13 2 $y {vss_b b_lo} {bypass_on b_hi} {bypass_off b_hi right}
     device cursor bypass_pass_n sg13_lv_nmos 3 0.13 2 $y {bypass_pass b_hi} {bypass_off b_hi} {vdd b_hi right}
@@ -246,7 +248,7 @@ proc clock_driver {} {
     riser [expr {$enable_x + 0.9}] hold_enable {r_hi h_lo}
     riser [expr {$ramp_x(hold) - 0.3}] track_det {r_lo r_hi t_hi}
     riser [expr {$ramp_x(track) + 12.0}] track_late2 {r_lo t_hi}
-    riser [expr {$ramp_x(track) + 0.3}] clock_b {h_lo r_lo b_hi}
+    riser $clock_b_x clock_b {h_lo h_hi r_lo}
     riser [expr {$x0 + 0.3}] bypass_off {b_hi t_lo}
 
     # CAPACITORS
