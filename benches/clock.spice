@@ -34,8 +34,8 @@ xtrack_b_discharge vss track_b vss vss sg13_lv_nmos w=20u l=0.13u ng=3          
 xhold_switch vss hold vss vss sg13_lv_nmos w=6u l=0.13u                                ; hold switch
 xhold_reset_tg vss hold vss vss sg13_lv_nmos w=16u l=0.13u ng=2                        ; XMreset, TG bootstrap
 vz z 0 0.5
-xboot_bypass z gate_bypass bypass bypass_b hold vdd vss goush_bootstrap                      ; on vdd, so power_uw stays the driver's
-xbypass_switch z gate_bypass z vss sg13_lv_nmos w=14u l=0.13u ng=2                      ; bypass switch, drain and source on z
+xboot_bypass z gate_bypass bypass bypass_b hold vdd vss goush_bootstrap                ; on vdd, so power_uw stays the driver's
+xbypass_switch z gate_bypass z vss sg13_lv_nmos w=14u l=0.13u ng=2                     ; bypass switch, drain and source on z
 
 * ADC SWITCH GATE
 * Timed from the clock source as in the whole-circuit bench: it closes adc_close after clk begins

@@ -315,10 +315,6 @@ proc clock_driver {} {
     name_net ramp_bias metal1 [expr {$x0 + 1.0}] [bus_y r_lo ramp_bias]
 }
 
-proc channel_tracks {chan} {
-    return $draw::channel_nets($chan)
-}
-
 # Lowest and highest bus y of a channel
 proc channel_span {chan} {
     set base $draw::channel_base($chan)

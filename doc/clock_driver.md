@@ -411,23 +411,24 @@ track is read at 0.35 V. Two periods are read, and a missing or reordered edge f
 | Figure (ps) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | close_gap, schematic with the wire estimates | 261.6 | 173.1 | 167.8 | 300.9 |
-| close_gap, extracted driver | 235.4 | 130.8 | 123.6 | 285.3 |
+| close_gap, extracted driver | 240.1 | 138.0 | 130.9 | 288.8 |
 | reconnect_gap, schematic with the wire estimates | 296.7 | 556.5 | 518.2 | 152.5 |
-| reconnect_gap, extracted driver | 317.5 | 587.4 | 552.3 | 165.3 |
-| Bypass off after clk falls, extracted driver | 150.1 | 217.4 | 220.6 | 114.4 |
+| reconnect_gap, extracted driver | 318.4 | 588.2 | 553.3 | 166.1 |
+| Bypass off after clk falls, extracted driver | 150.6 | 218.1 | 221.3 | 114.6 |
 
 The extracted rows come from `signoff run signoff/goush_clock.toml -j 2` and the schematic rows
 from `signoff sim signoff/goush_clock.toml clock --schematic` on the same bench before the
-estimates were taken out. The window row is met with 23.6 ps in hand at ss_hot. On the whole
-circuit, func on the extracted core and driver holds close_gap at 117.5 ps or more and
+estimates were taken out. The bench holds z still, so its bypass-off edge is earlier than the
+func bench's. The window row is met with 30.9 ps in hand at ss_hot. On the whole
+circuit, func on the extracted core and driver holds close_gap at 124.9 ps or more and
 reconnect_gap at 159 ps or more at the four corners and the crossings, and the bypass turns off
-239.2 ps after clk falls at ss_hot (design runs note, "Window on the drawn clock driver").
+240 ps after clk falls at ss_hot (design runs note, "Window on the drawn clock driver").
 
 The drawing misses the wiring budget of this note on most nodes (core layout note, "Clock
 driver"): ramp nodes carry 11 to 14 fF and the detectors, gates and outputs up to 36 fF, mostly to
 the vss shields, the neighbouring buses and the devices' own stripes. Summed with the shifts per
-fF above, the excess would cost 72 ps of hold on at ss_hot, but the window loses 44 ps against the
-schematic with its estimates, since much of the wiring couples nodes that switch together.
+fF above, the excess would cost 64 ps of hold on at ss_hot, but close_gap loses 36.9 ps against
+the schematic with its estimates, since much of the wiring couples nodes that switch together.
 
 ## Open points
 
@@ -439,4 +440,4 @@ schematic with its estimates, since much of the wiring couples nodes that switch
   a mismatch run of func at ss_hot would show the spread of the three ramps.
 - bypass_on and track_reset leave the vdd + 0.1 V and vss - 0.1 V band at ss_cold.
 - With the design run's wiring the bypass delay reached 251 ps at ss_hot, at the plan's 250 ps. The
-  drawn driver gives 239.2 ps there.
+  drawn driver gives 240 ps there.

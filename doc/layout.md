@@ -179,36 +179,38 @@ clock lanes (the left margin of the core).
 ![Clock driver layout](layout_clock.png)
 
 The picture (`make layout-doc`, TopMetal1 hidden) has the 1.6 pF ramp bias capacitor at the left,
-outside the substrate-tie ring. The four device rows are, from the bottom, the hold gate (lower
-right), the three ramps with the ramp bias, the bypass gate and drivers, and the track chain and
-drivers.
+outside the substrate-tie ring. The four device rows are, from the bottom, the clock inverter and
+the hold gate (lower right), the three ramps with the ramp bias, the bypass gate and drivers, and
+the track chain and drivers.
 
 ### Floorplan
 
-The bounding box is 116.4 um x 76.9 um (8,954 um2, goush_clock.area_um2 of `signoff run
-signoff/goush_clock.toml -j 2`). The bias capacitor and its gap take 36 um of the width, and the
-rows inside the ring are 81 um wide.
+The bounding box is 115.8 um x 78.7 um (9,113 um2, goush_clock.area_um2 of `signoff run
+signoff/goush_clock.toml -j 2`). The bias capacitor and its gap take 35 um of the width, and the
+rows inside the ring are 80 um wide.
 
 - Each row is a run of NMOS groups, each followed by an n-well with the PMOS of the same stages,
   between a channel below and one above. The ramp row holds, from the left, the ramp bias, the
   bypass ramp, the track ramp and the hold ramp, each ramp with its switch, source, detector and
   recharge device side by side. The hold gate sits under the hold ramp, so hold_enable drops
-  straight down to it, and the bypass row sits over the ramps next to clock_late.
+  straight down to it, with the clock inverter just left of it under the track ramp's switch. The
+  bypass row sits over the ramps, next to clock_late.
 - The three ramp nodes share one Metal1 track in the channel above the ramp row, each over its own
   devices, between two vss tie strips. The tails share another Metal1 track below the row, and
   ramp_bias has one of its own, each between vss strips, and the clock lines that gate the ramp
   switches run beyond them. Drops to these tracks are Metal2.
-- Every MIM capacitor has its bottom plate on vss. The ramp, stack and bias capacitors are reached
-  by a via stack beside their bus and a TopMetal1 strip, and each bottom plate joins the ring by a
-  Metal5 tab. The bottom plates of the ramp capacitors lie over the ramp row.
+- Every MIM capacitor has its bottom plate on vss. Each top plate is reached by a via stack beside
+  its node's bus and a TopMetal1 strip, and each bottom plate joins the ring by a Metal5 tab. The
+  bottom plates of the ramp capacitors lie over the ramp row.
 - Every vss track of a channel is a p+ tie strip across the block between the two sides of the
   ring, so no N+ area is more than about 5 um from a tie. Every n-well has a tie at each end.
 - Nets between rows rise on Metal4, each riser apart from the others. The risers of track_det
   and track_late2 were 0.6 um apart on the first drawing and put 7.5 fF on track_det, so
   track_late2 rises at the track ramp instead.
-- bypass_off, bypass_pass and bypass_on have an empty track between them and beside vdd, and the
-  NAND's 30 um clk PMOS has staggered contacts with its source on a vdd bus below the row (failure
-  note "Bypass off past 250 ps on the first drawing").
+- bypass_off, bypass_pass and bypass_on, and clock_b, hold_off and hold, have empty tracks beside
+  them, and the NAND's 30 um clk PMOS has staggered contacts with its source on a vdd bus below
+  the row (failure notes "Bypass off past 250 ps on the first drawing" and "Hold off past 250 ps
+  on the drawing").
 - The outputs run on Metal3 to the right edge. bypass and bypass_b lie in the bypass row's upper
   channel and track and track_b in the track row's, each pair one track apart and drawn from the
   same x to the edge, so the two lines of a pair have the same length. hold leaves from the hold
@@ -223,8 +225,8 @@ the clock bench probes it as v(xclock.ramp_bias).
 |---|---|---|
 | DRC, the PDK's KLayout deck | 0 errors | `signoff run signoff/goush_clock.toml -j 2` |
 | LVS against spice/goush_clock.spice | match | same |
-| Clock window on the extracted driver, four corners | 123.6 ps at worst (ss_hot), row at 100 ps | same |
-| Planted layout fault | caught, 94 ps at ss_hot | same |
+| Clock window on the extracted driver, four corners | 130.9 ps at worst (ss_hot), row at 100 ps | same |
+| Planted layout fault | caught (below) | same |
 | LU.b and wide-metal spacing | 0 violations | `python3 scripts/layout_rules.py build/layout/goush_clock.gds` |
 
 The window row is described in the clock driver note ("Layout").
@@ -238,38 +240,47 @@ and for an output 10 fF inside the driver, since the route to the core keeps its
 
 | Node | Extracted | Budget |
 |---|---|---|
-| track | 21.5 fF | 10 fF |
-| track_b | 19.0 fF | 10 fF |
-| bypass | 14.8 fF | 10 fF |
-| bypass_b | 8.5 fF | 10 fF |
-| hold | 12.6 fF | 10 fF |
+| track | 21.3 fF | 10 fF |
+| track_b | 18.9 fF | 10 fF |
+| bypass | 15.6 fF | 10 fF |
+| bypass_b | 9.3 fF | 10 fF |
+| hold | 11.8 fF | 10 fF |
 | bypass_ramp | 12.3 fF | 5 fF |
-| track_ramp | 14.4 fF | 5 fF |
+| track_ramp | 14.3 fF | 5 fF |
 | hold_ramp | 11.2 fF | 5 fF |
 | bypass_ramp_tail, track_tail, hold_tail | 5.2, 9.0, 5.4 fF | 5 fF |
-| ramp_bias | 32.5 fF (beside its 1.6 pF) | 5 fF |
+| ramp_bias | 32.4 fF (beside its 1.6 pF) | 5 fF |
 | vbp | 3.8 fF | none |
 
 Coupling into the ramp nodes is small: 0.13 fF at most from clk, clock_b or hold into a ramp node,
-0.22 fF from clk into the bypass tail and ramp_bias, and 0.43 fF from clock_b into the track tail,
+0.22 fF from clk into the bypass tail and ramp_bias, and 0.39 fF from clock_b into the track tail,
 most of it the overlap of the track ramp switch's own gate. vbp sees 0.30 fF from clk and nothing
 from the outputs.
 
 Only bypass_b meets its figure. Most of each node's wiring is to vss and vdd: the vss strips that
 shield the Metal1 tracks, the buses beside each other at 0.6 um pitch and the devices' own
-stripes. Summed with the clock note's shifts per fF, the excess would move hold on by 72 ps and
+stripes. The other inner nodes carry 5.2 to 35.9 fF, the most on track_det, track_pass and
+bypass_off. Summed with the clock note's shifts per fF, the excess would move hold on by 64 ps and
 bypass on by 55 ps at ss_hot. The simulated loss is smaller: the clock bench's close_gap at ss_hot
-falls from 170.0 ps on the schematic without wire estimates to 123.6 ps on the extraction, and
-func on the extracted core and driver reads 117.5 ps (clock driver note, "Layout"). Much of the
-wiring couples nodes that move together, such as track_det and track_pass (11.5 fF, the two
-sides of a transmission gate), which a load to vss overstates.
+falls from 170.0 ps on the schematic without wire estimates to 130.9 ps on the extraction, and
+func on the extracted core and driver reads 124.9 ps (design runs note, "Window on the drawn clock
+driver"). Much of the wiring couples nodes that move together, such as track_det and track_pass
+(8.6 fF, the two sides of a transmission gate), which a load to vss overstates.
 
 ### Planted fault
 
-tests/faults/clock_hold_ramp_beside_track_det.patch moves the hold ramp's capacitor to the free
-corner right of the track row and takes the ramp node there on a Metal4 riser 0.5 um beside the
-track_det riser, with no shield between them. It is a [[fault]] of signoff/goush_clock.toml and
-passes DRC and LVS. track_det rises as the hold ramp starts, and the 6.5 fF between them holds the
-ramp up. On the patched copy the window row reads 94 ps at ss_hot and 101.4 ps at ss_cold,
-against 123.6 ps and 130.8 ps on the clean drawing (the faults check of `signoff run
-signoff/goush_clock.toml -j 2`, which rebuilds the layout with `make -B layout` in the copy).
+tests/faults/clock_hold_ramp_beside_track_det.patch moves the hold ramp's capacitor over the track
+drivers. The ramp node rises to it on a Metal4 riser 0.5 um beside the track_det riser and runs on
+Metal3 along the track row's upper channel next to the track_det bus, with no shield between
+them. The patched drawing passes DRC and LVS. track_det rises as the hold ramp starts, and the
+9.3 fF between the two nets holds the ramp up. It is a [[fault]] of signoff/goush_clock.toml.
+| Run | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| window_ps, clean drawing | 240.1 | 138.0 | 130.9 | 166.1 |
+| window_ps, patched copy | 189.5 | 84.8 | 77.2 | 166.1 |
+
+The patched copy misses the 100 ps row at ss_cold and ss_hot (the faults check of `signoff run
+signoff/goush_clock.toml -j 2`, which applies the patch to a copy and rebuilds the layout there
+with `make -B layout`). The same patch applied by hand to a scratch copy gave the same four figures
+with `signoff sim signoff/goush_clock.toml clock --corner tt,ss_cold,ss_hot,ff_hot -j 2`. A first
+version with the riser alone read 101.9 ps at ss_hot, which the row passes.
