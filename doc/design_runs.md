@@ -381,4 +381,8 @@ to 60 ps to 63 to 80 ps. Two drawings before this one missed the plan on the ext
 bypass-off edge (262.5 ps at ss_hot) and then by hold off (257 ps at ss_hot and ss_hot_bcs); the
 failure notes "Bypass off past 250 ps on the first drawing" and "Hold off past 250 ps on the
 drawing" give the fixes. `signoff sim signoff/goush.toml func --corner tt` runs with both
-extractions as well (err_mv 0.205 mV on the drawing before the hold-off fix).
+extractions as well and gives the tt row above (err_mv 0.204 mV).
+
+Each run took 67 to 80 CPU-s, 0.40 CPU-s per simulated ns (`python3 -m measure.run_cost` on the
+run folder, 8 cores of an AMD EPYC), so the drawn driver's extraction makes every bench that holds
+the driver slower than with its schematic.
