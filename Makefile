@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK := ihp-sg13g2
 
-.PHONY: sim test pytest run-cost layout layout-rules layout-doc signoff pending stimuli switches noise sfdr-slow pedestal-figure hold-share crossings clock-wiring clock-sensitivity step-figure loop-figure datasheet-figures model-records clean
+.PHONY: sim test pytest run-cost layout layout-rules layout-doc signoff pending stimuli switches noise sfdr-slow pedestal-figure hold-share crossings clock-sensitivity step-figure loop-figure datasheet-figures model-records clean
 
 # WHOLE CIRCUIT AT TT
 sim:
@@ -109,24 +109,13 @@ crossings: layout
 	$(SIGNOFF) sim runs/crossings.toml func step pedestal --samples 0 --corner $(CROSSINGS) -j $(JOBS) --out build/runs/crossings
 	$(SIGNOFF) sim runs/crossings.toml amplifier --schematic --corner $(CROSSINGS) --out build/runs/crossings_amplifier
 
-# func at the corners and crossings on the tracked tree and on a copy whose clock driver carries 5 fF
-# more on every inner node and 10 fF more on each output (loads written by runs/clock_wiring.py),
-# both on the extracted core.
-CLOCK_WIRING := build/clock_wiring
-WIRING_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold_high,ff_hot_low,ss_hot_bcs,ff_hot_wcs,sf_low,fs_low
 JOBS ?= 2
-clock-wiring: layout
-	rm -rf $(CLOCK_WIRING) build/runs/clock_wiring && mkdir -p $(CLOCK_WIRING)/build/layout
-	git ls-files | tar -cf - -T - | tar -xf - -C $(CLOCK_WIRING)
-	cp $(LEAF_GDS) $(CLOCK_WIRING)/build/layout/
-	$(PYTHON) runs/clock_wiring.py $(CLOCK_WIRING)/spice/goush_clock.spice
-	$(SIGNOFF) sim runs/crossings.toml func --corner $(WIRING_CORNERS) -j $(JOBS) --out build/runs/clock_wiring/clean
-	cd $(CLOCK_WIRING) && $(SIGNOFF) sim runs/crossings.toml func --corner $(WIRING_CORNERS) -j $(JOBS) --out $(CURDIR)/build/runs/clock_wiring/wired
 
 # Clock bench at ss_hot and ff_hot on the tracked tree, on one copy a node, each copy with 5 fF more
-# on that node of the clock driver (runs/clock_wiring.py --node), and on a copy with the loads of
-# make clock-wiring, then the edge shifts per fF and the check of their sum against the loaded copy.
-# The runs take the driver's schematic, since the loads are written into it.
+# on that node of the clock driver (runs/clock_wiring.py --node), and on a copy with 5 fF more on
+# every inner node and 10 fF more on each output, then the edge shifts per fF and the check of their
+# sum against the loaded copy. The runs take the driver's schematic, since the loads are written
+# into it.
 CLOCK_SENSITIVITY := build/clock_sensitivity
 SENSITIVITY_RUNS := build/runs/clock_sensitivity
 SENSITIVITY_CORNERS := ss_hot,ff_hot

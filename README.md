@@ -91,7 +91,8 @@ at tt rises from 0.016 mV to 0.788 mV (`make pedestal-figure`, schematic, plotte
 
 The clock driver keeps the ADC window with 5 fF of wiring added on every inner node and 10 fF
 more on each output: close_gap is then 122.9 ps and reconnect_gap 167 ps at worst over the corners
-and crossings (`make clock-wiring`, extracted core with the driver as a schematic). Its wiring
+and crossings (the design run `make clock-wiring` at 9449b66, extracted core with the driver as a
+schematic, retired once the driver was drawn). Its wiring
 budget for the drawing, node by node, is in [doc/clock_driver.md](doc/clock_driver.md). The
 findings of the design reviews, with their fixes and covering runs, are in
 [doc/design_review.rst](doc/design_review.rst).

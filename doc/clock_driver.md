@@ -15,7 +15,8 @@ the 25 uA bias (0.45 mA or more by ratio), so 1 fF of wiring on a ramp node move
 1.8 ps or less, and the detectors and gates on the hold-on path are strong enough that no other
 node moves hold on by more than 1.2 ps per fF (`make clock-sensitivity`, clock bench). With 5 fF
 added on every inner node and 10 fF more on each output, close_gap stays at 122.9 ps or more and
-reconnect_gap at 167 ps or more at every corner and crossing (`make clock-wiring`, extracted core).
+reconnect_gap at 167 ps or more at every corner and crossing (`make clock-wiring` at 9449b66, a
+design run on the driver's schematic that was retired once the driver was drawn, extracted core).
 The figures in the circuit description below come from the same runs.
 
 ## Ports
@@ -281,7 +282,7 @@ the clock inputs must couple 0.5 fF or less into each ramp node, with a vss shie
 The func bench reads every edge at the switches' thresholds (bootstrapped gate 0.35 V above its
 source, the TG's PMOS at the top of the span, hold at 0.35 V), worst period over sixteen.
 hold_fall_ps is hold off after clk rises, taken from the same runs' edges.txt. `make clock-wiring`
-runs func at the four corners and six crossings on the tracked tree, then on a copy whose
+(at 9449b66, before the drawing) ran func at the four corners and six crossings on the tracked tree, then on a copy whose
 goush_clock.spice carries 5 fF more on each of its 24 inner nodes and 10 fF more on each of its
 five outputs (cparasitic to vss, written by runs/clock_wiring.py), both on the extracted core:
 

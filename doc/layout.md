@@ -323,6 +323,7 @@ drivers. The ramp node rises to it on a Metal4 riser 0.5 um beside the track_det
 Metal3 along the track row's upper channel next to the track_det bus, with no shield between
 them. The patched drawing passes DRC and LVS. track_det rises as the hold ramp starts, and the
 9.3 fF between the two nets holds the ramp up. It is a [[fault]] of signoff/goush_clock.toml.
+
 | Run | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | window_ps, clean drawing | 240.1 | 138.0 | 130.9 | 166.1 |
