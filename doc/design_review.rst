@@ -175,7 +175,8 @@ Review of the drawn core and the model
 GOUSH was reviewed as landed, with the core drawn and extracted into every bench, the model and the
 datasheet done, and both configurations at SIGNOFF PASS. The plan for the whole macro was reviewed
 with it (M1 to M5). Items that only the drawn macro can close stay open here, and their parts stand
-in signoff/pending as clock_layout, bias_layout and macro.
+in signoff/pending as clock_layout, bias_layout and macro at the time; the drawn clock driver and bias
+closed the first two.
 
 .. list-table::
    :header-rows: 1
@@ -199,8 +200,10 @@ in signoff/pending as clock_layout, bias_layout and macro.
        and without 5 fF on every inner node and 10 fF more on each output); ``make
        clock-sensitivity``; close_gap and reconnect_gap in CI.
      - Met with the driver as a schematic: with the added wiring close_gap is 122.9 ps or more
-       (ss_hot) and reconnect_gap 167 ps or more (ff_hot) at every corner and crossing. Open until
-       the driver is drawn and extracted (clock_layout).
+       (ss_hot) and reconnect_gap 167 ps or more (ff_hot) at every corner and crossing. On the
+       drawn driver's extraction close_gap is 124.9 ps or more (ss_hot, 142.1 ps at ss_hot_bcs) and
+       reconnect_gap 159 ps or more (ff_hot) at every corner and crossing (design runs). The window
+       on the macro's extraction stays open (macro).
    * - G2
      - CI took 3,204 s of wall time and 16,190 s of user CPU on 8 cores, twice its aim.
      - high
@@ -278,7 +281,9 @@ in signoff/pending as clock_layout, bias_layout and macro.
      - ``make clock-sensitivity`` (clock bench, ss_hot and ff_hot); ``make clock-wiring``.
      - Budget and design run done: no node moves hold on by more than 1.78 ps per fF (the hold
        ramp) at ss_hot, and the single-node shifts add up to 39.5 ps against 39.7 ps with every
-       load at once. The drawn driver's extraction is open (clock_layout).
+       load at once. The window holds on the drawn driver's own extraction at ss_hot (124.9 ps)
+       and ss, 1.08 V, 85 C with best-case passives (142.1 ps), though most nodes carry more wiring
+       than the budget (clock_wiring_budget in signoff/pending).
    * - M4
      - The bypass ramp ran 50 uA, so 1 fF moved its edge by 13 ps, and coupling from clock_b or
        hold into it turned the bypass on 26 ps earlier per fF at ff_hot.
@@ -288,7 +293,8 @@ in signoff/pending as clock_layout, bias_layout and macro.
      - ``make clock-sensitivity``; the extracted coupling into each ramp node in the layout note
        once the driver is drawn.
      - Ramps at 0.37 to 0.78 mA measured mid-ramp, 1.75, 1.12 and 1.78 ps per fF at ss_hot. The
-       coupling limit applies to the drawing (clock_layout).
+       drawn driver couples 0.13 fF at most from clk, clock_b or hold into a ramp node and
+       0.39 fF from clock_b into the track tail (layout note).
    * - M5
      - The 25 fF budget of each clock line was already spent inside the core.
      - medium
@@ -344,4 +350,7 @@ fresh-clone run of main at 9449b66 on a slower machine beside the landed run (H1
      - The drawn driver keeps the bypass-off edge inside the plan; the CPU table keeps each
        configuration apart.
      - func on the drawn driver's extraction (clock note); ``make run-cost``.
-     - H3_STATE
+     - Met: on the drawn driver's extraction the bypass turns off 240 ps after clk falls at ss_hot
+       and 114 ps at ff_cold_high, and hold off 120 to 245 ps after clk rises (func at the four
+       corners and six crossings, design runs). ``make run-cost`` prints one row per configuration
+       and bench.
