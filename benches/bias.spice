@@ -28,6 +28,8 @@ foreach offset -0.12 -0.08 -0.04 0 0.04 0.08
   let cascode_vds = v(xamplifier.xstage.source) - v(out)
   let cascode_vdsat = abs(@n.xamplifier.xstage.xm3.nsg13_lv_pmos[vdss])
   echo "$offset $&source_vds $&source_vdsat $&cascode_vds $&cascode_vdsat" >> bias.txt
+  echo "# simulated_ns 0"
+  rusage time
   destroy all
 end
 .endc

@@ -363,4 +363,6 @@ echo "highest node, $high_node"
 echo "lowest node, $low_node"
 .endc
 
+.include run_cost.spice
+
 .end

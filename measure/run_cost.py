@@ -74,7 +74,8 @@ def summary(runs):
     for key, values in sorted(groups.items(), key=lambda item: (item[0][0], item[0][2], item[0][1])):
         cpus = [cpu for cpu, _ in values]
         nanoseconds = [simulated for _, simulated in values]
-        per_ns = None if None in nanoseconds else sum(cpus) / sum(nanoseconds)
+        # A command bench has no simulated time, and a bench of operating points simulates none.
+        per_ns = None if None in nanoseconds or sum(nanoseconds) == 0 else sum(cpus) / sum(nanoseconds)
         table[key] = {"runs": len(values), "least": min(cpus), "most": max(cpus), "total": sum(cpus), "per_ns": per_ns}
     return table
 

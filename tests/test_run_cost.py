@@ -28,6 +28,14 @@ def test_every_transient_counts(tmp_path):
     assert read_run(tmp_path / "run.log") == (pytest.approx(50), pytest.approx(120))
 
 
+def test_operating_points_have_no_time_per_ns(tmp_path):
+    place(tmp_path, "spec/bias/tt/run.log", "operating_points.log")
+    place(tmp_path, "spec/bias/ss_hot/run.log", "operating_points.log")
+    assert read_run(tmp_path / "spec/bias/tt/run.log") == (pytest.approx(1.0), pytest.approx(0))
+    row = summary(collect([tmp_path]))[(tmp_path.name, "bias", False)]
+    assert (row["runs"], row["total"], row["per_ns"]) == (2, pytest.approx(2.0), None)
+
+
 def test_command_run_gives_its_cpu(tmp_path):
     place(tmp_path, "command.log", "command.log")
     assert read_run(tmp_path / "command.log") == (pytest.approx(95.5), None)
