@@ -27,75 +27,76 @@ The amplifier is a common-source stage with a regulated NMOS cascode and a PMOS 
 overdrive at 1.08 V and -40 C. The clock driver is built from transistors and gives the order bypass
 off, TG off, hold on at the start of hold, and hold off, ADC switch open, bypass on, TG on at its
 end. Its edges next to the ADC's are timed by capacitor ramps discharged by currents mirrored from
-iref, so they do not follow the corner as inverter chains do.
+iref, so they do not follow the corner as inverter chains do. The core (network and amplifier),
+the clock driver and the bias are each drawn in Magic from the kit's device generators, and every
+bench simulates their extractions.
 
 ## Results
 
 Every figure below is printed by `signoff run signoff/goush.toml` in CI (`make test`) and is the
 worst over the four corners (tt 1.2 V 27 C; ss 1.08 V -40 C; ss 1.08 V 85 C; ff 1.32 V 85 C)
-unless the row names fewer. The benches that hold the core (func, step, pedestal, sfdr, power,
-model) simulate its extraction, with the clock driver and the bias as schematics. The loop bench holds the
+unless the row names fewer. The whole-circuit benches (func, step, pedestal, sfdr, power, model)
+simulate the extractions of the drawn core, clock driver and bias. The loop bench holds the
 network and amplifier schematics with the extraction's wiring capacitance of y, z, out, the
-cascode node and boost. signoff's table labels these rows "met on the schematic" because
-signoff/goush.toml is a configuration of kind models, whatever netlist its benches hold. The netlist
-of each run is named in its cells.spice ("goush_core, extracted by Magic"), and the Source column
-is taken from there.
+cascode node and boost. signoff/goush.toml is a configuration of kind models, so its values.csv
+names the netlist "configured". Each run's cells.spice names the netlist of every cell
+("goush_core, extracted by Magic"), and the Source column is taken from there.
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| Pedestal change across the span | at most 0.5 mV | 0.109 mV | ss_cold | extracted core, pedestal bench |
-| Pedestal change, 40 mismatch samples | at most 0.8 mV | 0.255 mV | ss_cold, sample 27 | extracted core, pedestal bench |
-| Step settling 4 ns into hold | at most 0.68 mV | 0.459 mV | ss_cold | extracted core, step bench |
-| SFDR at 48.4375 MHz | at least 50 dB | 55.4 dB | ss_hot | extracted core, sfdr bench |
-| Hold phase margin | at least 50 deg | 85.0 deg | tt | schematic with extracted wiring, loop bench |
+| Pedestal change across the span | at most 0.5 mV | 0.029 mV | ss_hot | extracted leaves, pedestal bench |
+| Pedestal change, 40 mismatch samples | at most 0.8 mV | 0.024 mV | ss_cold, sample 10 | extracted leaves, pedestal bench |
+| Step settling 4 ns into hold | at most 0.68 mV | 0.461 mV | ss_cold | extracted leaves, step bench |
+| SFDR at 48.4375 MHz | at least 50 dB | 55.4 dB | ss_hot | extracted leaves, sfdr bench |
+| Hold phase margin | at least 50 deg | 84.9 deg | ss_cold | schematic with extracted wiring, loop bench |
 | Track phase margin | at least 50 deg | 82.9 deg | ff_hot | schematic with extracted wiring, loop bench |
 | Booster phase margin | at least 50 deg | 70.4 deg | tt | schematic with extracted wiring, loop bench |
-| Power at 100 MS/s | at most 2.5 mW | 2.34 mW | tt | extracted core, power bench |
-| Function, tt | at most 0.68 mV | 0.206 mV | tt | extracted core, func bench |
-| Function, every corner | at most 0.68 mV | 0.416 mV | ss_cold | extracted core, func bench |
-| ADC sample kept through track (project row) | at most 0.68 mV | 0.036 mV | ff_hot | extracted core, func bench |
-| Hold on to ADC switch closing (project row) | at least 100 ps | 162.0 ps | ss_hot | extracted core, func bench |
-| ADC switch opening to bypass on (project row) | at least 100 ps | 146 ps | ff_hot | extracted core, func bench |
-| Held-output noise at 85 C (estimate from .noise) | at most 0.2 mV | 0.132 mV | ff_hot | model, with .noise of the extracted core |
-| Model against transistors | at most 0.15 mV | 0.084 mV | tt | model against the extracted core, model bench |
-| Stretch: pedestal change | at most 0.25 mV | 0.109 mV | ss_cold | extracted core, pedestal bench |
-| Stretch: SFDR | at least 60 dB | 55.4 dB | ss_hot | extracted core, sfdr bench |
-| Power at every corner (project row, printed only) | at most 2.5 mW | 2.69 mW | ff_hot | extracted core, power bench |
+| Power at 100 MS/s | at most 2.5 mW | 2.36 mW | tt | extracted leaves, power bench |
+| Function, tt | at most 0.68 mV | 0.204 mV | tt | extracted leaves, func bench |
+| Function, every corner | at most 0.68 mV | 0.417 mV | ss_cold | extracted leaves, func bench |
+| ADC sample kept through track (project row) | at most 0.68 mV | 0.043 mV | ff_hot | extracted leaves, func bench |
+| Hold on to ADC switch closing (project row) | at least 100 ps | 124.9 ps | ss_hot | extracted leaves, func bench |
+| ADC switch opening to bypass on (project row) | at least 100 ps | 159 ps | ff_hot | extracted leaves, func bench |
+| Held-output noise at 85 C (estimate from .noise) | at most 0.2 mV | 0.132 mV | ff_hot | model, with .noise of the extracted leaves |
+| Model against transistors | at most 0.15 mV | 0.069 mV | tt | model against the extracted leaves, model bench |
+| Stretch: pedestal change | at most 0.25 mV | 0.029 mV | ss_hot | extracted leaves, pedestal bench |
+| Stretch: SFDR | at least 60 dB | 55.4 dB | ss_hot | extracted leaves, sfdr bench |
+| Power at every corner (project row, printed only) | at most 2.5 mW | 2.71 mW | ff_hot | extracted leaves, power bench |
 
 The datasheet for the engineer who places GOUSH in front of an ADC, with the ADC's edge window, the
 electrical characteristics at every corner and the ratings, is [doc/datasheet.md](doc/datasheet.md).
 
 The noise and agreement rows come from the real-number model (model/goush.sv, Icarus Verilog),
-whose parameters the model bench takes from block simulations of the extracted core at the same
+whose parameters the model bench takes from block simulations of the extracted leaves at the same
 corner: capacitances and amplifier admittances, the bypass's and the TG's charges, the Miller hold
 capacitance from an injected charge, and .noise in track and in hold. The noise is an estimate from
 .noise. At tt and 27 C, where the agreement row is judged, the bench also simulates the
 transistors' pedestal curve for the comparison. It reports the model's 4096-sample SNDR and SFDR
-(55.9 to 58.4 dB and 57.6 to 63.5 dB at the corners where CI runs it). The equations, each
+(55.9 to 58.4 dB and 57.5 to 63.5 dB at the corners where CI runs it). The equations, each
 parameter's block simulation and the records too long for CI are in [doc/model.md](doc/model.md).
 
-The offset is not trimmed: on the extracted core the held output at out is 10.2 to 15.1 mV above the
-input over the corners (`signoff run signoff/goush.toml`, pedestal bench), and across the ADC
-capacitor the ADC's sample sits 17.4 to 25.4 mV above it with the testbench's ADC switch. The interface
-error, the change of the ADC's sample minus out across the span, is 0.57 to 0.87 mV on the extracted
-core and is nearly all the bench's ADC switch. outb carries 2.7 fF of wiring beside the hold
+The offset is not trimmed: on the extracted leaves the held output at out is 10.1 to 14.9 mV above
+the input over the corners (`signoff run signoff/goush.toml`, pedestal bench), and across the ADC
+capacitor the ADC's sample sits 17.3 to 25.2 mV above it with the testbench's ADC switch. The interface
+error, the change of the ADC's sample minus out across the span, is 0.55 to 0.85 mV and is nearly
+all the bench's ADC switch. outb carries 2.7 fF of wiring beside the hold
 switch's drain (core layout note).
 
-The core is drawn: 128.9 um x 135.0 um (17,399 um2), DRC clean and LVS matched
-([doc/layout.md](doc/layout.md), picture [doc/layout.png](doc/layout.png)). The crossings of
-process, supply, temperature and passives, the review's runs (F1 to F5), the benches' time step
-and CPU time and the control case of the technique are recorded in
-[doc/design_runs.md](doc/design_runs.md). With the TG opening before the bypass, the pedestal change
-at tt rises from 0.016 mV to 0.788 mV (`make pedestal-figure`, schematic, plotted in
-[doc/pedestal_control.png](doc/pedestal_control.png)).
+The three leaves are drawn, DRC clean and LVS matched ([doc/layout.md](doc/layout.md)): the core,
+128.9 um x 135.0 um (17,399 um2, picture [doc/layout.png](doc/layout.png)), the clock driver,
+115.8 um x 78.7 um (9,113 um2, [doc/layout_clock.png](doc/layout_clock.png)), and the bias,
+44.6 um x 66.3 um (2,953 um2, [doc/layout_bias.png](doc/layout_bias.png)). The crossings of
+process, supply, temperature and passives, the review's runs, the benches' time step and CPU time
+and the control case of the technique are recorded in [doc/design_runs.md](doc/design_runs.md).
+With the TG opening before the bypass, the pedestal change at tt rises from 0.016 mV to 0.788 mV
+(`make pedestal-figure`, schematic, plotted in [doc/pedestal_control.png](doc/pedestal_control.png)).
 
-The clock driver keeps the ADC window with 5 fF of wiring added on every inner node and 10 fF
-more on each output: close_gap is then 122.9 ps and reconnect_gap 167 ps at worst over the corners
-and crossings (the design run `make clock-wiring` at 9449b66, extracted core with the driver as a
-schematic, retired once the driver was drawn). Its wiring
-budget for the drawing, node by node, is in [doc/clock_driver.md](doc/clock_driver.md). The
-findings of the design reviews, with their fixes and covering runs, are in
-[doc/design_review.rst](doc/design_review.rst).
+On the drawn clock driver's extraction the ADC window holds at every corner and crossing:
+close_gap is 124.9 ps or more (ss_hot, 142.1 ps at ss, 1.08 V, 85 C with best-case passives) and
+reconnect_gap 159 ps or more (ff_hot), from func on the extracted leaves (design runs). Most nodes
+of the driver carry more wiring than the budget of [doc/clock_driver.md](doc/clock_driver.md),
+which signoff/pending lists. The findings of the design reviews, with their fixes and covering
+runs, are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Commands
 
@@ -105,38 +106,48 @@ findings of the design reviews, with their fixes and covering runs, are in
     make model-records      # ramp and 65536-sample spectra on the model, from CI's model bench runs
 
 `make test` needs `signoff`, the project's sign-off command, on the PATH, with ngspice and the kit
-under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. The run of signoff/goush_core.toml
-ends SIGNOFF PASS. The run of signoff/goush.toml ends SIGNOFF PASS too, with its four planted
-faults caught: two in the clocking of the TG, the TG drawn with full contacts, and C2 drawn from
-two units, which moves the model's noise estimate past its row. The stretch SFDR row (60 dB) and
-the power printed at every corner are missed at ss_hot and ff_hot and gate nothing.
-[signoff/pending](signoff/pending) holds no missed row. It lists the parts not built yet: the
-drawing of the clock driver, the macro, and the differential I/Q pair.
+under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Each of the four configurations
+ends SIGNOFF PASS:
 
-`make test` also builds the core's GDS from layout/ with Magic (`make layout`), checks it with our
-own LU.b and wide-metal script (`make layout-rules`), runs both configurations side by side (the
-core's on one core, the whole circuit's on the others) and prints the CPU seconds of every
+| Configuration | Kind | Cells | Rows and checks | Planted faults |
+|---|---|---|---|---|
+| signoff/goush.toml | models | goush_core, goush_clock, goush_bias, each extracted | every row of the specification and the window rows | TG opening first, TG clocked the wrong way, TG drawn with full contacts, C2 drawn from two units (moves the model's noise past its row) |
+| signoff/goush_core.toml | analog | goush_core | DRC, LVS, extraction, pedestal change | |
+| signoff/goush_clock.toml | analog | goush_clock | DRC, LVS, extraction, the window on the clock bench (window_ps) | the hold ramp drawn beside track_det without a shield |
+| signoff/goush_bias.toml | analog | goush_bias | DRC, LVS, extraction, the saturation margin of the amplifier's PMOS load (load_saturation) | half of the vcp mirror drawn |
+
+The stretch SFDR row (60 dB) and the power printed at every corner are missed at ss_hot and
+ff_hot and gate nothing. [signoff/pending](signoff/pending) holds no missed row of signoff. It
+lists the parts not built yet (the macro and the differential I/Q pair) and what the plan asks
+and the project does not meet: the clock driver's wiring budget and CI's CPU budget.
+
+`make test` also builds every leaf's GDS from layout/ with Magic (`make layout`), checks each with
+our own LU.b and wide-metal script (`make layout-rules`), runs the three leaves' configurations in
+turn on one core beside the whole circuit's on the others, and prints the analysis time of every
 simulation (`make run-cost`). CI installs Debian's python3-numpy, python3-scipy, python3-pytest,
 python3-matplotlib and time, KLayout's Python module where /usr/bin/python3 lacks it, and Debian's
 Icarus Verilog where the machine has no iverilog of its own.
 
-In the last fresh-clone run with an empty HOME, `make test` took 1,162 s of wall time and 6,562 s
-of user CPU on 8 cores after the package installation, against 30 minutes and 12,000 CPU-s. The
-simulations took 6,453 CPU-s, the longest run 213 s (sfdr), and the pedestal bench's 48 runs on
-the extracted core 3,624 CPU-s of it. signoff/goush.toml took 858 s for its rows and 293 s for its
-planted faults. The CPU table of each bench is in the design runs note.
+In the last fresh-clone run with an empty HOME, on 8 cores of an AMD EPYC (lscpu: family 25,
+model 1, under KVM), `make test` took CI_WALL s of wall time and CI_CPU s of user CPU after the
+package installation. main at 9449b66 took 1,502 s and 8,470 s on the same machine, so CI now
+takes CI_RATIO % of its CPU time against the 80 % that the plan allows, and the wall time is within
+30 minutes. The extracted clock driver holds 148 transistor fingers where its schematic has 55
+devices, and each is simulated as a device of its own in every whole-circuit bench, which costs
+more than the shorter pedestal bench saves. The CPU tables and the attempts
+are in the design runs note, "CI's cost on one machine".
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit a file: goush, goush_core, goush_network, goush_bootstrap, goush_amplifier, goush_bias, goush_clock |
-| layout/ | Magic Tcl scripts that draw goush_core and goush_bias from the kit's device generators |
+| layout/ | Magic Tcl scripts that draw goush_core, goush_clock and goush_bias from the kit's device generators |
 | benches/ | ngspice testbenches; the `*_input.spice` files are written by benches/stimuli.py |
 | model/ | The real-number model of the track-and-hold and its testbench (SystemVerilog, Icarus) |
 | measure/ | Measurement code (edges, held samples, spectrum, loop gain, noise shares) and the model bench's command |
 | tests/ | Tests of the measurement code (inputs in tests/cases/) and the planted faults (tests/faults/) |
 | scripts/ | The layout rule script, the extraction's wiring report and the plots of the docs |
-| signoff/ | The sign-off configurations (goush, goush_core, goush_bias), the locked limits and the open items |
+| signoff/ | The sign-off configurations (goush, goush_core, goush_clock, goush_bias), the locked limits and the open items |
 | runs/ | The crossing corners and the design-run patch for the hold switch's share |
 | doc/ | Design review table, block notes, design runs and design failures |

@@ -59,23 +59,22 @@ from iref, so they do not follow the corner.
 The ADC samples with its own switch between out and its capacitor's top plate, and GOUSH's hold
 switch grounds the bottom plate (outb) during hold. The ADC's switch must close only after the hold
 switch is on, and must open before the bypass turns on at the end of hold. With a margin of 100 ps
-at each end, measured on the extracted core at the four corners by the func bench
+at each end, measured on the extracted core, clock driver and bias at the four corners by the func bench
 (`signoff run signoff/goush.toml`), the window is:
 
 | Edge | Limit | Worst corner |
 |---|---|---|
-| ADC switch closes | 0.60 ns or more after clk falls (hold switch on at 0.491 ns) | ss_hot |
-| ADC switch opens | 0.48 ns or less after clk rises (bypass on at 0.586 ns) | ff_hot |
+| ADC switch closes | 0.63 ns or more after clk falls (hold switch on at 0.528 ns) | ss_hot |
+| ADC switch opens | 0.50 ns or less after clk rises (bypass on at 0.599 ns) | ff_hot |
 
 The testbenches close the ADC's switch 0.65 ns after clk falls and open it 0.45 ns after clk rises,
-which leaves 162 ps (ss_hot) and 146 ps (ff_hot) at the worst corners. The clock driver holds
-both margins at 100 ps or more with 5 fF of wiring added on every node inside it and 10 fF more on
-each output (122.9 ps and 167 ps at worst over the corners and crossings, `make clock-wiring`),
-which is the wiring budget that its drawing must keep. The ADC's switch opens while
+which leaves 124.9 ps (ss_hot) and 159 ps (ff_hot) at the worst corners, and 142.1 ps and 173 ps
+or more at the six crossings of process, supply, temperature and passives (design runs, func on
+the drawn clock driver's extraction). The ADC's switch opens while
 outb floats, so its own charge reaches the sample only through the parasitic capacitance of outb,
 2.7 fF of wiring beside the hold switch's drain in the drawn core. With the testbenches' 2 um
 complementary switch this leaves an interface error (the change of sample minus out across the
-span) of 0.57 to 0.87 mV, nearly all of it the ADC switch's own charge. The ADC's designer budgets
+span) of 0.55 to 0.85 mV, nearly all of it the ADC switch's own charge. The ADC's designer budgets
 it with the ADC's switch. Both plates of the ADC's capacitor float in track, so each hold phase
 starts with the step from the previous sample.
 
@@ -83,38 +82,39 @@ starts with the step from the previous sample.
 
 Over the four corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 85 C) and
 ff_hot (ff, 1.32 V, 85 C), with worst-case and best-case passives at the slow and fast corners.
-Source names the netlist: extracted is the drawn core's extraction with the clock driver and the
-bias as schematics, loop is the network and amplifier schematics with the extraction's wiring
+Source names the netlist: extracted is the extraction of the drawn core, clock driver and bias,
+loop is the network and amplifier schematics with the extraction's wiring
 capacitance typed in, and model is the real-number model with parameters from block simulations of
 the extracted core at the same corner. CI is `signoff run signoff/goush.toml`.
 
-signoff's own table calls every row of that configuration "met on the schematic", because the
-configuration is of kind models and its label names no layout. The label does not say which
-netlist was simulated. Each run's cells.spice does: in every bench that holds the core it begins
-with "goush_core, extracted by Magic", and the Source column below is taken from there.
+signoff's values.csv names the netlist of every row of that configuration "configured", because
+the configuration is of kind models. Each run's cells.spice names the netlist of each cell ("goush_core,
+extracted by Magic"), and the Source column below is taken from there.
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Pedestal change across the span | 0.042 | 0.042 | 0.109 | mV | extracted, CI pedestal |
-| Pedestal change, 40 mismatch samples at ss_cold | 0.026 | | 0.255 | mV | extracted, CI pedestal |
-| Step settling error 4 ns into hold, 0.35 V step | 0.216 | 0.216 | 0.459 | mV | extracted, CI step |
-| SFDR, 64 samples, 48.4375 MHz full scale | 55.4 | 59.1 | 61.4 | dB | extracted, CI sfdr |
-| SNDR, 64 samples, 48.4375 MHz full scale | 55.4 | 59.1 | 61.4 | dB | extracted, CI sfdr |
-| SFDR, 4096 samples, 48.413 MHz full scale | 57.6 | 61.7 | 63.5 | dB | model, CI model |
+| Pedestal change across the span | 0.016 | 0.016 | 0.029 | mV | extracted, CI pedestal |
+| Pedestal change, 40 mismatch samples at ss_cold | 0.013 | | 0.024 | mV | extracted, CI pedestal |
+| Step settling error 4 ns into hold, 0.35 V step | 0.219 | 0.219 | 0.461 | mV | extracted, CI step |
+| SFDR, 64 samples, 48.4375 MHz full scale | 55.4 | 59.1 | 60.9 | dB | extracted, CI sfdr |
+| SNDR, 64 samples, 48.4375 MHz full scale | 55.3 | 59.0 | 60.9 | dB | extracted, CI sfdr |
+| SFDR, 4096 samples, 48.413 MHz full scale | 57.5 | 61.7 | 63.5 | dB | model, CI model |
 | SNDR, 4096 samples, 48.413 MHz full scale | 55.9 | 58.4 | 58.4 | dB | model, CI model |
-| Phase margin, Miller loop in hold | 85.0 | 85.0 | 90.0 | deg | loop, CI loop |
+| Phase margin, Miller loop in hold | 84.9 | 85.3 | 87.4 | deg | loop, CI loop |
 | Phase margin, bypass loop in track | 82.9 | 84.7 | 85.5 | deg | loop, CI loop |
 | Phase margin, cascode booster | 70.4 | 70.4 | 72.2 | deg | loop, CI loop |
 | Held-output noise at 85 C (estimate from .noise) | 112.3 | 122.8 | 132.4 | uV rms | model, CI model |
 | ADC's own kT/C on its 0.3 pF at 85 C (not GOUSH's) | 120 | 126 | 132 | uV rms | model bench, CI model |
-| Power at 100 MS/s, with clock driver and bias | 2.01 | 2.34 | 2.69 | mW | extracted, CI power |
-| Offset of out, untrimmed | 10.2 | 12.6 | 15.1 | mV | extracted, CI pedestal |
-| Offset of the ADC's sample, untrimmed, testbench ADC switch | 17.4 | 21.4 | 25.4 | mV | extracted, CI pedestal |
-| Interface error (sample minus out across the span) | 0.57 | 0.67 | 0.87 | mV | extracted, CI pedestal |
+| Power at 100 MS/s, with clock driver and bias | 2.03 | 2.36 | 2.71 | mW | extracted, CI power |
+| Offset of out, untrimmed | 10.1 | 12.5 | 14.9 | mV | extracted, CI pedestal |
+| Offset of the ADC's sample, untrimmed, testbench ADC switch | 17.3 | 21.3 | 25.2 | mV | extracted, CI pedestal |
+| Interface error (sample minus out across the span) | 0.55 | 0.65 | 0.85 | mV | extracted, CI pedestal |
 | Input kickback (dip of vin at the TG's turn-off, 50 ohm source) | 27 | 45 | 57 | mV | extracted, CI func |
-| Held-sample error, full-scale staircase, offset removed | 0.123 | 0.206 | 0.416 | mV | extracted, CI func |
-| Model against transistors, pedestal curve with offset | | 0.084 | | mV | model, CI model |
+| Held-sample error, full-scale staircase, offset removed | 0.121 | 0.204 | 0.417 | mV | extracted, CI func |
+| Model against transistors, pedestal curve with offset | | 0.069 | | mV | model, CI model |
 | Core area (128.9 um x 135.0 um) | | 17,399 | | um2 | layout, `signoff run signoff/goush_core.toml` |
+| Clock driver area (115.8 um x 78.7 um) | | 9,113 | | um2 | layout, `signoff run signoff/goush_clock.toml` |
+| Bias area (44.6 um x 66.3 um) | | 2,953 | | um2 | layout, `signoff run signoff/goush_bias.toml` |
 
 The IP has no trim, so the offsets are given as they are. The 64-sample figures are the worst held
 samples of 64 periods on transistors; the 4096-sample figures come from the model at the coherent
@@ -124,9 +124,14 @@ in every period and the held sample must be the new level, so a full-scale step 
 the 4.4 ns track phase at every corner. The track time constant (source, TG and the capacitance on
 out) is 0.19 ns at tt (model parameters).
 
-Power is 2.34 mW at tt, where the specification's 2.5 mW row binds. It rises with the supply, to
-2.69 mW at ff_hot (1.32 V), and is 2.02 mW at ss_cold and 2.01 mW at ss_hot (1.08 V). CI prints the
+Power is 2.36 mW at tt, where the specification's 2.5 mW row binds. It rises with the supply, to
+2.71 mW at ff_hot (1.32 V), and is 2.04 mW at ss_cold and 2.03 mW at ss_hot (1.08 V). CI prints the
 power at every corner as a project row that gates nothing.
+
+After power-up the bias settles with a time constant of about two periods at ss_cold, because
+vbp carries the gate of the amplifier's PMOS source from the 50 uA reference. The held output
+comes within 5 uV of its final offset after about ten periods there, and after two at tt
+(design runs, "Pedestal bench: settled levels in fewer periods").
 
 ### What bounds SFDR
 

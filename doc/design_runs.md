@@ -137,34 +137,80 @@ period lay in the bias's start-up, and the new bench's are within 1 ps of the re
 The ADC's sample is still read after its switch opens, when the next level's step has begun, so
 sample_change_mv keeps the last level's step as the old bench did and the reference agrees.
 
-## CPU time of CI (`make run-cost`)
+## CI's cost on one machine
 
-The CPU seconds of every simulation in the last fresh-clone CI run, read by `make run-cost` from
-the run folders of both configurations (build/signoff/goush and build/signoff/goush_core). A deck
-prints its analysis's CPU time (ngspice's rusage) and its simulated time after each transient; the
-model bench prints the CPU time of its ngspice and Icarus runs together, so it has no figure per
-simulated ns. The pedestal row holds the 44 runs of signoff/goush.toml (four corners and 40
-mismatch samples) and the four of signoff/goush_core.toml. Planted faults are apart.
+Every run here was made on one machine: 8 cores of an AMD EPYC (lscpu: family 25, model 1, under
+KVM, 2.45 GHz), 23 GiB. Each is a fresh clone with an empty HOME running `bash .ci/run`, and the
+figures are the wall and user CPU time of `make test` that .ci/run prints.
 
-| Bench | Runs | CPU s per run | CPU s per simulated ns | CPU s in all |
+| Run | Commit | Wall (s) | User CPU (s) | Ratio to main at 9449b66 (run B) |
 |---|---|---|---|---|
-| func | 4 | 53 to 67 | 0.32 | 238 |
-| loop | 4 | 110 to 115 | 0.19 | 445 |
-| model | 4 | 90 to 167 |  | 443 |
-| pedestal | 48 | 66 to 88 | 0.32 | 3624 |
-| power | 4 | 26 to 34 | 0.30 | 122 |
-| sfdr | 4 | 197 to 213 | 0.31 | 820 |
-| step | 4 | 20 to 23 | 0.33 | 85 |
-| func (planted faults) | 2 | 59 to 62 | 0.33 | 122 |
-| model (planted faults) | 3 | 81 to 95 |  | 268 |
-| pedestal (planted faults) | 4 | 66 to 76 | 0.31 | 286 |
-| All | 81 | longest 213 | | 6453 |
+| A, while three other workers ran simulations | 9449b66 | 2,107 | 8,005 | |
+| B, the machine otherwise idle | 9449b66 | 1,502 | 8,470 | 100 % |
+| C, the machine otherwise idle | AFTER_COMMIT | AFTER_WALL | AFTER_CPU | AFTER_RATIO % |
 
-Of the 6,562 CPU-s that make test used in all, 6,453 are these simulations. The rest is signoff's
-extraction, DRC and LVS of the core, the copies of the project for the planted faults, the layout
-and pytest. The whole-circuit benches run at 0.30 to 0.33 CPU-s per simulated ns with 7 runs side
-by side. With the earlier time step the fresh-clone run that the last review read took 0.7 to
-1.3 CPU-s per ns (pedestal runs of 160 to 290 s, sfdr runs of 500 to 860 s).
+Runs A and B of 9449b66 ended SIGNOFF FAIL on the lock check alone, because the lock gained the
+clock driver's, the bias's and the macro's limits files after that commit. Their rows and planted
+faults all passed, and make test stopped after the signoff target, so `make run-cost` was run on
+their folders afterwards. The two runs of one commit differ by 6 % in CPU time, and the same
+pedestal deck at tt took 81.6 s in A and 95.9 s in B, so a ratio near 100 % is within the
+machine's own spread. The plan's 80 % is not met.
+
+`make run-cost` of run B (analysis seconds that ngspice prints for each simulation, and the model
+bench's own CPU count):
+
+| Configuration | Bench | Runs | s per run | s per simulated ns | s in all |
+|---|---|---|---|---|---|
+| goush, goush_core | func | 4 | 63 to 72 | 0.35 | 265 |
+| goush, goush_core | loop | 4 | 134 to 149 | 0.23 | 557 |
+| goush, goush_core | model | 4 | 102 to 198 | | 524 |
+| goush, goush_core | pedestal | 48 | 89 to 117 | 0.44 | 4877 |
+| goush, goush_core | power | 4 | 31 to 41 | 0.36 | 146 |
+| goush, goush_core | sfdr | 4 | 264 to 286 | 0.42 | 1103 |
+| goush, goush_core | step | 4 | 28 to 34 | 0.49 | 126 |
+| goush, goush_core | func (planted faults) | 2 | 58 to 62 | 0.32 | 120 |
+| goush, goush_core | model (planted faults) | 3 | 88 to 113 | | 304 |
+| goush, goush_core | pedestal (planted faults) | 4 | 72 to 100 | 0.38 | 351 |
+| All | | 81 | longest 286 | | 8371 |
+
+The run-cost of 9449b66 merges the two configurations, so they share each row here.
+
+`make run-cost` of run C:
+
+AFTER_TABLE
+
+What was tried, each on this machine:
+
+1. The pedestal bench with two periods a level, read at the second (163 ns against 233 ns): the
+   pedestal change moved from 0.042 to 0.074 mV at tt and from 0.109 to 0.144 mV at ss_cold on the
+   same extraction, past the 0.01 mV that a change of periods may move a row. Not kept. It showed
+   that the old bench read its first level during the bias's start-up.
+2. The KLU matrix solver in the pedestal deck: 75.4 s against 75.7 s of analysis at tt, the same
+   load on the machine. The cost is in the devices, not the matrix. Not kept.
+3. A 200 ps step ceiling between edges instead of 100 ps: 10,569 Newton iterations against 11,123
+   over 63 ns of the pedestal deck at tt, 5 % fewer, since the edges set the steps. Not kept.
+4. The extraction's parallel fingers merged into one device each, given to signoff as the
+   project's own extracted netlist (321 fingers of the core into 32 devices): a pedestal run took
+   38 s against 76 to 86 s. In this kit a device of 8 fingers of 10 um written as one instance with
+   ng = 8 and pre_layout = 0 has 70.7 fF of gate capacitance at 0.6 V against 98.7 fF for the same
+   fingers as eight instances. The kit's model card divides its fringe capacitance parameter by
+   the finger count, the likely cause. The
+   merged core read 0.240 mV on function_tt against 0.206 mV and 0.024 mV of pedestal change at
+   ss_cold against 0.109 mV, so it is not the drawn circuit. Not kept.
+5. The loop bench's step ceiling, window and method: every setting that saves time moves another
+   printed figure out of the spread of the finer references (section "Loop bench hold point and
+   cost"). Not kept.
+6. Kept: the pedestal bench's settled levels in 183 ns (section "Pedestal bench: settled levels
+   in fewer periods"), which is 21 % less simulated time on each of its 48 runs and the model
+   bench's run at tt, and tg_opens_first aimed at function_tt, one func run at tt in place of four
+   pedestal runs.
+
+Against those savings the drawn clock driver adds its extraction to every whole-circuit bench.
+Magic extracts each finger of a device as a transistor of its own, so the driver's 55 devices
+become 148 transistors and the whole circuit's netlist grows from 381 to 478 (the core's 321 and
+the bias's 9). A func run takes 0.40 s per simulated ns against 0.35 s before (design runs,
+"Window on the drawn clock driver"). The clock and bias configurations add their DRC, LVS and
+extraction, four clock bench runs of about 50 s and the clock fault's four more.
 
 ## Crossings (`make crossings`)
 
