@@ -1,4 +1,17 @@
-# Core layout
+# Layout
+
+GOUSH has three drawn leaves, each from its own Magic script and the kit's device generators:
+
+| Cell | Script | Size (um) | Area (um2) | Configuration |
+|---|---|---|---|---|
+| goush_core | layout/goush_core.tcl | 128.9 x 135.0 | 17,399 | signoff/goush_core.toml |
+| goush_clock | layout/goush_clock.tcl | 115.8 x 78.7 | 9,113 | signoff/goush_clock.toml |
+| goush_bias | layout/goush_bias.tcl | 44.6 x 66.3 | 2,953 | signoff/goush_bias.toml |
+
+Each is DRC clean and LVS matched in its own configuration, and signoff/goush.toml takes the three
+extractions into every bench. The areas are signoff's CELL.area_um2 of the fresh-clone CI run.
+
+## Core
 
 The drawn core, goush_core, holds the switch network (input TG, bypass and hold switches, C1, C2,
 Cz and the two gate bootstraps) and the Miller amplifier. It is drawn in Magic from the PDK's device
@@ -11,7 +24,7 @@ The picture (`make layout-doc`, TopMetal1 and its vias hidden) has the bypass bo
 left, the TG bootstrap above it and the TG and hold switch at the top left. The amplifier is at
 the lower right and the capacitor array above it.
 
-## Floorplan
+### Floorplan
 
 The core is 128.9 um x 135.0 um (17,399 um2, the bounding box that `signoff run
 signoff/goush_core.toml` reports as goush_core.area_um2). The amplifier at its present sizes
@@ -44,7 +57,7 @@ gate reach the amplifier's channels on short risers.
 Routing follows one pattern: every source, drain and gate leaves on Metal2 to a Metal3 bus in the
 channel above or below its row, and Metal4 joins channels. No Metal2 runs over the fingers.
 
-### Staggered contacts
+#### Staggered contacts
 
 The input TG, the bypass switch and the amplifier's m1, m2, m3 and mb have staggered contacts. Each
 drain stripe is contacted on the half of the finger that faces the drain's bus and each source
@@ -67,7 +80,7 @@ ss_cold (limit 90 ohm), and under 1 % to m1's source degeneration. m4 and mbl ke
 since their metal only loads the PMOS source and vdd. The extraction is C only, so no simulation
 sees these resistances.
 
-## Checks
+### Checks
 
 | Check | Result | Run |
 |---|---|---|
@@ -81,7 +94,7 @@ The rule script measures the two rules of the SG13G2 Layout Rules (sections 5.16
 7.2.2) with its own code. Its tests build small layouts from text cases in tests/cases/layout/, one
 that must pass and one or more that break each rule.
 
-## Wiring capacitance
+### Wiring capacitance
 
 All figures are read from the extraction (`signoff extract signoff/goush_core.toml goush_core`, C
 only) by scripts/extraction_report.py (`make layout-doc`). They include the plates' own fringe and
@@ -119,7 +132,7 @@ to the bootstrap's bottom plate. The drawing at the amplifier's old sizes had 12
 The PMOS source is mostly m4's gates (30 fF to vbp) and its unstaggered stripes (31 fF to vdd),
 which are small against m3's gate capacitance on that node.
 
-## Effect on the testbenches
+### Effect on the testbenches
 
 The pedestal row runs on the extracted core at every corner in signoff/goush_core.toml. Every bench
 of signoff/goush.toml that holds the core simulates its extraction. The loop and noise benches keep
@@ -155,7 +168,7 @@ at the clk rise, 0.2 ns before the hold switch opens and 0.45 ns before the ADC'
 the last part of each hold sees the step. Before the TG's contacts were staggered, its 7.6 fF of
 drain and source metal passed that step into out and failed the function rows.
 
-## Planted fault
+### Planted fault
 
 tests/faults/layout_tg_full_contacts.patch draws the TG with the generator's full contacts, as
 m4 and the bootstrap devices are drawn. It is a [[fault]] of signoff/goush.toml. On the patched
