@@ -1,5 +1,5 @@
 from measure import MeasureError
-from measure.files import parse_number, read_records
+from measure.files import read_edges
 
 CLOCK_EDGE_NAMES = (
     "clk_fall", "bypass_off", "track_off", "tg_off_p", "hold_on", "adc_close",
@@ -27,19 +27,7 @@ PERIODS = 2
 
 def read_clock_edges(path):
     """{period: {edge name: time in s}} with every edge of CLOCK_EDGE_NAMES in each of PERIODS periods."""
-    periods = {}
-    for place, (period_word, name, time_word) in read_records(path, 3):
-        try:
-            period = int(period_word)
-        except ValueError:
-            raise MeasureError(f"{place}: period '{period_word}' is not an integer") from None
-        if name not in CLOCK_EDGE_NAMES:
-            raise MeasureError(f"{place}: unknown edge '{name}'")
-        edges = periods.setdefault(period, {})
-        if name in edges:
-            raise MeasureError(f"{place}: period {period} has {name} twice")
-        edges[name] = parse_number(time_word, place)
-
+    periods = read_edges(path, CLOCK_EDGE_NAMES)
     if len(periods) != PERIODS:
         raise MeasureError(f"{len(periods)} periods of edges, expected {PERIODS}")
     for period, edges in sorted(periods.items()):

@@ -66,15 +66,15 @@ def read_table(path, fields, count):
     return np.array(rows)
 
 
-def read_edges(path):
-    """{period: {edge name: time in s}}."""
+def read_edges(path, names=EDGE_NAMES):
+    """{period: {edge name: time in s}}, every name one of names."""
     periods = {}
     for place, (period_word, name, time_word) in read_records(path, 3):
         try:
             period = int(period_word)
         except ValueError:
             raise MeasureError(f"{place}: period '{period_word}' is not an integer") from None
-        if name not in EDGE_NAMES:
+        if name not in names:
             raise MeasureError(f"{place}: unknown edge '{name}'")
         edges = periods.setdefault(period, {})
         if name in edges:

@@ -2,9 +2,9 @@
 """Wiring capacitance of the clock driver's nodes in its extraction, against the clock note's budget."""
 
 import argparse
-import re
 import sys
-from collections import defaultdict
+
+from extraction_report import read_netlist
 
 # BUDGET
 # Inner nodes 5 fF each, outputs 10 fF each inside the driver (the route to the core keeps its own
@@ -51,56 +51,9 @@ RAMPS = ("bypass_ramp", "track_ramp", "hold_ramp", "bypass_ramp_tail", "track_ta
 SWITCHING = ("clk", "clock_b", "hold")
 COUPLING_FF = 0.5
 
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
-
-
-def value(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)", text)
-    if not match:
-        raise ValueError(f"not a number: {text}")
-    unit = match.group(2).lower()
-    if unit.endswith("f") and len(unit) > 1:
-        unit = unit[:-1]
-    if unit not in SCALE:
-        raise ValueError(f"unknown unit in {text}")
-    return float(match.group(1)) * SCALE[unit]
-
-
 def read_pairs(path):
     """Parasitic capacitance (F) of each pair of nets inside the goush_clock subcircuit."""
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-
-    inside = False
-    found = False
-    pairs = defaultdict(float)
-    for line in joined:
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == "goush_clock":
-            inside = found = True
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if inside and keyword.startswith("c"):
-            if len(words) < 4:
-                raise ValueError(f"short capacitor line: {line}")
-            a, b = words[1], words[2]
-            if a != b:
-                pairs[tuple(sorted((a, b)))] += value(words[3])
-    if not found:
-        raise ValueError(f"no goush_clock subcircuit in {path}")
-    if not pairs:
-        raise ValueError(f"no parasitic capacitors in goush_clock in {path}")
+    pairs, _ = read_netlist(path, "goush_clock")
     return pairs
 
 
