@@ -329,7 +329,10 @@ fresh-clone run of main at 9449b66 on a slower machine beside the landed run (H1
        tg_opens_first is aimed at function_tt, one run at tt instead of four pedestal runs.
      - Both fresh-clone CPU tables from this machine and the pedestal bench's before-and-after
        table with its settled reference (design runs, "CI's cost").
-     - H1_STATE
+     - Not met: CI took 7,720 s of user CPU against 8,470 s for 9449b66 on the same machine (91 %),
+       and repeated runs of one commit differ by 6 to 11 %. Five other attempts did not keep the
+       figures (design runs, "CI's cost on one machine"), and the item stands in signoff/pending
+       as ci_cpu_budget. The wall time is 1,374 s.
    * - H2
      - In the loop bench's hold state z ended 0.14 to 0.16 V above VM, outside the range that the
        circuit reaches, so pm_hold was read at a point of lower gain.

@@ -129,13 +129,14 @@ python3-matplotlib and time, KLayout's Python module where /usr/bin/python3 lack
 Icarus Verilog where the machine has no iverilog of its own.
 
 In the last fresh-clone run with an empty HOME, on 8 cores of an AMD EPYC (lscpu: family 25,
-model 1, under KVM), `make test` took CI_WALL s of wall time and CI_CPU s of user CPU after the
-package installation. main at 9449b66 took 1,502 s and 8,470 s on the same machine, so CI now
-takes CI_RATIO % of its CPU time against the 80 % that the plan allows, and the wall time is within
-30 minutes. The extracted clock driver holds 148 transistor fingers where its schematic has 55
-devices, and each is simulated as a device of its own in every whole-circuit bench, which costs
-more than the shorter pedestal bench saves. The CPU tables and the attempts
-are in the design runs note, "CI's cost on one machine".
+model 1, under KVM), `make test` took 1,374 s of wall time and 7,720 s of user CPU after the
+package installation. main at 9449b66 took 1,502 s and 8,470 s on the same machine, so CI takes
+91 % of its CPU time against the 80 % that the plan allows, and the wall time is within 30
+minutes. Repeated runs of one commit differ by 6 to 11 % there, so the ratio lies between 91 % and
+107 % pair by pair. The shorter pedestal bench and the planted fault moved to function_tt save
+about 1,300 s of simulation, and the configurations of the clock driver and the bias add about
+460 s with their DRC. The CPU tables and what was tried are in the design runs note, "CI's cost
+on one machine".
 
 ## Files
 

@@ -147,14 +147,19 @@ figures are the wall and user CPU time of `make test` that .ci/run prints.
 |---|---|---|---|---|
 | A, while three other workers ran simulations | 9449b66 | 2,107 | 8,005 | |
 | B, the machine otherwise idle | 9449b66 | 1,502 | 8,470 | 100 % |
-| C, the machine otherwise idle | AFTER_COMMIT | AFTER_WALL | AFTER_CPU | AFTER_RATIO % |
+| C1, the machine otherwise idle | c125368 | 1,570 | 8,566 | 101 % |
+| C2, the machine otherwise idle | 1706f57 | 1,374 | 7,720 | 91 % |
 
-Runs A and B of 9449b66 ended SIGNOFF FAIL on the lock check alone, because the lock gained the
+C1 and C2 hold the same circuits, benches and rows. C1 ended with every configuration at SIGNOFF
+PASS but stopped in `make run-cost`, since the clock and bias benches printed no analysis time, and
+C2 (with that mended) is green. Runs A and B of 9449b66 ended SIGNOFF FAIL on the lock check alone, because the lock gained the
 clock driver's, the bias's and the macro's limits files after that commit. Their rows and planted
 faults all passed, and make test stopped after the signoff target, so `make run-cost` was run on
-their folders afterwards. The two runs of one commit differ by 6 % in CPU time, and the same
-pedestal deck at tt took 81.6 s in A and 95.9 s in B, so a ratio near 100 % is within the
-machine's own spread. The plan's 80 % is not met.
+their folders afterwards. Two runs of one commit differ by 6 % (A and B) and 11 % (C1 and C2) in
+CPU time, and the same pedestal deck at tt took 81.6 s in A and 95.9 s in B, so the machine's own
+spread is as large as the change. Taken pair by pair, CI takes 91 % to 107 % of the CPU time of
+9449b66, and 91 % for the two runs on an idle machine that both ended green or failed only on the
+lock (C2 against B). The plan's 80 % is not met. The wall time is 1,374 s (C2), within 30 minutes.
 
 `make run-cost` of run B (analysis seconds that ngspice prints for each simulation, and the model
 bench's own CPU count):
@@ -177,7 +182,28 @@ The run-cost of 9449b66 merges the two configurations, so they share each row he
 
 `make run-cost` of run C:
 
-AFTER_TABLE
+| Configuration | Bench | Runs | s per run | s per simulated ns | s in all |
+|---|---|---|---|---|---|
+| goush | func | 4 | 67 to 70 | 0.36 | 272 |
+| goush | loop | 4 | 138 to 155 | 0.24 | 582 |
+| goush | model | 4 | 103 to 178 | | 506 |
+| goush | pedestal | 44 | 64 to 101 | 0.44 | 3525 |
+| goush | power | 4 | 35 to 39 | 0.37 | 148 |
+| goush | sfdr | 4 | 273 to 312 | 0.44 | 1163 |
+| goush | step | 4 | 27 to 36 | 0.49 | 125 |
+| goush | func (planted faults) | 3 | 81 to 91 | 0.46 | 260 |
+| goush | model (planted faults) | 3 | 105 to 123 | | 346 |
+| goush_bias | bias | 4 | 0 to 0 | | 0 |
+| goush_bias | bias (planted faults) | 4 | 0 to 0 | | 0 |
+| goush_clock | clock | 4 | 34 to 49 | 0.99 | 167 |
+| goush_clock | clock (planted faults) | 4 | 37 to 44 | 0.98 | 165 |
+| goush_core | pedestal | 4 | 62 to 82 | 0.38 | 281 |
+| All | | 94 | longest 312 | | 7539 |
+
+The pedestal runs cost 3,806 s against 4,877 s, and the planted faults 771 s against 775 s, with
+the clock fault added and tg_opens_first's four pedestal runs gone. The clock configuration adds
+332 s of clock bench, which steps at 2 ps, and DRC of the driver (108 s in C2) and the bias (16 s)
+comes on top of the table.
 
 What was tried, each on this machine:
 
@@ -208,9 +234,9 @@ What was tried, each on this machine:
 Against those savings the drawn clock driver adds its extraction to every whole-circuit bench.
 Magic extracts each finger of a device as a transistor of its own, so the driver's 55 devices
 become 148 transistors and the whole circuit's netlist grows from 381 to 478 (the core's 321 and
-the bias's 9). A func run takes 0.40 s per simulated ns against 0.35 s before (design runs,
-"Window on the drawn clock driver"). The clock and bias configurations add their DRC, LVS and
-extraction, four clock bench runs of about 50 s and the clock fault's four more.
+the bias's 9). On the idle machine that costs little: func, sfdr and power run at 0.36 to 0.44 s
+per simulated ns in C2 against 0.35 to 0.42 s in B. The clock and bias configurations add their
+DRC, LVS and extraction, four clock bench runs and the clock fault's four more.
 
 ## Crossings (`make crossings`)
 
