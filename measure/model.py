@@ -36,9 +36,10 @@ SPECTRUM_CYCLES = odd_cycles(48.4375e6, SPECTRUM_POINTS)
 SPECTRUM_WARMUP = 16
 SEED = 1
 
-# The pedestal bench: ten periods two steps below the span, one a step below it, then one period at each level.
-PEDESTAL_SETTLE = 11
+# The pedestal bench: ten periods two steps below the span and one a step below it, then one period
+# at each level.
 PEDESTAL_SETTLE_LEVELS = [0.258333] * 10 + [0.316667]
+PEDESTAL_SETTLE = len(PEDESTAL_SETTLE_LEVELS)
 PEDESTAL_REPEAT = 1
 
 CAPACITANCE_NAMES = ("vm", "i_amp", "c_island", "c2", "gm", "c_zz", "c1", "g_out", "c_oo", "c_adc")
