@@ -240,10 +240,28 @@ DRC, LVS and extraction, four clock bench runs and the clock fault's four more.
 
 ## Crossings (`make crossings`)
 
-func, step, pedestal and the amplifier bench at the crossings, without mismatch samples. No run
-voided and every row that these benches feed is met.
+func, step and pedestal at the crossings on the extractions of the drawn core, clock driver and
+bias, without mismatch samples, and the amplifier bench on its schematic. No run voided and every
+row that these benches feed is met (`make crossings JOBS=7`).
 
 | Figure | ss_cold | ff_cold_high | ff_hot_low | ss_hot_bcs | ff_hot_wcs | sf_low | fs_low |
+|---|---|---|---|---|---|---|---|
+| Function error (mV) | 0.417 | 0.320 | 0.252 | 0.139 | 0.227 | 0.191 | 0.182 |
+| Step settling (mV) | 0.461 | 0.169 | 0.310 | 0.457 | 0.227 | 0.300 | 0.264 |
+| Pedestal change (mV) | 0.020 | 0.010 | 0.036 | 0.039 | 0.021 | 0.032 | 0.015 |
+| Interface error (mV) | 0.561 | 0.779 | 0.876 | 0.673 | 0.686 | 0.705 | 0.628 |
+| Input kick (mV) | 31.8 | 71.2 | 37.4 | 27.3 | 56.2 | 32.5 | 37.0 |
+| close_gap (ps) | 135.0 | 295.9 | 250.5 | 142.2 | 270.1 | 213.7 | 175.4 |
+| reconnect_gap (ps) | 588 | 173 | 248 | 467 | 232 | 379 | 435 |
+| ADC sample kept (mV) | 0.006 | 0.010 | 0.034 | 0.006 | 0.032 | 0.006 | 0.004 |
+| Amplifier gain, worst over z (dB) | 60.6 | 66.6 | 57.7 | 57.7 | 58.5 | 61.5 | 62.4 |
+| VM (V) | 0.545 | 0.445 | 0.375 | 0.479 | 0.376 | 0.485 | 0.433 |
+
+The thinnest are step settling at ss_cold (0.461 mV) and ss_hot_bcs (0.457 mV) against 0.68 mV,
+and close_gap at ss_cold (135.0 ps) against 100 ps. The run before the clock driver and the bias
+were drawn, on the schematics, gave the tables below.
+
+| Figure (schematic) | ss_cold | ff_cold_high | ff_hot_low | ss_hot_bcs | ff_hot_wcs | sf_low | fs_low |
 |---|---|---|---|---|---|---|---|
 | Function error (mV) | 0.095 | 0.299 | 0.230 | 0.146 | 0.230 | 0.156 | 0.130 |
 | Step settling (mV) | 0.278 | 0.144 | 0.284 | 0.436 | 0.202 | 0.279 | 0.239 |
@@ -253,11 +271,8 @@ voided and every row that these benches feed is met.
 | close_gap (ps) | 143.5 | 320.9 | 262.2 | 141.1 | 310.7 | 222.3 | 190.0 |
 | reconnect_gap (ps) | 542 | 171 | 242 | 453 | 200 | 362 | 400 |
 | ADC sample kept (mV) | 0.002 | 0.002 | 0.053 | 0.003 | 0.050 | 0.002 | 0.003 |
-| Amplifier gain, worst over z (dB) | 60.6 | 66.6 | 57.7 | 57.7 | 58.5 | 61.5 | 62.4 |
-| VM (V) | 0.545 | 0.445 | 0.375 | 0.479 | 0.376 | 0.485 | 0.433 |
 
-The thinnest is step settling at ss_hot_bcs, 0.436 mV against the 0.45 mV that finding F3 asks of
-the schematic. At the four corners the same benches give:
+At the four corners the same benches on the schematics gave:
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -274,8 +289,10 @@ the schematic. At the four corners the same benches give:
 tt,ss_cold,ss_hot,ff_hot`.)
 
 The pedestal bench with its 40 mismatch samples at ss_cold (`signoff sim signoff/goush.toml
-pedestal --schematic`) gives 0.026 mV at worst (sample 4) on the schematic, against 0.256 mV
-(sample 27) on the extracted core in CI.
+pedestal --schematic`) gave 0.026 mV at worst (sample 4) on the schematic, against 0.256 mV
+(sample 27) on the extracted core in CI, both with the bench's earlier reading of three periods a
+level. CI's run with the settled reading gives 0.024 mV at worst (sample 10) on the extracted
+leaves.
 
 ## Switches (`make switches`)
 
