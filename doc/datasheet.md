@@ -180,7 +180,7 @@ Spectrum of the held samples at tt, 64 samples on transistors and 4096 samples o
 
 ![Spectrum](spectrum.png)
 
-Step response at tt on the extracted core (`make step-figure`):
+Step response at tt on the extracted core, clock driver and bias (`make step-figure`):
 
 ![Step response](step_response.png)
 
@@ -193,6 +193,10 @@ which a 5 ns hold phase does not see.
 
 ![Loop gain](loop_gain.png)
 
-Layout of the drawn core (`make layout-doc`):
+Layout of the drawn core, clock driver and bias (`make layout-doc`):
 
-![Layout](layout.png)
+![Core layout](layout.png)
+
+![Clock driver layout](layout_clock.png)
+
+![Bias layout](layout_bias.png)

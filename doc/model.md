@@ -4,8 +4,8 @@ The model (model/goush.sv, with its testbench model/goush_tb.sv) gives one held 
 clock period from the input at the bypass edge and its slope there. It is plain SystemVerilog with
 real variables and runs in Icarus Verilog (`iverilog -g2012`). Its parameters come from block
 simulations of the drawn core at the same corner, which the bench `model` of signoff/goush.toml runs
-before it runs the model. Every figure below is from that bench on the extracted core, with the clock
-driver and the bias as schematics.
+before it runs the model. Every figure below is from that bench on the extractions of the drawn
+core, clock driver and bias.
 
 ## Equations
 
@@ -58,26 +58,26 @@ keeps s = held - q_hold / C_ADC, since the hold switch's charge reaches its bott
 ## Parameters
 
 Values at tt (1.2 V, 27 C), from the model bench of `signoff run signoff/goush.toml` in CI on the
-extracted core. The bench writes them to goush.params in its run folder.
+extracted core, clock driver and bias. The bench writes them to goush.params in its run folder.
 
 | Parameter | Meaning | Block simulation | tt |
 |---|---|---|---|
 | c1, c2 | C1 (out to z), C2 (y to out) | model_capacitance: AC at 10 MHz, one node driven and the others held | 1.530 pF, 1.071 pF |
 | c_island | island's whole capacitance | model_capacitance | 1.477 pF |
 | c_out | out to everything but y and z | model_capacitance | 79.7 fF |
-| c_z | z to everything but out | model_capacitance | 1.692 pF |
+| c_z | z to everything but out | model_capacitance | 1.693 pF |
 | c_adc | the benches' ADC capacitor with its wiring | model_capacitance | 313 fF |
 | gm | amplifier transconductance at VM | model_capacitance: real part of the current into z at 100 kHz | 20.8 mS |
 | i_amp | amplifier supply current | model_capacitance: operating point | 1.278 mA |
-| a_hold | amplifier gain that equation (2) needs at the read point | model_bypass: out's change for 50 fC put on out 70 ps after the bypass edge | 592 |
-| q_bypass | charge that the bypass leaves on the island | model_bypass: y and out before the edge and at the read point, TG held open | -13.53 fC |
-| q_tg(v) | charge that the TG leaves on out, seven levels | model_tg: y, z and out held, current into out's source | -57.4 to -65.3 fC |
+| a_hold | amplifier gain that equation (2) needs at the read point | model_bypass: out's change for 50 fC put on out 70 ps after the bypass edge | 576 |
+| q_bypass | charge that the bypass leaves on the island | model_bypass: y and out before the edge and at the read point, TG held open | -13.45 fC |
+| q_tg(v) | charge that the TG leaves on out, seven levels | model_tg: y, z and out held, current into out's source | -54.6 to -63.5 fC |
 | r_tg(v) | TG resistance, seven levels | model_tg: current with the input 1 mV above out | 20.3 to 22.4 ohm |
-| q_gap | charge that the TG carries onto out between the bypass edge and its own turn-off | model_tg: y and z free, out held, at mid-span | 28.9 fC |
-| q_hold | hold switch's charge into the ADC capacitor's bottom plate | model_bypass: current into outb's source at the hold switch's turn-off | -4.60 fC |
+| q_gap | charge that the TG carries onto out between the bypass edge and its own turn-off | model_tg: y and z free, out held, at mid-span | 26.4 fC |
+| q_hold | hold switch's charge into the ADC capacitor's bottom plate | model_bypass: current into outb's source at the hold switch's turn-off | -4.61 fC |
 | noise_frozen | rms of out - (C_I / C2) y in track | model_noise: .noise | 75.9 uV |
 | noise_hold | rms of out in hold, ADC capacitor on | model_noise: .noise | 79.3 uV |
-| r_source, t_track, t_settle | 50 ohm source, bypass on to off, ADC switch closing to the read point (100 ps before clk rises, as in the pedestal bench) | the benches' timing, model_bypass | 50 ohm, 4.40 ns, 4.41 ns |
+| r_source, t_track, t_settle | 50 ohm source, bypass on to off, ADC switch closing to the read point (100 ps before clk rises, as in the pedestal bench) | the benches' timing, model_bypass | 50 ohm, 4.39 ns, 4.26 ns |
 
 The DC gain of the amplifier (gm over the output conductance, both at 100 kHz) is 2147 at tt. The
 gain at the read point is lower because the cascode's booster and the bias recover slowly from
@@ -102,9 +102,9 @@ since a transient run has no noise.
 
 | Corner | noise_uv | agree_mv | sndr_db | sfdr_db |
 |---|---|---|---|---|
-| tt, 27 C | 110.3 | 0.084 | 58.4 | 61.7 |
+| tt, 27 C | 110.3 | 0.069 | 58.4 | 61.7 |
 | tt, 85 C | 122.8 | | 57.7 | 61.4 |
-| ss_hot (85 C) | 112.3 | | 55.9 | 57.6 |
+| ss_hot (85 C) | 112.3 | | 55.9 | 57.5 |
 | ff_hot (85 C) | 132.4 | | 58.0 | 63.5 |
 
 These come from `signoff run signoff/goush.toml` in CI. The rows judge the noise at tt, ss_hot and
