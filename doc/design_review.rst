@@ -283,7 +283,8 @@ closed the first two.
        ramp) at ss_hot, and the single-node shifts add up to 39.5 ps against 39.7 ps with every
        load at once. The window holds on the drawn driver's own extraction at ss_hot (124.9 ps)
        and ss, 1.08 V, 85 C with best-case passives (142.1 ps), though most nodes carry more wiring
-       than the budget (clock_wiring_budget in signoff/pending).
+       than the budget (clock_wiring_budget in signoff/pending). Three attempts at the budget
+       are recorded, none kept (failure note "Clock driver drawn over its wiring budget").
    * - M4
      - The bypass ramp ran 50 uA, so 1 fF moved its edge by 13 ps, and coupling from clock_b or
        hold into it turned the bypass on 26 ps earlier per fF at ff_hot.

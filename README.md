@@ -95,7 +95,7 @@ On the drawn clock driver's extraction the ADC window holds at every corner and 
 close_gap is 124.9 ps or more (ss_hot, 142.1 ps at ss, 1.08 V, 85 C with best-case passives) and
 reconnect_gap 159 ps or more (ff_hot), from func on the extracted leaves (design runs). Most nodes
 of the driver carry more wiring than the budget of [doc/clock_driver.md](doc/clock_driver.md),
-which signoff/pending lists. The findings of the design reviews, with their fixes and covering
+which signoff/pending lists with its three recorded attempts. The findings of the design reviews, with their fixes and covering
 runs, are in [doc/design_review.rst](doc/design_review.rst).
 
 ## Commands

@@ -436,7 +436,9 @@ the schematic with its estimates, since much of the wiring couples nodes that sw
 - The window is shown on the drawn driver's own extraction. It has still to be shown on the
   macro's, with the wiring between the leaves.
 - The wiring exceeds the per-node budget (Layout), so the budget's weighted rule does not hold on
-  paper, and only the simulated window stands for it.
+  paper, and only the simulated window stands for it. Three attempts at it (wider bus pitch, fewer
+  and wider fingers, ramp MIMs cut to balance the excess) are in the failure note "Clock driver
+  drawn over its wiring budget"; the last meets the rule on paper but takes the hold gap to 50 ps.
 - The margins include no mismatch. The ramp sources and the ramp bias diode are single devices, and
   a mismatch run of func at ss_hot would show the spread of the three ramps.
 - bypass_on and track_reset leave the vdd + 0.1 V and vss - 0.1 V band at ss_cold.

@@ -327,7 +327,8 @@ bypass on by 55 ps at ss_hot. The simulated loss is smaller: the clock bench's c
 falls from 170.0 ps on the schematic without wire estimates to 130.9 ps on the extraction, and
 func on the extracted core and driver reads 124.9 ps (design runs note, "Window on the drawn clock
 driver"). Much of the wiring couples nodes that move together, such as track_det and track_pass
-(8.6 fF, the two sides of a transmission gate), which a load to vss overstates.
+(8.6 fF, the two sides of a transmission gate), which a load to vss overstates. The three attempts
+at the budget, none kept, are in the failure note "Clock driver drawn over its wiring budget".
 
 ### Planted fault
 
