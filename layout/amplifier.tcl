@@ -50,18 +50,6 @@ proc row_device {cursor_var cell type w l nf y even odd gate {span 0}} {
     set cursor [expr {$cursor + 0.6}]
 }
 
-# Metal4 through the buses of one net in several channels, with a via on each
-proc riser {x net chans} {
-    set ys {}
-    foreach chan $chans {
-        lappend ys [bus_y $chan $net]
-        via 3 4 $x [bus_y $chan $net]
-        bus_reach $chan $net $x
-    }
-    set ys [lsort -real $ys]
-    vwire metal4 $x [lindex $ys 0] [lindex $ys end] 0.2
-}
-
 proc amplifier {x0 y0 width} {
     global amplifier_size bypass_size
 

@@ -53,19 +53,6 @@ proc tie_strip {chan name x1 x2} {
     bus_reach $chan $name $x2
 }
 
-# Metal4 through the buses of one net in several channels
-proc riser {x net chans} {
-    lappend ::riser_xs $x
-    set ys {}
-    foreach chan $chans {
-        lappend ys [bus_y $chan $net]
-        via 3 4 $x [bus_y $chan $net]
-        bus_reach $chan $net $x
-    }
-    set ys [lsort -real $ys]
-    vwire metal4 $x [lindex $ys 0] [lindex $ys end] 0.2
-}
-
 # A MIM capacitor with its bottom plate on vss. Its top plate is reached by TopMetal1 from a via
 # stack at (stack_x, stack_y) on the node's bus, and the plate is centred offset um away from the
 # stack along the x or y axis. A metal5 tab at ground_x joins the bottom plate to the ring at
@@ -91,7 +78,7 @@ proc mim {cell size stack_x stack_y bottom axis offset ground_x ring_y} {
 
 proc clock_driver {} {
     begin_cell goush_clock
-    set ::riser_xs {}
+    set draw::riser_xs {}
     set left 0.5
     set x0 2.5
 
@@ -323,7 +310,7 @@ proc channel_span {chan} {
 
 # First x at or right of x that no drop or riser of the channel comes within 0.8 um of
 proc free_x {chan x} {
-    set used $::riser_xs
+    set used $draw::riser_xs
     foreach key [array names draw::bus_span $chan,*] {
         set used [concat $used $draw::bus_span($key)]
     }

@@ -122,6 +122,22 @@ proc trunk {x net chan1 chan2} {
     bus_reach $chan2 $net $x
 }
 
+# Metal4 through the buses of one net in several channels, with a via on each. Each riser's x is
+# kept in draw::riser_xs, so that a later via stack can keep clear of it.
+namespace eval draw {variable riser_xs {}}
+
+proc riser {x net chans} {
+    lappend draw::riser_xs $x
+    set ys {}
+    foreach chan $chans {
+        lappend ys [bus_y $chan $net]
+        via 3 4 $x [bus_y $chan $net]
+        bus_reach $chan $net $x
+    }
+    set ys [lsort -real $ys]
+    vwire metal4 $x [lindex $ys 0] [lindex $ys end] 0.2
+}
+
 proc vwire {layer x y1 y2 {width 0.2}} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
