@@ -13,19 +13,37 @@ sim:
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# Each drawn leaf has its own top script, layout/CELL.tcl, beside the shared block scripts.
+# Each drawn leaf has its own top script, layout/CELL.tcl, beside the shared block scripts. The
+# macro, layout/goush.tcl, reads the leaves' GDS and writes its own GDS and abstract.
 LEAVES := $(basename $(notdir $(wildcard layout/goush_*.tcl)))
 LEAF_GDS := $(LEAVES:%=build/layout/%.gds)
+MACRO_GDS := build/layout/goush.gds
 
-layout: $(LEAF_GDS)
+layout: $(LEAF_GDS) $(MACRO_GDS)
 
-build/layout/%.gds: layout/%.tcl $(filter-out $(LEAVES:%=layout/%.tcl),$(wildcard layout/*.tcl))
+build/layout/%.gds: layout/%.tcl $(filter-out $(LEAVES:%=layout/%.tcl) layout/goush.tcl,$(wildcard layout/*.tcl))
 	mkdir -p build/layout
 	GDS_OUT=$@.tmp magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	mv $@.tmp $@
 
+# The macro's schematic for LVS is spice/goush.spice without the estimated wires between the
+# leaves, which the benches of the leaves alone keep (signoff/goush_macro.toml).
+MACRO_SCHEMATIC := build/schematic/goush.spice
+
+layout: $(MACRO_SCHEMATIC)
+
+$(MACRO_SCHEMATIC): spice/goush.spice
+	mkdir -p build/schematic
+	sed -e '/^xwire_/d' -e 's|^\.include |.include ../../spice/|' \
+		-e '1a * Written by make from spice/goush.spice without its estimated wires; edit that file.' $< > $@
+
+$(MACRO_GDS): layout/goush.tcl layout/draw.tcl $(LEAF_GDS)
+	GDS_OUT=$@.tmp LEF_OUT=build/layout/goush.lef.tmp magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/goush.log 2>&1 < /dev/null
+	mv build/layout/goush.lef.tmp build/layout/goush.lef
+	mv $@.tmp $@
+
 layout-rules: layout
-	for gds in $(LEAF_GDS); do $(PYTHON) scripts/layout_rules.py $$gds || exit 1; done
+	for gds in $(LEAF_GDS) $(MACRO_GDS); do $(PYTHON) scripts/layout_rules.py $$gds || exit 1; done
 
 # Pictures and wiring figures of the drawn leaves for doc/layout.md (klayout and the extractions)
 layout-doc: layout
@@ -38,6 +56,9 @@ layout-doc: layout
 	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/goush_clock.gds -rd png=doc/layout_clock.png
 	$(SIGNOFF) extract signoff/goush_clock.toml goush_clock
 	$(PYTHON) scripts/clock_wiring_report.py build/extracted/goush_clock.spice
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/goush.gds -rd png=doc/layout_macro.png
+	$(SIGNOFF) extract signoff/goush_macro.toml goush
+	$(PYTHON) scripts/macro_wiring_report.py
 
 # CI
 test: pytest layout-rules signoff pending run-cost

@@ -176,7 +176,7 @@ GOUSH was reviewed as landed, with the core drawn and extracted into every bench
 datasheet done, and both configurations at SIGNOFF PASS. The plan for the whole macro was reviewed
 with it (M1 to M5). Items that only the drawn macro can close stay open here, and their parts stand
 in signoff/pending as clock_layout, bias_layout and macro at the time; the drawn clock driver and bias
-closed the first two.
+closed the first two, and the drawn macro the third.
 
 .. list-table::
    :header-rows: 1
@@ -202,8 +202,10 @@ closed the first two.
      - Met with the driver as a schematic: with the added wiring close_gap is 122.9 ps or more
        (ss_hot) and reconnect_gap 167 ps or more (ff_hot) at every corner and crossing. On the
        drawn driver's extraction close_gap is 124.9 ps or more (ss_hot, 142.1 ps at ss_hot_bcs) and
-       reconnect_gap 159 ps or more (ff_hot) at every corner and crossing (design runs). The window
-       on the macro's extraction stays open (macro).
+       reconnect_gap 159 ps or more (ff_hot) at every corner and crossing (design runs). Closed on
+       the macro's extraction: close_gap 124.7 ps or more (ss_hot) and reconnect_gap 162 ps or more
+       (ff_hot) at the four corners, rows of signoff/goush_macro.toml (layout note, "Window on the
+       macro's extraction").
    * - G2
      - CI took 3,204 s of wall time and 16,190 s of user CPU on 8 cores, twice its aim.
      - high
@@ -269,8 +271,11 @@ closed the first two.
      - high
      - close_gap, reconnect_gap and adc_sample_kept become project rows of signoff/goush_macro.toml
        too, from the same func runs.
-     - func on the macro's extraction at every corner.
-     - Open: the macro is not built (macro).
+     - func on the macro's extraction at every corner (signoff/goush_macro.toml in CI).
+     - Closed: the macro's configuration judges function, close_gap, reconnect_gap and
+       adc_sample_kept on its extraction at the four corners. close_gap is 124.7 ps (ss_hot) and
+       reconnect_gap 162 ps (ff_hot) at worst, within 5 ps of the leaves joined by typed loads
+       (layout note, "Window on the macro's extraction").
    * - M3
      - The ramp rule alone leaves close_gap open at ss_hot. The gate stages on the hold path
        carried most of the 61 ps lost in G1.
@@ -284,7 +289,8 @@ closed the first two.
        load at once. The window holds on the drawn driver's own extraction at ss_hot (124.9 ps)
        and ss, 1.08 V, 85 C with best-case passives (142.1 ps), though most nodes carry more wiring
        than the budget (clock_wiring_budget in signoff/pending). Three attempts at the budget
-       are recorded, none kept (failure note "Clock driver drawn over its wiring budget").
+       are recorded, none kept (failure note "Clock driver drawn over its wiring budget"). The
+       window also holds on the macro's extraction (M2). Closed with the budget open, as listed.
    * - M4
      - The bypass ramp ran 50 uA, so 1 fF moved its edge by 13 ps, and coupling from clock_b or
        hold into it turned the bypass on 26 ps earlier per fF at ff_hot.
@@ -293,16 +299,19 @@ closed the first two.
        into it, with a vss shield.
      - ``make clock-sensitivity``; the extracted coupling into each ramp node in the layout note
        once the driver is drawn.
-     - Ramps at 0.37 to 0.78 mA measured mid-ramp, 1.75, 1.12 and 1.78 ps per fF at ss_hot. The
-       drawn driver couples 0.13 fF at most from clk, clock_b or hold into a ramp node and
-       0.39 fF from clock_b into the track tail (layout note).
+     - Closed. Ramps at 0.37 to 0.78 mA measured mid-ramp, 1.75, 1.12 and 1.78 ps per fF at
+       ss_hot. The drawn driver couples 0.13 fF at most from clk, clock_b or hold into a ramp node
+       and 0.39 fF from clock_b into the track tail (layout note).
    * - M5
      - The 25 fF budget of each clock line was already spent inside the core.
      - medium
      - The budget counts wiring outside the core, 10 fF or less a line, which is the load that the
        window was measured with.
-     - Each line's wiring from the macro's extraction in the layout note.
-     - Open: the macro is not built (macro).
+     - Each line's wiring from the macro's extraction in the layout note
+       (scripts/macro_wiring_report.py, ``make layout-doc``).
+     - Closed: the joins add 0.9 to 6.4 fF to each clock line (bypass the most), and vbp and vcp
+       couple 0.68 fF at most to a clock line (vbp to clk) in the macro's extraction (layout note,
+       "Wiring of the joins").
 
 Review of the CI and clock work
 -------------------------------

@@ -49,9 +49,12 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [um $x] [um $y]
 }
 
-# Via stacks from the kit's via generator, named by their end layers (v12, v34, v36 ...)
+# Via stacks from the kit's via generator, named by their end layers (v12, v34, v36 ...). A cell
+# that reads the leaves' GDS, where these names are taken, sets draw::via_prefix.
+namespace eval draw {variable via_prefix {}}
+
 proc via {bottom top x y {cuts 1}} {
-    set cell v${bottom}${top}_$cuts
+    set cell ${draw::via_prefix}v${bottom}${top}_$cuts
     generate $cell via [list metalbot metal$bottom metaltop metal$top nxcuts $cuts nycuts $cuts]
     place $cell $x $y
 }

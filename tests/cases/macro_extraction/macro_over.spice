@@ -1,0 +1,24 @@
+* goush with a longer bypass route (9 fF to vss) and 1.2 fF from hold to vcp
+.subckt goush vin out outb clk iref vdd vss
+C0 track vss 30f
+C1 track_b vss 35f
+C2 bypass vss 22f
+C3 bypass_b vss 18f
+C4 hold vss 30f
+C5 iref vss 154f
+C6 vcp vss 90f
+C7 track track_b 2f
+C8 clk vss 30f
+C9 iref clk 0.7f
+C10 iref vcp 5f
+C11 track vss 1.5f
+C12 bypass vss 9f
+C13 bypass bypass_b 3f
+C14 track_b hold 0.5f
+C15 iref vss 20f
+C16 hold vcp 1.2f
+C20 xclock_bypass_ramp vss 9f
+C21 xclock_track_ramp vss 5f
+C22 xclock_hold_ramp vss 6f
+C23 xclock_hold_ramp hold 0.2f
+.ends goush

@@ -433,8 +433,9 @@ the schematic with its estimates, since much of the wiring couples nodes that sw
 
 ## Open points
 
-- The window is shown on the drawn driver's own extraction. It has still to be shown on the
-  macro's, with the wiring between the leaves.
+- The window is shown on the drawn driver's own extraction and on the macro's: close_gap 124.7 ps
+  (ss_hot) and reconnect_gap 162 ps (ff_hot) at worst over the four corners (layout note, "Window
+  on the macro's extraction"). The crossings are run on the leaves' extractions only.
 - The wiring exceeds the per-node budget (Layout), so the budget's weighted rule does not hold on
   paper, and only the simulated window stands for it. Three attempts at it (wider bus pitch, fewer
   and wider fingers, ramp MIMs cut to balance the excess) are in the failure note "Clock driver

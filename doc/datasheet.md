@@ -31,15 +31,19 @@ from iref, so they do not follow the corner.
 
 ## Pins
 
-| Pin | Direction | Description |
-|---|---|---|
-| vin | input | Analog input, 0.375 to 0.725 V, from a 50 ohm source |
-| out | output | Held output. Connect the top plate of the ADC's sampling capacitor through the ADC's own switch |
-| outb | output | Bottom plate of the ADC's sampling capacitor. Grounded by GOUSH's hold switch during hold, open in track |
-| clk | input | 100 MHz clock, rail to rail. High is track, low is hold |
-| iref | input | Bias reference. Draw 50 uA from this pin to vss |
-| vdd | supply | 1.08 to 1.32 V |
-| vss | supply | Ground and substrate |
+The macro, build/layout/goush.gds with its abstract build/layout/goush.lef (`make layout`), is
+290.7 um x 139.0 um (40,394 um2). Every pin is labelled on metal at its edge. Places are from the
+macro's lower left corner, as in the LEF (layout note, "Macro").
+
+| Pin | Direction | Side | Layer | Place (um) | Description |
+|---|---|---|---|---|---|
+| vin | input | top | Metal4 | x = 119.9 | Analog input, 0.375 to 0.725 V, from a 50 ohm source |
+| out | output | top | TopMetal1 | x = 176.4 | Held output. Connect the top plate of the ADC's sampling capacitor through the ADC's own switch |
+| outb | output | top | Metal4 | x = 147.4 | Bottom plate of the ADC's sampling capacitor. Grounded by GOUSH's hold switch during hold, open in track |
+| clk | input | left | Metal3 | y = 63.5 | 100 MHz clock, rail to rail. High is track, low is hold |
+| iref | input | bottom | Metal3 | x = 35.3 to 245.8 | Bias reference. Draw 50 uA from this pin to vss |
+| vdd | supply | top | Metal4 | x = 119.4 | 1.08 to 1.32 V |
+| vss | supply | left | Metal3 | y = 1.4 | Ground and substrate |
 
 ## Operating conditions
 

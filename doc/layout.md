@@ -1,15 +1,18 @@
 # Layout
 
-GOUSH has three drawn leaves, each from its own Magic script and the kit's device generators:
+GOUSH has three drawn leaves, each from its own Magic script and the kit's device generators, and
+the macro that places and joins them:
 
 | Cell | Script | Size (um) | Area (um2) | Configuration |
 |---|---|---|---|---|
 | goush_core | layout/goush_core.tcl | 128.9 x 135.0 | 17,399 | signoff/goush_core.toml |
 | goush_clock | layout/goush_clock.tcl | 115.8 x 78.7 | 9,113 | signoff/goush_clock.toml |
 | goush_bias | layout/goush_bias.tcl | 44.6 x 66.3 | 2,953 | signoff/goush_bias.toml |
+| goush (macro) | layout/goush.tcl | 290.7 x 139.0 | 40,394 | signoff/goush_macro.toml |
 
 Each is DRC clean and LVS matched in its own configuration, and signoff/goush.toml takes the three
-extractions into every bench. The areas are signoff's CELL.area_um2 of the fresh-clone CI run.
+leaves' extractions into every bench. The areas are signoff's CELL.area_um2 (`signoff run` of each
+configuration).
 
 ## Core
 
@@ -348,3 +351,121 @@ signoff/goush_clock.toml -j 2`, which applies the patch to a copy and rebuilds t
 with `make -B layout`). The same patch applied by hand to a scratch copy gave the same four figures
 with `signoff sim signoff/goush_clock.toml clock --corner tt,ss_cold,ss_hot,ff_hot -j 2`. A first
 version with the riser alone read 101.9 ps at ss_hot, which the row passes.
+
+## Macro
+
+layout/goush.tcl reads the three leaves' GDS as they are (Magic's `gds readonly`), places them and
+draws only the joins, and `make layout` writes build/layout/goush.gds and its abstract,
+build/layout/goush.lef. Neither is committed. signoff/goush_macro.toml checks both (drc, lvs, pex,
+lef) and runs func on the macro's extraction at the four corners.
+
+![Macro layout](layout_macro.png)
+
+The picture (`make layout-doc`, TopMetal1 and its vias hidden) has the clock driver at the left
+with its ramp bias capacitor beyond it, the core in the middle and the bias at the lower right.
+
+### Floorplan
+
+The core sits at the origin. The clock driver is left of it, its outputs' right edge 2.5 um from
+the core's left margin, where the core's clock lanes run up on Metal4, and 1 um up, so that track
+and track_b cross to their lanes straight and side by side. hold crosses straight below the
+lanes and rises 6.4 um on Metal4 to the foot of its own. The bypass pair drops 29 um on two Metal4
+lines 0.6 um apart in the gap between the leaves and enters its lanes above the core's lane taps.
+The bias sits right of the amplifier with its iref and vcp buses over the ends of the core's vbp
+and vcp buses, so vcp has no wire of its own. vbp, which the macro takes in as iref, runs from
+there down to a Metal3 line along the bottom edge, under a vss line, and up the driver's far side
+into its vbp bus; no clock line runs beside it. vdd joins on the driver's top vdd bus carried on to
+the core's vdd lane, and on the core's vdd bus under the amplifier carried on to the bias's. vss
+joins the three leaves' substrate-tie rings by Metal2 stubs from the vss line. The macro is 290.7
+um x 139.0 um (40,394 um2); the leaves cover 29,465 um2 of it, and the space above the clock
+driver is empty.
+
+### Pins
+
+Every pin is labelled on metal at the macro's edge; the abstract gives each its direction and use.
+Places are from the macro's lower left corner, as in the LEF.
+
+| Pin | Side | Layer | Place (um) | Direction |
+|---|---|---|---|---|
+| vin | top | Metal4 | x = 119.9 | input |
+| vdd | top | Metal4 | x = 119.4 | inout, power |
+| outb | top | Metal4 | x = 147.4 | output |
+| out | top | TopMetal1 | x = 176.4 | output |
+| clk | left | Metal3 | y = 63.5 | input, clock |
+| vss | left | Metal3 | y = 1.4 | inout, ground |
+| iref | bottom | Metal3 | x = 35.3 to 245.8 | input, analog |
+
+vin and clk are on different sides, 75 um apart in y and 120 um in x.
+
+### Checks
+
+| Check | Result | Run |
+|---|---|---|
+| DRC (kit's KLayout deck) | clean | `signoff run signoff/goush_macro.toml` |
+| LVS against spice/goush.spice less its wire estimates | 122 devices and 7 ports match | same |
+| LEF | size, 7 pins on their own nets, all metal under a PIN or OBS | same |
+| LU.b and wide-metal spacing | 0 violations | `python3 scripts/layout_rules.py build/layout/goush.gds` |
+
+The schematic that LVS reads is build/schematic/goush.spice, which make writes from
+spice/goush.spice without its estimated wires (below): signoff refuses a drawn cell's schematic
+that holds ideal elements.
+
+### Wiring of the joins
+
+Figures are read from the macro's extraction and the leaves' own (`signoff extract` of each
+configuration, C only) by scripts/macro_wiring_report.py (`make layout-doc`). A route is the
+net's capacitance in the macro less its capacitance in the leaves that hold it, so it includes the
+coupling that the join adds between the leaves. The budgets are the macro plan's: 10 fF or less of
+wiring on each clock line outside the leaves (the route that the clock note leaves beside the
+driver's own 10 fF), and 1 fF or less from vbp and vcp to any clock line. The ramp nodes are
+listed to show that the joins add nothing to them: they lie inside the driver, 30 um or more
+from any join.
+
+| Net | In the macro (fF) | Route (fF) | Budget (fF) |
+|---|---|---|---|
+| track | 36.6 | 1.1 | 10 |
+| track_b | 45.7 | 1.2 | 10 |
+| bypass | 35.9 | 6.4 | 10 |
+| bypass_b | 27.1 | 5.9 | 10 |
+| hold | 33.5 | 0.9 | 10 |
+| clk | 36.8 | 2.1 | none |
+| vbp (iref) | 226.6 | 21.7 | none |
+| vcp | 99.3 | -0.3 | none |
+| bypass_ramp, track_ramp, hold_ramp | 12.3, 14.3, 11.2 | 0.0 each | the clock note's 5 fF a node, already spent inside the driver |
+
+| Coupling | fF | Budget (fF) |
+|---|---|---|
+| vbp to clk | 0.68 | 1 |
+| vbp to track, track_b, bypass, bypass_b, hold | 0.00 | 1 |
+| vcp to every clock line and clk | 0.00 | 1 |
+
+vbp's 0.68 fF to clk holds the driver's own 0.30 fF. The bypass pair's routes are the longest:
+4.5 fF of each is the coupling between the two lines, which run side by side 0.6 um apart, and
+1.4 to 1.8 fF is to vss along the drop. The
+pairs differ by 0.1 fF (track) and 0.5 fF (bypass) in route wiring, which at the outputs' drive
+is far under a ps of skew. vcp gains no wire, and its -0.3 fF is the change of the bias's bus
+ends once they overlap the core's.
+
+The same routes, typed as loads to vss, are the wire estimates in spice/goush.spice that the
+benches of signoff/goush.toml simulate with the leaves' extractions. On func at tt, ss_hot and
+ff_hot (`signoff sim signoff/goush.toml func` and `signoff sim signoff/goush_macro.toml func`),
+the estimates and the macro's extraction agree within 0.1 ps on close_gap, 2 ps on
+reconnect_gap and 0.016 mV on the function error.
+
+### Window on the macro's extraction
+
+func on the macro's extraction, `signoff sim signoff/goush_macro.toml func --corner
+tt,ss_cold,ss_hot,ff_hot -j 4`, against the same bench on the leaves' extractions joined by
+typed loads (signoff/goush.toml before the estimates were added, fresh-clone run of 611922e):
+
+| Corner | close_gap, macro (ps) | close_gap, leaves (ps) | reconnect_gap, macro (ps) | reconnect_gap, leaves (ps) | Function error, macro (mV) | Sample kept, macro (mV) |
+|---|---|---|---|---|---|---|
+| tt | 236.5 | 236.6 | 319.0 | 316 | 0.222 | 0.006 |
+| ss_cold | 135.0 | 135.0 | 592.1 | 588.1 | 0.412 | 0.006 |
+| ss_hot | 124.7 | 124.9 | 558.0 | 553 | 0.119 | 0.005 |
+| ff_hot | 285.6 | 285.7 | 162.0 | 159 | 0.287 | 0.042 |
+
+The rows are 100 ps (both gaps), 0.68 mV (function) and 0.68 mV (sample kept). The joins move
+the window by 5 ps at most: the bypass routes delay the bypass's turn-on by 3 to 5 ps, which
+widens reconnect_gap.
+
