@@ -418,8 +418,7 @@ net's capacitance in the macro less its capacitance in the leaves that hold it, 
 coupling that the join adds between the leaves. The budgets are the macro plan's: 10 fF or less of
 wiring on each clock line outside the leaves (the route that the clock note leaves beside the
 driver's own 10 fF), and 1 fF or less from vbp and vcp to any clock line. The ramp nodes are
-listed to show that the joins add nothing to them: they lie inside the driver, 30 um or more
-from any join.
+listed to show what the joins add to them, which is nothing that the extraction resolves.
 
 | Net | In the macro (fF) | Route (fF) | Budget (fF) |
 |---|---|---|---|
