@@ -66,8 +66,8 @@ test: pytest layout-rules signoff pending run-cost
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn leaves' configurations run one after another on one core beside the whole circuit's,
-# which takes the others. Their output is printed once they end.
+# The drawn leaves' and the macro's configurations run one after another on one core beside the
+# whole circuit's, which takes the others. Their output is printed once they end.
 CORES := $(shell nproc)
 MAIN_CORES := $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )))
 MAIN_CONFIG := signoff/goush.toml
