@@ -22,6 +22,16 @@ Capacitance", IEEE Journal of Solid-State Circuits, 1991, section III-A).
   clk --> goush_clock --> track, track_b, bypass, bypass_b, hold     iref --> goush_bias --> vcp
 ```
 
+```
+  goush, the macro (layout/goush.tcl), 290.7 um x 139.0 um, pins on its edges
+  +--------------------------+   +----------------------------------+
+  | goush_clock 115.8 x 78.7 |   | goush_core 128.9 x 135.0         |   +------------------+
+  | ramp bias C  |  driver   |-->| bootstraps, TG,  | C1, C2, Cz    |   | goush_bias       |
+  |              |           |   | hold switch      | amplifier     |<->| 44.6 x 66.3      |
+  +--------------------------+   +----------------------------------+   +------------------+
+   clk (left edge)                 vin, vdd, out, outb (top edge)   iref (bottom edge), vss (left)
+```
+
 The amplifier is a common-source stage with a regulated NMOS cascode and a PMOS cascode load, at
 1.17 mA. Both the TG's NMOS and the bypass have bootstrapped gates, because plain switches have no
 overdrive at 1.08 V and -40 C. The clock driver is built from transistors and gives the order bypass
@@ -29,7 +39,9 @@ off, TG off, hold on at the start of hold, and hold off, ADC switch open, bypass
 end. Its edges next to the ADC's are timed by capacitor ramps discharged by currents mirrored from
 iref, so they do not follow the corner as inverter chains do. The core (network and amplifier),
 the clock driver and the bias are each drawn in Magic from the kit's device generators, and every
-bench simulates their extractions.
+bench simulates their extractions. The macro, goush, places the three and joins them, with its pins
+on its edges and an abstract (LEF); its own configuration judges the function and the ADC window on
+its whole extraction.
 
 ## Results
 
@@ -82,10 +94,13 @@ error, the change of the ADC's sample minus out across the span, is 0.55 to 0.85
 all the bench's ADC switch. outb carries 2.7 fF of wiring beside the hold
 switch's drain (core layout note).
 
-The three leaves are drawn, DRC clean and LVS matched ([doc/layout.md](doc/layout.md)): the core,
-128.9 um x 135.0 um (17,399 um2, picture [doc/layout.png](doc/layout.png)), the clock driver,
-115.8 um x 78.7 um (9,113 um2, [doc/layout_clock.png](doc/layout_clock.png)), and the bias,
-44.6 um x 66.3 um (2,953 um2, [doc/layout_bias.png](doc/layout_bias.png)). The crossings of
+The three leaves and the macro are drawn, DRC clean and LVS matched
+([doc/layout.md](doc/layout.md)): the core, 128.9 um x 135.0 um (17,399 um2, picture
+[doc/layout.png](doc/layout.png)), the clock driver, 115.8 um x 78.7 um (9,113 um2,
+[doc/layout_clock.png](doc/layout_clock.png)), the bias, 44.6 um x 66.3 um (2,953 um2,
+[doc/layout_bias.png](doc/layout_bias.png)), and the macro that joins them, 290.7 um x 139.0 um
+(40,394 um2, [doc/layout_macro.png](doc/layout_macro.png)), whose abstract,
+build/layout/goush.lef, gives every pin's side, layer and direction (pin table in the datasheet). The crossings of
 process, supply, temperature and passives, the review's runs, the benches' time step and CPU time
 and the control case of the technique are recorded in [doc/design_runs.md](doc/design_runs.md).
 With the TG opening before the bypass, the pedestal change at tt rises from 0.016 mV to 0.788 mV
@@ -106,7 +121,7 @@ runs, are in [doc/design_review.rst](doc/design_review.rst).
     make model-records      # ramp and 65536-sample spectra on the model, from CI's model bench runs
 
 `make test` needs `signoff`, the project's sign-off command, on the PATH, with ngspice and the kit
-under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Each of the four configurations
+under PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. Each of the five configurations
 ends SIGNOFF PASS:
 
 | Configuration | Kind | Cells | Rows and checks | Planted faults |
@@ -115,15 +130,17 @@ ends SIGNOFF PASS:
 | signoff/goush_core.toml | analog | goush_core | DRC, LVS, extraction, pedestal change | |
 | signoff/goush_clock.toml | analog | goush_clock | DRC, LVS, extraction, the window on the clock bench (window_ps) | the hold ramp drawn beside track_det without a shield |
 | signoff/goush_bias.toml | analog | goush_bias | DRC, LVS, extraction, the saturation margin of the amplifier's PMOS load (load_saturation) | half of the vcp mirror drawn |
+| signoff/goush_macro.toml | analog | goush, the macro extracted whole | DRC, LVS, extraction, LEF, function at every corner, and the window rows (close_gap, reconnect_gap, adc_sample_kept) on the macro's extraction | |
 
 The stretch SFDR row (60 dB) and the power printed at every corner are missed at ss_hot and
 ff_hot and gate nothing. [signoff/pending](signoff/pending) holds no missed row of signoff. It
-lists the parts not built yet (the macro and the differential I/Q pair) and what the plan asks
-and the project does not meet: the clock driver's wiring budget and CI's CPU budget.
+lists the part not built yet (the differential I/Q pair) and what the plan asks and the project
+does not meet: the clock driver's wiring budget and CI's CPU budget.
 
-`make test` also builds every leaf's GDS from layout/ with Magic (`make layout`), checks each with
-our own LU.b and wide-metal script (`make layout-rules`), runs the three leaves' configurations in
-turn on one core beside the whole circuit's on the others, and prints the analysis time of every
+`make test` also builds every leaf's GDS and the macro's GDS and LEF from layout/ with Magic
+(`make layout`), checks each GDS with our own LU.b and wide-metal script (`make layout-rules`),
+runs the three leaves' and the macro's configurations in turn on one core beside the whole
+circuit's on the others, and prints the analysis time of every
 simulation (`make run-cost`). CI installs Debian's python3-numpy, python3-scipy, python3-pytest,
 python3-matplotlib and time, KLayout's Python module where /usr/bin/python3 lacks it, and Debian's
 Icarus Verilog where the machine has no iverilog of its own.
@@ -143,12 +160,12 @@ on one machine".
 | Folder | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit a file: goush, goush_core, goush_network, goush_bootstrap, goush_amplifier, goush_bias, goush_clock |
-| layout/ | Magic Tcl scripts that draw goush_core, goush_clock and goush_bias from the kit's device generators |
+| layout/ | Magic Tcl scripts that draw goush_core, goush_clock and goush_bias from the kit's device generators, and layout/goush.tcl, which places and joins them into the macro |
 | benches/ | ngspice testbenches; the `*_input.spice` files are written by benches/stimuli.py |
 | model/ | The real-number model of the track-and-hold and its testbench (SystemVerilog, Icarus) |
 | measure/ | Measurement code (edges, held samples, spectrum, loop gain, noise shares) and the model bench's command |
 | tests/ | Tests of the measurement code (inputs in tests/cases/) and the planted faults (tests/faults/) |
-| scripts/ | The layout rule script, the extraction's wiring report and the plots of the docs |
-| signoff/ | The sign-off configurations (goush, goush_core, goush_clock, goush_bias), the locked limits and the open items |
+| scripts/ | The layout rule script, the wiring reports of the extractions (core, bias, clock driver, macro) and the plots of the docs |
+| signoff/ | The sign-off configurations (goush, goush_core, goush_clock, goush_bias, goush_macro), the locked limits and the open items |
 | runs/ | The crossing corners and the design-run patch for the hold switch's share |
 | doc/ | Design review table, block notes, design runs and design failures |

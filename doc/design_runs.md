@@ -238,6 +238,45 @@ the bias's 9). On the idle machine that costs little: func, sfdr and power run a
 per simulated ns in C2 against 0.35 to 0.42 s in B. The clock and bias configurations add their
 DRC, LVS and extraction, four clock bench runs and the clock fault's four more.
 
+### A second machine
+
+The same pair was run again on another machine, 8 cores of an AMD EPYC (lscpu: family 26, model 2,
+under KVM), 23 GiB, each a fresh clone with an empty HOME running `bash .ci/run`, the machine
+otherwise idle except where the table says:
+
+| Run | Commit | Wall (s) | User CPU (s) | Ratio to D |
+|---|---|---|---|---|
+| D, with func runs of the macro on 4 cores for about a minute | 9449b66 | 922 | 4,901 | 100 % |
+| E | d77e671 (the clock and bias drawn, the wiring attempts recorded) | 966 | 5,417 | 111 % |
+
+D ended SIGNOFF FAIL on the lock check alone, as A and B did. E is green, with the same figures as
+C2 in every row. `make run-cost` of D and E:
+
+| Configuration | Bench | D: runs, s in all | E: runs, s in all | D: s per simulated ns | E: s per simulated ns |
+|---|---|---|---|---|---|
+| goush | func | 4, 187 | 4, 212 | 0.25 | 0.28 |
+| goush | loop | 4, 294 | 4, 378 | 0.12 | 0.16 |
+| goush | model | 4, 306 | 4, 358 | | |
+| goush | pedestal | 48, 3,126 | 44, 2,568 | 0.28 | 0.32 |
+| goush | power | 4, 97 | 4, 104 | 0.24 | 0.26 |
+| goush | sfdr | 4, 558 | 4, 752 | 0.21 | 0.28 |
+| goush | step | 4, 69 | 4, 83 | 0.27 | 0.32 |
+| goush | func (planted faults) | 2, 86 | 3, 153 | 0.23 | 0.27 |
+| goush | model (planted faults) | 3, 211 | 3, 239 | | |
+| goush | pedestal (planted faults) | 4, 227 | | 0.24 | |
+| goush_clock | clock, and its planted fault | | 8, 251 | | 0.75 |
+| goush_core | pedestal | (in goush above) | 4, 182 | | 0.25 |
+| All | | 81, 5,162 | 94, 5,282 | | |
+
+On this machine the whole-circuit benches cost 11 to 33 % more per simulated ns with the drawn
+clock driver and bias in them (sfdr 0.21 against 0.28 s, pedestal 0.28 against 0.32 s), where the
+first machine showed 0 to 5 %. The loop bench, which holds neither leaf, costs 33 % more as well,
+from its changed hold point and its ADC capacitor's switch (section "Loop bench hold point and
+cost"). The shorter pedestal bench saves 376 s over the 48 runs of both configurations, and the
+planted faults take 160 s less with tg_opens_first on function_tt, but the extracted leaves, the
+clock configuration and the loop bench take more than that back. The
+ratio is 111 % here against 91 % on the first machine, so the plan's 80 % is missed on both.
+
 ## Crossings (`make crossings`)
 
 func, step and pedestal at the crossings on the extractions of the drawn core, clock driver and
