@@ -233,7 +233,7 @@ closed the first two, and the drawn macro the third.
        SFDR costs in current or capacitance. A differential pair of cores cancels HD2
        (differential_iq in the open items).
      - sfdr with hd2_db and hd3_db at every corner; ``make sfdr-slow``.
-     - Stated in the datasheet. 55.4 dB at ss_hot, HD2 dominant at every corner, so the stretch row
+     - Stated in the datasheet. 55.5 dB at ss_hot, HD2 dominant at every corner, so the stretch row
        (60 dB) stays missed.
    * - G5
      - signoff labels every row of signoff/goush.toml "met on the schematic" though its benches
@@ -340,9 +340,11 @@ fresh-clone run of main at 9449b66 on a slower machine beside the landed run (H1
      - Both fresh-clone CPU tables from this machine and the pedestal bench's before-and-after
        table with its settled reference (design runs, "CI's cost").
      - Not met: CI took 7,720 s of user CPU against 8,470 s for 9449b66 on the same machine (91 %),
-       and repeated runs of one commit differ by 6 to 11 %. Five other attempts did not keep the
-       figures (design runs, "CI's cost on one machine"), and the item stands in signoff/pending
-       as ci_cpu_budget. The wall time is 1,374 s.
+       and repeated runs of one commit differ by 6 to 11 %. On a second machine the clock driver
+       and bias drawn took 111 % of 9449b66, and with the macro's configuration 139 % and 168 %,
+       while the same loop deck slowed by 34 % between those runs. Five other attempts did not
+       keep the figures (design runs, "CI's cost on one machine"), and the item stands in
+       signoff/pending as ci_cpu_budget. The wall time is 1,481 s with the macro (G).
    * - H2
      - In the loop bench's hold state z ended 0.14 to 0.16 V above VM, outside the range that the
        circuit reaches, so pm_hold was read at a point of lower gain.

@@ -11,11 +11,11 @@ xcore vin out outb track track_b bypass bypass_b hold iref vcp vdd vss goush_cor
 
 * WIRES BETWEEN THE LEAVES
 * Estimates for the benches that simulate the leaves one by one (signoff/goush.toml): each net's
-* capacitance in the macro's extraction less its capacitance in the three leaves' own extractions
-* (`signoff extract` of signoff/goush_macro.toml, goush_core.toml, goush_clock.toml and
-* goush_bias.toml at the commit that drew layout/goush.tcl), typed as a load to vss. They carry no
-* coupling; the macro's own configuration simulates its extraction, coupling and all. vcp, out and
-* outb gain under 0.2 fF and get none.
+* capacitance in the macro's extraction less its capacitance in the three leaves' own extractions,
+* the route figures that scripts/macro_wiring_report.py printed (`make layout-doc`) at 015ee62,
+* where layout/goush.tcl was first drawn, typed as a load to vss. They carry no coupling; the
+* macro's own configuration simulates its extraction, coupling and all. vcp, out and outb gain
+* under 0.2 fF and get none.
 xwire_track track vss cparasitic c=1.1f
 xwire_track_b track_b vss cparasitic c=1.2f
 xwire_bypass bypass vss cparasitic c=6.4f

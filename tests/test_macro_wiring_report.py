@@ -11,9 +11,12 @@ import macro_wiring_report  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "macro_extraction"
 
 
+def arguments(macro):
+    return [f"--macro={CASES / macro}"] + [f"--{leaf}={CASES / leaf}.spice" for leaf in ("core", "clock", "bias")]
+
+
 def figures(macro, capsys):
-    args = [f"--macro={CASES / macro}"] + [f"--{leaf}={CASES / leaf}.spice" for leaf in ("core", "clock", "bias")]
-    code = macro_wiring_report.main(args)
+    code = macro_wiring_report.main(arguments(macro))
     values = {}
     for line in capsys.readouterr().out.splitlines():
         name, _, rest = line.partition(" = ")
@@ -54,8 +57,7 @@ def test_over_budget(capsys):
 
 @pytest.mark.parametrize("macro", ["macro_no_iref.spice", "macro_garbled.spice", "missing.spice"])
 def test_bad_netlists_fail(macro, capsys):
-    args = [f"--macro={CASES / macro}"] + [f"--{leaf}={CASES / leaf}.spice" for leaf in ("core", "clock", "bias")]
-    assert macro_wiring_report.main(args) == 1
+    assert macro_wiring_report.main(arguments(macro)) == 1
     assert "macro_wiring_report:" in capsys.readouterr().err
 
 

@@ -45,10 +45,14 @@ its whole extraction.
 
 ## Results
 
-Every figure below is printed by `signoff run signoff/goush.toml` in CI (`make test`) and is the
-worst over the four corners (tt 1.2 V 27 C; ss 1.08 V -40 C; ss 1.08 V 85 C; ff 1.32 V 85 C)
+Every figure below is printed by `signoff run signoff/goush.toml` in CI (`make test`), or by
+`signoff run signoff/goush_macro.toml` where the row names the macro, and is the worst over the
+four corners (tt 1.2 V 27 C; ss 1.08 V -40 C; ss 1.08 V 85 C; ff 1.32 V 85 C)
 unless the row names fewer. The whole-circuit benches (func, step, pedestal, sfdr, power, model)
-simulate the extractions of the drawn core, clock driver and bias. The loop bench holds the
+of signoff/goush.toml simulate the extractions of the drawn core, clock driver and bias, joined by
+the wire estimates typed into spice/goush.spice from the macro's extraction; the macro's rows
+simulate the macro's own extraction, with the coupling between the leaves. The figures are those
+of the fresh-clone run of 6475091. The loop bench holds the
 network and amplifier schematics with the extraction's wiring capacitance of y, z, out, the
 cascode node and boost. signoff/goush.toml is a configuration of kind models, so its values.csv
 names the netlist "configured". Each run's cells.spice names the netlist of every cell
@@ -56,24 +60,28 @@ names the netlist "configured". Each run's cells.spice names the netlist of ever
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| Pedestal change across the span | at most 0.5 mV | 0.029 mV | ss_hot | extracted leaves, pedestal bench |
-| Pedestal change, 40 mismatch samples | at most 0.8 mV | 0.024 mV | ss_cold, sample 10 | extracted leaves, pedestal bench |
-| Step settling 4 ns into hold | at most 0.68 mV | 0.461 mV | ss_cold | extracted leaves, step bench |
-| SFDR at 48.4375 MHz | at least 50 dB | 55.4 dB | ss_hot | extracted leaves, sfdr bench |
+| Pedestal change across the span | at most 0.5 mV | 0.029 mV | ff_hot | extracted leaves, pedestal bench |
+| Pedestal change, 40 mismatch samples | at most 0.8 mV | 0.025 mV | ss_cold, sample 9 | extracted leaves, pedestal bench |
+| Step settling 4 ns into hold | at most 0.68 mV | 0.462 mV | ss_cold | extracted leaves, step bench |
+| SFDR at 48.4375 MHz | at least 50 dB | 55.5 dB | ss_hot | extracted leaves, sfdr bench |
 | Hold phase margin | at least 50 deg | 84.9 deg | ss_cold | schematic with extracted wiring, loop bench |
 | Track phase margin | at least 50 deg | 82.9 deg | ff_hot | schematic with extracted wiring, loop bench |
 | Booster phase margin | at least 50 deg | 70.4 deg | tt | schematic with extracted wiring, loop bench |
 | Power at 100 MS/s | at most 2.5 mW | 2.36 mW | tt | extracted leaves, power bench |
-| Function, tt | at most 0.68 mV | 0.204 mV | tt | extracted leaves, func bench |
+| Function, tt | at most 0.68 mV | 0.206 mV | tt | extracted leaves, func bench |
 | Function, every corner | at most 0.68 mV | 0.417 mV | ss_cold | extracted leaves, func bench |
 | ADC sample kept through track (project row) | at most 0.68 mV | 0.043 mV | ff_hot | extracted leaves, func bench |
-| Hold on to ADC switch closing (project row) | at least 100 ps | 124.9 ps | ss_hot | extracted leaves, func bench |
-| ADC switch opening to bypass on (project row) | at least 100 ps | 159 ps | ff_hot | extracted leaves, func bench |
+| Hold on to ADC switch closing (project row) | at least 100 ps | 124.6 ps | ss_hot | extracted leaves, func bench |
+| ADC switch opening to bypass on (project row) | at least 100 ps | 161 ps | ff_hot | extracted leaves, func bench |
 | Held-output noise at 85 C (estimate from .noise) | at most 0.2 mV | 0.132 mV | ff_hot | model, with .noise of the extracted leaves |
-| Model against transistors | at most 0.15 mV | 0.069 mV | tt | model against the extracted leaves, model bench |
-| Stretch: pedestal change | at most 0.25 mV | 0.029 mV | ss_hot | extracted leaves, pedestal bench |
-| Stretch: SFDR | at least 60 dB | 55.4 dB | ss_hot | extracted leaves, sfdr bench |
+| Model against transistors | at most 0.15 mV | 0.049 mV | tt | model against the extracted leaves, model bench |
+| Stretch: pedestal change | at most 0.25 mV | 0.029 mV | ff_hot | extracted leaves, pedestal bench |
+| Stretch: SFDR | at least 60 dB | 55.5 dB | ss_hot | extracted leaves, sfdr bench |
 | Power at every corner (project row, printed only) | at most 2.5 mW | 2.71 mW | ff_hot | extracted leaves, power bench |
+| Function, every corner, macro (signoff/goush_macro.toml) | at most 0.68 mV | 0.412 mV | ss_cold | extracted macro, func bench |
+| ADC sample kept, macro (project row) | at most 0.68 mV | 0.042 mV | ff_hot | extracted macro, func bench |
+| Hold on to ADC switch closing, macro (project row) | at least 100 ps | 124.7 ps | ss_hot | extracted macro, func bench |
+| ADC switch opening to bypass on, macro (project row) | at least 100 ps | 162 ps | ff_hot | extracted macro, func bench |
 
 The datasheet for the engineer who places GOUSH in front of an ADC, with the ADC's edge window, the
 electrical characteristics at every corner and the ratings, is [doc/datasheet.md](doc/datasheet.md).
@@ -89,7 +97,7 @@ parameter's block simulation and the records too long for CI are in [doc/model.m
 
 The offset is not trimmed: on the extracted leaves the held output at out is 10.1 to 14.9 mV above
 the input over the corners (`signoff run signoff/goush.toml`, pedestal bench), and across the ADC
-capacitor the ADC's sample sits 17.3 to 25.2 mV above it with the testbench's ADC switch. The interface
+capacitor the ADC's sample sits 17.2 to 25.1 mV above it with the testbench's ADC switch. The interface
 error, the change of the ADC's sample minus out across the span, is 0.55 to 0.85 mV and is nearly
 all the bench's ADC switch. outb carries 2.7 fF of wiring beside the hold
 switch's drain (core layout note).
@@ -106,9 +114,12 @@ and the control case of the technique are recorded in [doc/design_runs.md](doc/d
 With the TG opening before the bypass, the pedestal change at tt rises from 0.016 mV to 0.788 mV
 (`make pedestal-figure`, schematic, plotted in [doc/pedestal_control.png](doc/pedestal_control.png)).
 
-On the drawn clock driver's extraction the ADC window holds at every corner and crossing:
-close_gap is 124.9 ps or more (ss_hot, 142.1 ps at ss, 1.08 V, 85 C with best-case passives) and
-reconnect_gap 159 ps or more (ff_hot), from func on the extracted leaves (design runs). Most nodes
+On the macro's extraction the ADC window holds at the four corners: close_gap is 124.7 ps or more
+(ss_hot) and reconnect_gap 162 ps or more (ff_hot), within 5 ps of the leaves joined by typed loads
+(layout note, "Window on the macro's extraction"). On the drawn clock driver's extraction it holds
+at every corner and crossing: close_gap is 124.9 ps or more (ss_hot, 142.1 ps at ss, 1.08 V, 85 C
+with best-case passives) and reconnect_gap 159 ps or more (ff_hot), from func on the extracted
+leaves before the macro was drawn (design runs). Most nodes
 of the driver carry more wiring than the budget of [doc/clock_driver.md](doc/clock_driver.md),
 which signoff/pending lists with its three recorded attempts. The findings of the design reviews, with their fixes and covering
 runs, are in [doc/design_review.rst](doc/design_review.rst).
@@ -145,15 +156,14 @@ simulation (`make run-cost`). CI installs Debian's python3-numpy, python3-scipy,
 python3-matplotlib and time, KLayout's Python module where /usr/bin/python3 lacks it, and Debian's
 Icarus Verilog where the machine has no iverilog of its own.
 
-In the last fresh-clone run with an empty HOME, on 8 cores of an AMD EPYC (lscpu: family 25,
-model 1, under KVM), `make test` took 1,374 s of wall time and 7,720 s of user CPU after the
-package installation. main at 9449b66 took 1,502 s and 8,470 s on the same machine, so CI takes
-91 % of its CPU time against the 80 % that the plan allows, and the wall time is within 30
-minutes. Repeated runs of one commit differ by 6 to 11 % there, so the ratio lies between 91 % and
-107 % pair by pair. The shorter pedestal bench and the planted fault moved to function_tt save
-about 1,300 s of simulation, and the configurations of the clock driver and the bias add about
-460 s with their DRC. The CPU tables and what was tried are in the design runs note, "CI's cost
-on one machine".
+In the last fresh-clone run with an empty HOME (G in the design runs note), on 8 cores of an AMD
+EPYC (lscpu: family 26, model 2, under KVM), `make test` took 1,481 s of wall time and 8,230 s of
+user CPU after the package installation, within 30 minutes of wall time. The plan's CPU budget, at
+most 80 % of main at 9449b66 on the same machine, is not met: 91 % on a first machine with the
+clock driver and the bias drawn, and on this one 111 % before the macro and 139 % and 168 % with
+it, as the machine itself slowed by about a third over the afternoon (the unchanged loop bench
+took 378 s, then 522 s and 508 s). The CPU tables and what was tried are in the design runs note,
+"CI's cost on one machine".
 
 ## Files
 

@@ -63,17 +63,18 @@ macro's lower left corner, as in the LEF (layout note, "Macro").
 The ADC samples with its own switch between out and its capacitor's top plate, and GOUSH's hold
 switch grounds the bottom plate (outb) during hold. The ADC's switch must close only after the hold
 switch is on, and must open before the bypass turns on at the end of hold. With a margin of 100 ps
-at each end, measured on the extracted core, clock driver and bias at the four corners by the func bench
-(`signoff run signoff/goush.toml`), the window is:
+at each end, measured on the whole macro's extraction at the four corners by the func bench
+(`signoff run signoff/goush_macro.toml`), the window is:
 
 | Edge | Limit | Worst corner |
 |---|---|---|
-| ADC switch closes | 0.63 ns or more after clk falls (hold switch on at 0.528 ns) | ss_hot |
-| ADC switch opens | 0.50 ns or less after clk rises (bypass on at 0.599 ns) | ff_hot |
+| ADC switch closes | 0.63 ns or more after clk falls (hold switch on at 0.526 ns) | ss_hot |
+| ADC switch opens | 0.51 ns or less after clk rises (bypass on at 0.612 ns) | ff_hot |
 
 The testbenches close the ADC's switch 0.65 ns after clk falls and open it 0.45 ns after clk rises,
-which leaves 124.9 ps (ss_hot) and 159 ps (ff_hot) at the worst corners, and 142.1 ps and 173 ps
-or more at the six crossings of process, supply, temperature and passives (design runs, func on
+which leaves 124.7 ps (ss_hot) and 162 ps (ff_hot) at the worst corners on the macro's
+extraction. At the six crossings of process, supply, temperature and passives, run on the leaves'
+extractions before the macro was drawn, it leaves 142.1 ps and 173 ps or more (design runs, func on
 the drawn clock driver's extraction). The ADC's switch opens while
 outb floats, so its own charge reaches the sample only through the parasitic capacitance of outb,
 2.7 fF of wiring beside the hold switch's drain in the drawn core. With the testbenches' 2 um
@@ -86,10 +87,12 @@ starts with the step from the previous sample.
 
 Over the four corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 85 C) and
 ff_hot (ff, 1.32 V, 85 C), with worst-case and best-case passives at the slow and fast corners.
-Source names the netlist: extracted is the extraction of the drawn core, clock driver and bias,
-loop is the network and amplifier schematics with the extraction's wiring
+Source names the netlist: extracted is the extraction of the drawn core, clock driver and bias
+joined by the wire estimates of spice/goush.spice, macro is the whole macro's extraction, loop is the network and amplifier schematics with the extraction's wiring
 capacitance typed in, and model is the real-number model with parameters from block simulations of
-the extracted core at the same corner. CI is `signoff run signoff/goush.toml`.
+the extracted core at the same corner. CI is `signoff run signoff/goush.toml` (and
+signoff/goush_macro.toml where the row says so), in the fresh-clone run of 6475091 on the second
+machine of the design runs note.
 
 signoff's values.csv names the netlist of every row of that configuration "configured", because
 the configuration is of kind models. Each run's cells.spice names the netlist of each cell ("goush_core,
@@ -97,11 +100,11 @@ extracted by Magic"), and the Source column below is taken from there.
 
 | Parameter | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|
-| Pedestal change across the span | 0.016 | 0.016 | 0.029 | mV | extracted, CI pedestal |
-| Pedestal change, 40 mismatch samples at ss_cold | 0.013 | | 0.024 | mV | extracted, CI pedestal |
-| Step settling error 4 ns into hold, 0.35 V step | 0.219 | 0.219 | 0.461 | mV | extracted, CI step |
-| SFDR, 64 samples, 48.4375 MHz full scale | 55.4 | 59.1 | 60.9 | dB | extracted, CI sfdr |
-| SNDR, 64 samples, 48.4375 MHz full scale | 55.3 | 59.0 | 60.9 | dB | extracted, CI sfdr |
+| Pedestal change across the span | 0.018 | 0.019 | 0.029 | mV | extracted, CI pedestal |
+| Pedestal change, 40 mismatch samples at ss_cold | 0.014 | | 0.025 | mV | extracted, CI pedestal |
+| Step settling error 4 ns into hold, 0.35 V step | 0.225 | 0.225 | 0.462 | mV | extracted, CI step |
+| SFDR, 64 samples, 48.4375 MHz full scale | 55.5 | 59.0 | 61.0 | dB | extracted, CI sfdr |
+| SNDR, 64 samples, 48.4375 MHz full scale | 55.4 | 58.9 | 61.0 | dB | extracted, CI sfdr |
 | SFDR, 4096 samples, 48.413 MHz full scale | 57.5 | 61.7 | 63.5 | dB | model, CI model |
 | SNDR, 4096 samples, 48.413 MHz full scale | 55.9 | 58.4 | 58.4 | dB | model, CI model |
 | Phase margin, Miller loop in hold | 84.9 | 85.3 | 87.4 | deg | loop, CI loop |
@@ -111,14 +114,16 @@ extracted by Magic"), and the Source column below is taken from there.
 | ADC's own kT/C on its 0.3 pF at 85 C (not GOUSH's) | 120 | 126 | 132 | uV rms | model bench, CI model |
 | Power at 100 MS/s, with clock driver and bias | 2.03 | 2.36 | 2.71 | mW | extracted, CI power |
 | Offset of out, untrimmed | 10.1 | 12.5 | 14.9 | mV | extracted, CI pedestal |
-| Offset of the ADC's sample, untrimmed, testbench ADC switch | 17.3 | 21.3 | 25.2 | mV | extracted, CI pedestal |
-| Interface error (sample minus out across the span) | 0.55 | 0.65 | 0.85 | mV | extracted, CI pedestal |
+| Offset of the ADC's sample, untrimmed, testbench ADC switch | 17.2 | 21.3 | 25.1 | mV | extracted, CI pedestal |
+| Interface error (sample minus out across the span) | 0.55 | 0.62 | 0.85 | mV | extracted, CI pedestal |
 | Input kickback (dip of vin at the TG's turn-off, 50 ohm source) | 27 | 45 | 57 | mV | extracted, CI func |
-| Held-sample error, full-scale staircase, offset removed | 0.121 | 0.204 | 0.417 | mV | extracted, CI func |
-| Model against transistors, pedestal curve with offset | | 0.069 | | mV | model, CI model |
+| Held-sample error, full-scale staircase, offset removed | 0.120 | 0.206 | 0.417 | mV | extracted, CI func |
+| Same, on the whole macro's extraction | 0.119 | 0.222 | 0.412 | mV | macro, CI func of signoff/goush_macro.toml |
+| Model against transistors, pedestal curve with offset | | 0.049 | | mV | model, CI model |
 | Core area (128.9 um x 135.0 um) | | 17,399 | | um2 | layout, `signoff run signoff/goush_core.toml` |
 | Clock driver area (115.8 um x 78.7 um) | | 9,113 | | um2 | layout, `signoff run signoff/goush_clock.toml` |
 | Bias area (44.6 um x 66.3 um) | | 2,953 | | um2 | layout, `signoff run signoff/goush_bias.toml` |
+| Macro area (290.7 um x 139.0 um) | | 40,394 | | um2 | layout, `signoff run signoff/goush_macro.toml` |
 
 The IP has no trim, so the offsets are given as they are. The 64-sample figures are the worst held
 samples of 64 periods on transistors; the 4096-sample figures come from the model at the coherent
@@ -145,7 +150,7 @@ and leaves a term that grows 20 dB per decade of input frequency. The same curre
 flows through the amplifier, which the bypass holds diode-connected in track, and its square law
 leaves (C_y/C2) i^2/(8 gm I) on the island, a term that grows 40 dB per decade. At 4.69 MHz HD2 is
 25 to 26 dB lower than at 48 MHz (`make sfdr-slow`, design runs), so at 48 MHz the two terms are of
-similar size. The worst corner is ss_hot (55.4 dB).
+similar size. The worst corner is ss_hot (55.5 dB).
 
 A higher SFDR costs power or noise in the single-ended IP. If all of HD2 came from the amplifier,
 the 60 dB stretch figure at ss_hot would need about 40 % more amplifier current, near 0.6 mW more
@@ -197,7 +202,10 @@ which a 5 ns hold phase does not see.
 
 ![Loop gain](loop_gain.png)
 
-Layout of the drawn core, clock driver and bias (`make layout-doc`):
+Layout of the macro, with the clock driver at the left, the core in the middle and the bias at the
+lower right, and of each drawn leaf (`make layout-doc`):
+
+![Macro layout](layout_macro.png)
 
 ![Core layout](layout.png)
 

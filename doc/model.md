@@ -102,12 +102,13 @@ since a transient run has no noise.
 
 | Corner | noise_uv | agree_mv | sndr_db | sfdr_db |
 |---|---|---|---|---|
-| tt, 27 C | 110.3 | 0.069 | 58.4 | 61.7 |
+| tt, 27 C | 110.3 | 0.049 | 58.4 | 61.7 |
 | tt, 85 C | 122.8 | | 57.7 | 61.4 |
 | ss_hot (85 C) | 112.3 | | 55.9 | 57.5 |
 | ff_hot (85 C) | 132.4 | | 58.0 | 63.5 |
 
-These come from `signoff run signoff/goush.toml` in CI. The rows judge the noise at tt, ss_hot and
+These come from `signoff run signoff/goush.toml` in CI (fresh-clone run of 6475091, with the wire
+estimates between the leaves; agree_mv read 0.069 mV before they were added). The rows judge the noise at tt, ss_hot and
 ff_hot at 85 C (at most 200 uV) and the agreement at tt (at most 0.15 mV). Before the bench
 compared at tt alone, the agreement read 0.104 mV at tt and 85 C, 0.143 mV at ss_hot and 0.109 mV
 at ff_hot (`signoff sim signoff/goush.toml model`, with the first clock driver and the benches'
