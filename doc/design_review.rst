@@ -341,10 +341,10 @@ fresh-clone run of main at 9449b66 on a slower machine beside the landed run (H1
        table with its settled reference (design runs, "CI's cost").
      - Not met: CI took 7,720 s of user CPU against 8,470 s for 9449b66 on the same machine (91 %),
        and repeated runs of one commit differ by 6 to 11 %. On a second machine the clock driver
-       and bias drawn took 111 % of 9449b66, and with the macro's configuration 139 % and 168 %,
-       while the same loop deck slowed by 34 % between those runs. Five other attempts did not
+       and bias drawn took 111 % of 9449b66, and with the macro's configuration 139 % to 168 %,
+       while the same loop deck slowed by up to 38 % between those runs. Five other attempts did not
        keep the figures (design runs, "CI's cost on one machine"), and the item stands in
-       signoff/pending as ci_cpu_budget. The wall time is 1,481 s with the macro (G).
+       signoff/pending as ci_cpu_budget. The wall time is 1,284 s with the macro (H).
    * - H2
      - In the loop bench's hold state z ended 0.14 to 0.16 V above VM, outside the range that the
        circuit reaches, so pm_hold was read at a point of lower gain.

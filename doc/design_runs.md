@@ -250,13 +250,14 @@ otherwise idle except where the table says:
 | E | d77e671 (the clock and bias drawn, the wiring attempts recorded) | 966 | 5,417 | 111 % |
 | F | 7d35f1b (the macro drawn, with its configuration) | 1,287 | 6,791 | 139 % |
 | G | 6475091 (F with the planted faults' hunks mended) | 1,481 | 8,230 | 168 % |
+| H | 5f0cc64 (G with the docs of this section) | 1,284 | 7,260 | 148 % |
 
 D ended SIGNOFF FAIL on the lock check alone, as A and B did. E is green, with the same figures as
 C2 in every row. F ended with every configuration's rows met and SIGNOFF PASS on the four drawn
 configurations, but goush failed its faults check: the two planted faults that patch
 spice/goush.spice no longer applied once the file held the wire estimates. G, with the hunks
 mended, is green, all five configurations at SIGNOFF PASS, and its values.csv of goush and of
-goush_macro equal F's. `make run-cost` of D and E:
+goush_macro equal F's. H, a docs-only change on G, is green with the same values.csv. `make run-cost` of D and E:
 
 | Configuration | Bench | D: runs, s in all | E: runs, s in all | D: s per simulated ns | E: s per simulated ns |
 |---|---|---|---|---|---|
@@ -285,8 +286,8 @@ ratio is 111 % here against 91 % on the first machine, so the plan's 80 % is mis
 
 F and G add the macro's configuration: its DRC, LVS, extraction and LEF check, and four func runs
 on its extraction (272 s in F, 331 s in G). They also show that this machine's speed drifted over
-the afternoon. The loop bench, the same deck in E, F and G, took 378 s in E, 522 s in F and 508 s in
-G, and every bench's CPU seconds per simulated ns rose by about the same share (sfdr 0.28, 0.43
+the afternoon. The loop bench, the same deck in E, F, G and H, took 378 s in E, 522 s in F, 508 s in
+G and 416 s in H, and every bench's CPU seconds per simulated ns rose by about the same share (sfdr 0.28, 0.43
 and 0.47 s). Run against run, G took 52 % more CPU time than E, of which the macro's configuration
 (its four func runs and its DRC, about 440 s) explains about 8 %; the rest is the machine. G's
 wall time, 1,481 s, is within 30 minutes. A ratio against D is therefore only
