@@ -341,8 +341,9 @@ fresh-clone run of main at 9449b66 on a slower machine beside the landed run (H1
        table with its settled reference (design runs, "CI's cost").
      - Not met: CI took 7,720 s of user CPU against 8,470 s for 9449b66 on the same machine (91 %),
        and repeated runs of one commit differ by 6 to 11 %. On a second machine the clock driver
-       and bias drawn took 111 % of 9449b66, and with the macro's configuration 139 % to 168 %,
-       while the same loop deck slowed by up to 38 % between those runs. Five other attempts did not
+       and bias drawn took 111 % of 9449b66, and with the macro's configuration 139 % to 168 %
+       run after run, while the same loop deck slowed by up to 38 % between those runs. Run side
+       by side with 9449b66 on the same cores, CI with the macro took 109 %. Five other attempts did not
        keep the figures (design runs, "CI's cost on one machine"), and the item stands in
        signoff/pending as ci_cpu_budget. The wall time is 1,284 s with the macro (H).
    * - H2

@@ -160,9 +160,10 @@ In the last fresh-clone run with an empty HOME (H in the design runs note), on 8
 EPYC (lscpu: family 26, model 2, under KVM), `make test` took 1,284 s of wall time and 7,260 s of
 user CPU after the package installation, within 30 minutes of wall time. The plan's CPU budget, at
 most 80 % of main at 9449b66 on the same machine, is not met: 91 % on a first machine with the
-clock driver and the bias drawn, and on this one 111 % before the macro and 139 % to 168 % with
-it, as the machine itself slowed by up to a third over the afternoon (the unchanged loop bench
-took 378 s, then 522 s, 508 s and 416 s). The CPU tables and what was tried are in the design runs note,
+clock driver and the bias drawn, and on this one 111 % before the macro. Runs one after the other
+with the macro read 139 % to 168 %, but the machine itself slowed by up to a third over the
+afternoon (the unchanged loop bench took 378 s, then 522 s, 508 s and 416 s). Run side by side on
+the same 8 cores, this commit's CI took 9,191 s of user CPU against 8,435 s for 9449b66, 109 %. The CPU tables and what was tried are in the design runs note,
 "CI's cost on one machine".
 
 ## Files

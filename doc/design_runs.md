@@ -252,6 +252,21 @@ otherwise idle except where the table says:
 | G | 6475091 (F with the planted faults' hunks mended) | 1,481 | 8,230 | 168 % |
 | H | 5f0cc64 (G with the docs of this section) | 1,284 | 7,260 | 148 % |
 
+Since the machine drifts, the last pair ran side by side: two fresh clones, 9449b66 (D2) and
+69c6588 (H2, H with its CPU figures in the docs), each running `bash .ci/run` on all 8 cores at
+once, so that both saw the same machine. H2 started 1.5 minutes after D2 (the first try of H2
+stopped on the package lock that D2's apt-get held) and ran its last 7 minutes alone.
+
+| Run | Commit | Wall (s) | User CPU (s) | Ratio to D2 |
+|---|---|---|---|---|
+| D2 | 9449b66 | 2,305 | 8,435 | 100 % |
+| H2 | 69c6588 | 2,481 | 9,191 | 109 % |
+
+D2 failed on the lock check alone and H2 is green, all five configurations at SIGNOFF PASS. The
+wall times are those of two CI runs sharing 8 cores. This pair is the closest measure of the
+budget that this work has: CI with the three leaves drawn, the macro and its configuration takes
+109 % of the CPU time of 9449b66, against the plan's 80 %.
+
 D ended SIGNOFF FAIL on the lock check alone, as A and B did. E is green, with the same figures as
 C2 in every row. F ended with every configuration's rows met and SIGNOFF PASS on the four drawn
 configurations, but goush failed its faults check: the two planted faults that patch
