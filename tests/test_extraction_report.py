@@ -7,18 +7,14 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import extraction_report  # noqa: E402
+from report_output import read_figures  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "extraction"
 
 
 def figures(case, capsys):
     code = extraction_report.main([str(CASES / case)])
-    output = capsys.readouterr().out
-    values = {}
-    for line in output.splitlines():
-        name, _, rest = line.partition(" = ")
-        values[name] = (float(rest.split()[0]), "OVER" in rest)
-    return code, values
+    return code, read_figures(capsys.readouterr().out)
 
 
 def test_known_figures(capsys):

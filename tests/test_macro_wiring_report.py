@@ -7,6 +7,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import macro_wiring_report  # noqa: E402
+from report_output import read_figures  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "macro_extraction"
 
@@ -17,11 +18,7 @@ def arguments(macro):
 
 def figures(macro, capsys):
     code = macro_wiring_report.main(arguments(macro))
-    values = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, _, rest = line.partition(" = ")
-        values[name] = (float(rest.split()[0]), "OVER" in rest)
-    return code, values
+    return code, read_figures(capsys.readouterr().out)
 
 
 def test_known_routes(capsys):
