@@ -18,19 +18,16 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := $(basename $(notdir $(wildcard layout/goush_*.tcl)))
 LEAF_GDS := $(LEAVES:%=build/layout/%.gds)
 MACRO_GDS := build/layout/goush.gds
+# The macro's schematic for LVS is spice/goush.spice without the estimated wires between the
+# leaves, which the benches of the leaves alone keep (signoff/goush_macro.toml).
+MACRO_SCHEMATIC := build/schematic/goush.spice
 
-layout: $(LEAF_GDS) $(MACRO_GDS)
+layout: $(LEAF_GDS) $(MACRO_GDS) $(MACRO_SCHEMATIC)
 
 build/layout/%.gds: layout/%.tcl $(filter-out $(LEAVES:%=layout/%.tcl) layout/goush.tcl,$(wildcard layout/*.tcl))
 	mkdir -p build/layout
 	GDS_OUT=$@.tmp magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	mv $@.tmp $@
-
-# The macro's schematic for LVS is spice/goush.spice without the estimated wires between the
-# leaves, which the benches of the leaves alone keep (signoff/goush_macro.toml).
-MACRO_SCHEMATIC := build/schematic/goush.spice
-
-layout: $(MACRO_SCHEMATIC)
 
 $(MACRO_SCHEMATIC): spice/goush.spice
 	mkdir -p build/schematic
