@@ -158,7 +158,9 @@ Icarus Verilog where the machine has no iverilog of its own.
 
 In the last fresh-clone run with an empty HOME (H in the design runs note), on 8 cores of an AMD
 EPYC (lscpu: family 26, model 2, under KVM), `make test` took 1,284 s of wall time and 7,260 s of
-user CPU after the package installation, within 30 minutes of wall time. The plan's CPU budget, at
+user CPU after the package installation, within 30 minutes of wall time. A later run of the same
+circuits and benches (I in the design runs note) took 1,803 s while the machine ran its
+unchanged loop bench 2.7 times slower. The plan's CPU budget, at
 most 80 % of main at 9449b66 on the same machine, is not met: 91 % on a first machine with the
 clock driver and the bias drawn, and on this one 111 % before the macro. Runs one after the other
 with the macro read 139 % to 168 %, but the machine itself slowed by up to a third over the
