@@ -262,16 +262,16 @@ stopped on the package lock that D2's apt-get held) and ran its last 7 minutes a
 | D2 | 9449b66 | 2,305 | 8,435 | 100 % |
 | H2 | 69c6588 | 2,481 | 9,191 | 109 % |
 
+D2 failed on the lock check alone and H2 is green, all five configurations at SIGNOFF PASS. The
+wall times are those of two CI runs sharing 8 cores. This pair is the closest measure of the
+budget that this work has: CI with the three leaves drawn, the macro and its configuration takes
+109 % of the CPU time of 9449b66, against the plan's 80 %.
+
 The last run, I, a fresh clone of a145492 (H2 with the report tests sharing one reader and one
 Makefile line folded) running `HOME=$(mktemp -d) bash .ci/run` alone, is green with the same
 values.csv, but took 1,803 s of wall time and 7,782 s of user CPU: the machine was slower still,
 and ngspice's analysis time of the unchanged loop bench was 1,122 s against 416 s in H. Its wall
 time is 3 s over 30 minutes; H's, on the same tree less those two changes, was 1,284 s.
-
-D2 failed on the lock check alone and H2 is green, all five configurations at SIGNOFF PASS. The
-wall times are those of two CI runs sharing 8 cores. This pair is the closest measure of the
-budget that this work has: CI with the three leaves drawn, the macro and its configuration takes
-109 % of the CPU time of 9449b66, against the plan's 80 %.
 
 D ended SIGNOFF FAIL on the lock check alone, as A and B did. E is green, with the same figures as
 C2 in every row. F ended with every configuration's rows met and SIGNOFF PASS on the four drawn
