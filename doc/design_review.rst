@@ -370,3 +370,10 @@ fresh-clone run of main at 9449b66 on a slower machine beside the landed run (H1
        and 114 ps at ff_cold_high, and hold off 120 to 245 ps after clk rises (func at the four
        corners and six crossings, design runs). ``make run-cost`` prints one row per configuration
        and bench.
+   * - H4
+     - The datasheet left out the ADC switch's gate drive, and gave start-up and ratings figures
+       of steady operation without that condition.
+     - medium
+     - Datasheet text narrowed; no circuit change.
+     - None; documents only.
+     - Met in the datasheet.

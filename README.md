@@ -97,9 +97,10 @@ parameter's block simulation and the records too long for CI are in [doc/model.m
 
 The offset is not trimmed: on the extracted leaves the held output at out is 10.1 to 14.9 mV above
 the input over the corners (`signoff run signoff/goush.toml`, pedestal bench), and across the ADC
-capacitor the ADC's sample sits 17.2 to 25.1 mV above it with the testbench's ADC switch. The interface
-error, the change of the ADC's sample minus out across the span, is 0.55 to 0.85 mV and is nearly
-all the bench's ADC switch. outb carries 2.7 fF of wiring beside the hold
+capacitor the ADC's sample sits 17.2 to 25.1 mV above it with the testbench ADC switch, which the
+datasheet names with the drive its gates need ("ADC interface"). The interface error, the change
+of the ADC's sample minus out across the span, is 0.55 to 0.85 mV and is nearly all that switch's
+own charge. outb carries 2.7 fF of wiring beside the hold
 switch's drain (core layout note).
 
 The three leaves and the macro are drawn, DRC clean and LVS matched

@@ -71,14 +71,23 @@ at each end, measured on the whole macro's extraction at the four corners by the
 | ADC switch closes | 0.63 ns or more after clk falls (hold switch on at 0.526 ns) | ss_hot |
 | ADC switch opens | 0.51 ns or less after clk rises (bypass on at 0.612 ns) | ff_hot |
 
+The testbenches' ADC switch is an sg13_lv NMOS and PMOS in parallel, each 2 um by 0.13 um in one
+finger, with their bodies at vss and vdd and their gates driven from -0.5 V to vdd + 0.5 V, as from
+an ADC's own bootstrapped driver. Every figure of this section, and every row of the electrical
+characteristics that names the testbench ADC switch, is measured with it. A switch of the same
+devices with its gates at the rails does not conduct near mid-span at ss, 1.08 V, -40 C, where the
+step settling and interface figures fail (runs on the macro's extraction that no bench of the
+project repeats), so the ADC's switch needs gates driven beyond the rails or no more resistance than
+this one.
+
 The testbenches close the ADC's switch 0.65 ns after clk falls and open it 0.45 ns after clk rises,
 which leaves 124.7 ps (ss_hot) and 162 ps (ff_hot) at the worst corners on the macro's
 extraction. At the six crossings of process, supply, temperature and passives, run on the leaves'
 extractions before the macro was drawn, it leaves 142.1 ps and 173 ps or more (design runs, func on
 the drawn clock driver's extraction). The ADC's switch opens while
 outb floats, so its own charge reaches the sample only through the parasitic capacitance of outb,
-2.7 fF of wiring beside the hold switch's drain in the drawn core. With the testbenches' 2 um
-complementary switch this leaves an interface error (the change of sample minus out across the
+2.7 fF of wiring beside the hold switch's drain in the drawn core. With the testbench ADC switch
+this leaves an interface error (the change of sample minus out across the
 span) of 0.55 to 0.85 mV, nearly all of it the ADC switch's own charge. The ADC's designer budgets
 it with the ADC's switch. Both plates of the ADC's capacitor float in track, so each hold phase
 starts with the step from the previous sample.
@@ -102,7 +111,7 @@ extracted by Magic"), and the Source column below is taken from there.
 |---|---|---|---|---|---|
 | Pedestal change across the span | 0.018 | 0.019 | 0.029 | mV | extracted, CI pedestal |
 | Pedestal change, 40 mismatch samples at ss_cold | 0.014 | | 0.025 | mV | extracted, CI pedestal |
-| Step settling error 4 ns into hold, 0.35 V step | 0.225 | 0.225 | 0.462 | mV | extracted, CI step |
+| Step settling error 4 ns into hold, 0.35 V step, testbench ADC switch | 0.225 | 0.225 | 0.462 | mV | extracted, CI step |
 | SFDR, 64 samples, 48.4375 MHz full scale | 55.5 | 59.0 | 61.0 | dB | extracted, CI sfdr |
 | SNDR, 64 samples, 48.4375 MHz full scale | 55.4 | 58.9 | 61.0 | dB | extracted, CI sfdr |
 | SFDR, 4096 samples, 48.413 MHz full scale | 57.5 | 61.7 | 63.5 | dB | model, CI model |
@@ -115,9 +124,9 @@ extracted by Magic"), and the Source column below is taken from there.
 | Power at 100 MS/s, with clock driver and bias | 2.03 | 2.36 | 2.71 | mW | extracted, CI power |
 | Offset of out, untrimmed | 10.1 | 12.5 | 14.9 | mV | extracted, CI pedestal |
 | Offset of the ADC's sample, untrimmed, testbench ADC switch | 17.2 | 21.3 | 25.1 | mV | extracted, CI pedestal |
-| Interface error (sample minus out across the span) | 0.55 | 0.62 | 0.85 | mV | extracted, CI pedestal |
+| Interface error (sample minus out across the span), testbench ADC switch | 0.55 | 0.62 | 0.85 | mV | extracted, CI pedestal |
 | Input kickback (dip of vin at the TG's turn-off, 50 ohm source) | 27 | 45 | 57 | mV | extracted, CI func |
-| Held-sample error, full-scale staircase, offset removed | 0.120 | 0.206 | 0.417 | mV | extracted, CI func |
+| Held-sample error, full-scale staircase, offset removed, testbench ADC switch | 0.120 | 0.206 | 0.417 | mV | extracted, CI func |
 | Same, on the whole macro's extraction | 0.119 | 0.222 | 0.412 | mV | macro, CI func of signoff/goush_macro.toml |
 | Model against transistors, pedestal curve with offset | | 0.049 | | mV | model, CI model |
 | Core area (128.9 um x 135.0 um) | | 17,399 | | um2 | layout, `signoff run signoff/goush_core.toml` |
@@ -137,10 +146,16 @@ Power is 2.36 mW at tt, where the specification's 2.5 mW row binds. It rises wit
 2.71 mW at ff_hot (1.32 V), and is 2.04 mW at ss_cold and 2.03 mW at ss_hot (1.08 V). CI prints the
 power at every corner as a project row that gates nothing.
 
-After power-up the bias settles with a time constant of about two periods at ss_cold, because
-vbp carries the gate of the amplifier's PMOS source from the 50 uA reference. The held output
-comes within 5 uV of its final offset after about ten periods there, and after two at tt
-(design runs, "Pedestal bench: settled levels in fewer periods").
+From the DC operating point with the supply already up, where every bench starts, the bias
+settles with a time constant of about two periods at ss_cold, because vbp carries the gate of the
+amplifier's PMOS source from the 50 uA reference. The held output then comes within 5 uV of its
+final offset after about ten periods there, and after two at tt (failure note "Pedestal bench read
+during the bias's start-up"; design runs, "Pedestal bench: settled levels in fewer periods"). After
+a fast power-up it takes longer, and the 5 uV figure fails: vbp and vcp are decoupled to vdd, so
+the supply's ramp lifts them with vdd and turns the PMOS sources off, and the reference must first
+pull vbp, with the gate of the amplifier's 560 um by 1.5 um PMOS source on it, down from vdd before
+the clock driver's ramps run and the samples settle. No bench of the project ramps the supply, so
+the datasheet gives no power-up time.
 
 ### What bounds SFDR
 
@@ -166,6 +181,10 @@ figure.
 
 ## Ratings
 
+The table and the paragraph under it hold in steady operation, as the stress bench reads it from
+the third period on with the supply up, and with the testbench ADC switch: a larger ADC switch
+pushes outb further below ground when it opens.
+
 | Case | Worst voltage | Where | Source |
 |---|---|---|---|
 | Any two terminals, clock driver | 1.415 V | ff, 1.32 V, -40 C | stress bench, schematic (design runs) |
@@ -178,6 +197,12 @@ up to 0.87 vdd above the switch's source for the whole track phase. The channel 
 and sits at the source level, so the oxide sees the gate-to-channel voltage (1.05 to 1.18 V at
 1.32 V) and the rest drops across the depletion layer under the channel. The kit's documents give
 1.65 V for the gate oxide (VGS) and no gate-to-body rating.
+
+A fast power-up (a supply ramp of 100 ns or less) at ff, 1.32 V, -40 C exceeds the drain-source,
+gate-oxide and gate-to-substrate figures above for a short time: while the bias still holds the
+clock driver's ramps off, the clock edges kick the ramp nodes past the rails, and the bypass
+switch's first turn-on bootstraps its gate from z, which has floated up to vdd (runs on the macro's
+extraction that no bench of the project repeats).
 
 ## Plots
 
